@@ -1,0 +1,46 @@
+"""Cell families: names, sizes and the hand-written templates they render."""
+
+import os
+
+import jinja2
+
+from . import rules, spice
+
+TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
+ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+class FamilyError(ValueError):
+    pass
+
+
+def size_text(value):
+    return f"{value:.2f}"
+
+
+def inv(drive):
+    if drive < 1:
+        raise FamilyError("drive must be 1 or more")
+    name = f"odlet_inv_{drive}"
+    sizes = {"wn": size_text(rules.MAX_FINGER["nmos"] * drive),
+             "wp": size_text(rules.MAX_FINGER["pmos"] * drive),
+             "l": size_text(rules.GATE_LENGTH)}
+    return name, "inv", sizes, ["A", "Y"]
+
+
+def tap():
+    return "odlet_tap", "tap", {}, []
+
+
+def render(name, family, sizes, suffix):
+    template = ENVIRONMENT.get_template(f"{family}.{suffix}.j2")
+    return template.render(name=name, **sizes)
+
+
+def schematic(name, family, sizes):
+    text = render(name, family, sizes, "sp")
+    cells = spice.read_text(text)
+    if name not in cells:
+        raise FamilyError(f"template {family} did not define {name}")
+    return text, cells[name]

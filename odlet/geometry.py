@@ -1,0 +1,253 @@
+"""Shapes of a cell in nm: the template's rails, bands and wells around the solved devices and routes."""
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .model import contact_rows, Y, R
+
+
+def nm(value_um):
+    return round(value_um * 1000)
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple            # x0, y0, x1, y1 in nm
+    net: str = ""
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int            # nm
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)    # (layer, text, x, y)
+    pins: dict = field(default_factory=dict)      # net -> direction
+
+    def add(self, layer, x0, y0, x1, y1, net=""):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.name}: empty {layer} box {x0} {y0} {x1} {y1}")
+        self.shapes.append(Shape(layer, (x0, y0, x1, y1), net))
+
+
+def template(cell, sides=True):
+    """Rails, bands, sides, wells and the boundary of a row cell."""
+    w = cell.width
+    h = nm(rules.HEIGHT)
+    cell.add("Metal1", 0, nm(rules.VSS_RAIL[0]), w, nm(rules.VSS_RAIL[1]), "VSS")
+    cell.add("Metal1", 0, nm(rules.VDD_RAIL[0]), w, nm(rules.VDD_RAIL[1]), "VDD")
+    cell.add("Metal2", 0, nm(rules.VSUB_RAIL[0]), w, nm(rules.VSUB_RAIL[1]), "VSUB")
+    cell.add("Metal2", 0, nm(rules.VNW_RAIL[0]), w, nm(rules.VNW_RAIL[1]), "VNW")
+    cell.add("NWell", 0, nm(rules.NWELL_BOTTOM), w, h)
+    cell.add("prBoundary", 0, 0, w, h)
+    if sides:
+        for band in (rules.OUTER_P_ACTIV, rules.INNER_P_ACTIV, rules.OUTER_N_ACTIV, rules.INNER_N_ACTIV):
+            cell.add("Activ", 0, nm(band[0]), w, nm(band[1]))
+        for band in (rules.OUTER_P_PSD, rules.INNER_P_PSD):
+            cell.add("pSD", 0, nm(band[0]), w, nm(band[1]))
+        half = nm(rules.SIDE_WIDTH) // 2
+        enclose = nm(rules.rule("pSD.c1"))
+        for x0, x1 in ((0, half), (w - half, w)):
+            cell.add("Activ", x0, nm(rules.P_SIDE[0]), x1, nm(rules.P_SIDE[1]))
+            cell.add("Activ", x0, nm(rules.N_SIDE[0]), x1, nm(rules.N_SIDE[1]))
+        for x0, x1 in ((0, half + enclose), (w - half - enclose, w)):
+            cell.add("pSD", x0, nm(rules.OUTER_P_PSD[0]), x1, nm(rules.INNER_P_PSD[1]))
+
+
+def free_spans(low, high, blocked):
+    spans = []
+    cursor = low
+    for start, end in sorted(blocked):
+        if start > cursor:
+            spans.append((cursor, min(start, high)))
+        cursor = max(cursor, end)
+    if cursor < high:
+        spans.append((cursor, high))
+    return [(a, b) for a, b in spans if b > a]
+
+
+def islands(cell, metal, band, island, rail, net, low, high):
+    """Contacted Metal1 islands on an outer band, with Via1 to its Metal2 rail, in every free span."""
+    space = nm(rules.rule("M1.b"))
+    blocked = []
+    for shape in metal:
+        x0, y0, x1, y1 = shape.box
+        if shape.net != net and min(y1, nm(island[1])) - max(y0, nm(island[0])) > -space:
+            blocked.append((x0 - space, x1 + space))
+    least = nm(rules.rule("M1.d")) * 1000 // (nm(island[1]) - nm(island[0]))
+    least = max(least, nm(rules.rule("V1.a")) + 2 * nm(rules.rule("V1.c1")))
+    made = 0
+    for start, end in free_spans(low, high, blocked):
+        if end - start < least:
+            continue
+        cell.add("Metal1", start, nm(island[0]), end, nm(island[1]), net)
+        contacts(cell, start, end, band, nm(rules.rule("M1.c1")))
+        vias(cell, start, end, rail, island)
+        made += 1
+    return made
+
+
+def spread(start, end, size, space, enclosure):
+    room = end - start - 2 * enclosure
+    count = (room + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = start + enclosure + (room - span) // 2
+    first -= first % 5
+    return [first + i * (size + space) for i in range(count)]
+
+
+def contacts(cell, start, end, band, enclosure):
+    size = nm(rules.rule("Cnt.a"))
+    y0 = (nm(band[0]) + nm(band[1]) - size) // 2
+    for x in spread(start, end, size, nm(rules.rule("Cnt.b")), enclosure):
+        cell.add("Cont", x, y0, x + size, y0 + size)
+
+
+def vias(cell, start, end, rail, island):
+    size = nm(rules.rule("V1.a"))
+    r0, r1 = nm(rail[0]), nm(rail[1])
+    i0, i1 = nm(island[0]), nm(island[1])
+    low = max(r0, i0) + nm(rules.rule("V1.c"))
+    high = min(r1, i1) - nm(rules.rule("V1.c"))
+    y0 = (low + high - size) // 2
+    y0 -= y0 % 5
+    for x in spread(start, end, size, nm(rules.rule("V1.b")), nm(rules.rule("V1.c1"))):
+        cell.add("Via1", x, y0, x + size, y0 + size)
+
+
+def logic_cell(solution, cell_model):
+    """Shapes of a solved logic cell."""
+    step = 10
+    cell = Cell(solution.name, solution.width * step)
+    template(cell)
+    w = cell.width
+    values = solution.values
+
+    # devices
+    for kind, items in cell_model.rows.items():
+        nmos = kind == "nmos"
+        for index, item in enumerate(items):
+            x = values[f"{kind}.{index}.x"] * step
+            if item.kind == "diff":
+                wide = cell_model.finger_width(items, index)
+                ay0, ay1 = cell_model.activ_y(nmos, round(wide / rules.GRID_UM))
+                for c0, c1 in contact_rows(ay0, ay1):
+                    cell.add("Cont", x, c0 * step, x + R["Cnt.a"] * step, c1 * step)
+                left = values.get(f"{kind}.{index}.act")
+                if left is not None:
+                    last = index
+                    while last + 1 < len(items) and not items[last + 1].new_island:
+                        last += 1
+                    right = values[f"{kind}.{last}.act_right"]
+                    cell.add("Activ", left * step, ay0 * step, right * step, ay1 * step)
+            else:
+                length = round(item.length / rules.GRID_UM) * step
+                pad = Y["nmos_pad"] if nmos else Y["pmos_pad"]
+                centre = values[f"{kind}.{index}.pad"] * step
+                half = 150
+                cell.add("GatPoly", centre - half, pad[0] * step, centre + half, pad[1] * step, item.net)
+                ay0, ay1 = cell_model.activ_y(nmos, round(item.width / rules.GRID_UM))
+                if nmos:
+                    cell.add("GatPoly", x, (ay0 - R["Gat.c"]) * step, x + length, pad[0] * step, item.net)
+                else:
+                    cell.add("GatPoly", x, pad[1] * step, x + length, (ay1 + R["Gat.c"]) * step, item.net)
+                cy = (pad[0] + pad[1]) * step // 2
+                size = R["Cnt.a"] * step
+                cell.add("Cont", centre - size // 2, cy - size // 2, centre + size // 2, cy + size // 2)
+        if not nmos:
+            enclose = nm(rules.rule("pSD.c1")) + nm(rules.SIDE_WIDTH) // 2
+            cell.add("pSD", enclose, nm(rules.PMOS_PSD[0]), w - enclose, nm(rules.PMOS_PSD[1]))
+
+    # routes
+    metal = []
+    for rect in solution.rects:
+        if rect.layer == "Metal1":
+            shape = Shape("Metal1", (rect.left * step, rect.y0 * step, rect.right * step, rect.y1 * step), rect.net)
+            metal.append(shape)
+            cell.shapes.append(shape)
+
+    # band islands
+    edge = nm(rules.EDGE_METAL_MARGIN)
+    made_p = islands(cell, metal, rules.OUTER_P_ACTIV, rules.OUTER_P_ISLAND, rules.VSUB_RAIL, "VSUB", edge, w - edge)
+    made_n = islands(cell, metal, rules.OUTER_N_ACTIV, rules.OUTER_N_ISLAND, rules.VNW_RAIL, "VNW", edge, w - edge)
+    if not made_p or not made_n:
+        raise ValueError(f"{cell.name}: no room for a band island (p+ {made_p}, n+ {made_n})")
+
+    # pins
+    for net in cell_model.pins:
+        column = next(r for r in solution.rects if r.role == f"column.{net}")
+        for shape in metal:
+            if shape.net == net:
+                cell.add("Metal1.pin", *shape.box, net)
+        access = access_point(column)
+        cell.labels.append(("Metal1.text", net, column.left * step + (column.right - column.left) * step // 2, access))
+        cell.pins[net] = "output" if net in ("Y", "HI", "LO") else "input"
+    supply_pins(cell)
+    return cell
+
+
+def access_point(column):
+    for k in rules.ACCESS_TRACKS:
+        y = round(rules.track_y(k) / rules.GRID_UM)
+        if column.y0 <= y - 15 and y + 15 <= column.y1:
+            return y * 10
+    raise ValueError(f"column of {column.net} covers no access point")
+
+
+def supply_pins(cell):
+    w = cell.width
+    for net, layer, band in (("VSS", "Metal1", rules.VSS_RAIL), ("VDD", "Metal1", rules.VDD_RAIL),
+                             ("VSUB", "Metal2", rules.VSUB_RAIL), ("VNW", "Metal2", rules.VNW_RAIL)):
+        y0, y1 = nm(band[0]), nm(band[1])
+        cell.add(f"{layer}.pin", 0, y0, w, y1, net)
+        cell.labels.append((f"{layer}.text", net, w // 2, (y0 + y1) // 2))
+        cell.pins[net] = "inout"
+
+
+def tap_cell(name="odlet_tap"):
+    """The ring closure: solid tie Activ at both ring heights, islands and via stacks to Metal4."""
+    cell = Cell(name, rules.TAP_SITES * nm(rules.SITE_WIDTH))
+    template(cell, sides=False)
+    w = cell.width
+    enclose = nm(rules.rule("pSD.c1"))
+    cell.add("Activ", 0, nm(rules.OUTER_P_ACTIV[0]), w, nm(rules.INNER_P_ACTIV[1]))
+    cell.add("pSD", -enclose, nm(rules.OUTER_P_PSD[0]), w + enclose, nm(rules.INNER_P_PSD[1]))
+    inset = nm(rules.rule("NW.e"))
+    cell.add("Activ", inset, nm(rules.INNER_N_ACTIV[0]), w - inset, nm(rules.OUTER_N_ACTIV[1]))
+
+    edge = nm(rules.EDGE_METAL_MARGIN)
+    cell.add("Metal1", edge, nm(rules.OUTER_P_ISLAND[0]), w - edge, nm(rules.OUTER_P_ISLAND[1]), "VSUB")
+    contacts(cell, edge, w - edge, rules.OUTER_P_ACTIV, nm(rules.rule("M1.c1")))
+    vias(cell, edge, w - edge, rules.VSUB_RAIL, rules.OUTER_P_ISLAND)
+    cell.add("Metal1", edge, nm(rules.OUTER_N_ISLAND[0]), w - edge, nm(rules.OUTER_N_ISLAND[1]), "VNW")
+    contacts(cell, inset, w - inset, rules.OUTER_N_ACTIV, nm(rules.rule("Cnt.c")))
+    vias(cell, edge, w - edge, rules.VNW_RAIL, rules.OUTER_N_ISLAND)
+
+    for net, column, rail in (("VSUB", rules.TAP_VSUB_COLUMN, rules.VSUB_RAIL),
+                              ("VNW", rules.TAP_VNW_COLUMN, rules.VNW_RAIL)):
+        stack(cell, net, nm(column), rail)
+    supply_pins(cell)
+    return cell
+
+
+def stack(cell, net, x, rail):
+    """Via2 and Via3 from a Metal2 rail up to a Metal4 pad centred on the rail."""
+    size = nm(rules.rule("Vn.a"))
+    enclose = nm(rules.rule("Mn.c"))
+    r0, r1 = nm(rail[0]), nm(rail[1])
+    y0 = (r0 + r1 - size) // 2
+    y0 -= y0 % 5
+    if y0 < r0 + enclose or y0 + size > r1 - enclose:
+        raise ValueError("via stack does not fit its rail")
+    half_w = nm(rules.STACK_LANDING[0]) // 2
+    half_h = nm(rules.STACK_LANDING[1]) // 2
+    cy = y0 + size // 2
+    for via in ("Via2", "Via3"):
+        cell.add(via, x - size // 2, y0, x + size // 2 + size % 2, y0 + size)
+    for metal in ("Metal3", "Metal4"):
+        cell.add(metal, x - half_w, cy - half_h, x + half_w, cy + half_h, net)
+    cell.add("Metal4.pin", x - half_w, cy - half_h, x + half_w, cy + half_h, net)
+    cell.labels.append(("Metal4.text", net, x, cy))
