@@ -39,8 +39,10 @@ def layout_source(cell, origin):
     lines.append("")
     lines.append("# boxes in nm: layer, x0, y0, x1, y1")
     lines.append("BOXES = [")
-    for shape in sorted(cell.shapes, key=lambda s: (list(rules.LAYERS).index(s.layer), s.box)):
-        lines.append(f"    ({shape.layer!r}, {', '.join(str(v) for v in shape.box)}),")
+    boxes = sorted({(shape.layer, shape.box) for shape in cell.shapes},
+                   key=lambda item: (list(rules.LAYERS).index(item[0]), item[1]))
+    for layer, box in boxes:
+        lines.append(f"    ({layer!r}, {', '.join(str(v) for v in box)}),")
     lines.append("]")
     lines.append("")
     lines.append("LABELS = [")

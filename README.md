@@ -1,0 +1,87 @@
+# odlet
+
+odlet generates logic cells for IHP SG13G2 in which every NMOS sits inside a p+ guard ring (ptap1) and every PMOS inside an n+ guard ring (ntap1). The rings are tied to their own Metal2 nets, VSUB and VNW, and never to the switching rails VSS and VDD, so that the logic of a particle monitor can sit beside charge amplifiers and PLLs without coupling its supply noise into their substrate. A cell starts as a transistor netlist rendered from a hand-written family template. A CP-SAT model places the fingers, the gate pads and the contacts and routes Metal1 on the grid, and the solution is written out as a klayout.db script (the layout source), which is committed and built into GDS. The library does not abut sg13g2_stdcell.
+
+## Template
+
+Cells sit on `odlet_site`, 0.48 um wide and 5.04 um tall (12 Metal1 tracks of 0.42 um). Rows are flipped in alternation, so the VSS rails and outer p+ bands are shared by the rows on either side of a VSS edge, and the VDD rails and outer n+ bands likewise. Heights are measured from the cell's VSS edge. Every number below is held once in `odlet/rules.py`.
+
+| Item | Layers | y (um) | Net |
+| --- | --- | --- | --- |
+| VSS rail | Metal1 | -0.15 to 0.15 | VSS |
+| outer p+ band | Activ in pSD (ptap1) | Activ 0.30 to 0.60, pSD 0.27 to 0.63 | VSUB |
+| outer p+ band islands | Cont, Metal1, Via1 | Metal1 0.33 to 0.63 | VSUB |
+| VSUB rail | Metal2 | 0.39 to 0.63 | VSUB |
+| NMOS row | Activ | 0.93 to 1.43 (fingers up to 0.50) | |
+| NMOS gate pads | GatPoly, Cont | 1.50 to 1.80 | |
+| inner p+ band | Activ in pSD (ptap1) | Activ 1.87 to 2.17, pSD 1.84 to 2.20 | VSUB |
+| NWell | NWell | 2.41 to the VDD edge | |
+| inner n+ band | Activ (ntap1) | 2.65 to 2.95 | VNW |
+| PMOS gate pads | GatPoly, Cont | 3.02 to 3.32 | |
+| PMOS row | Activ in pSD | Activ 3.39 to 4.11 (fingers up to 0.72), pSD 2.98 to 4.41 | |
+| outer n+ band | Activ (ntap1) | 4.44 to 4.74 | VNW |
+| outer n+ band islands | Cont, Metal1, Via1 | Metal1 4.41 to 4.71 | VNW |
+| VNW rail | Metal2 | 4.41 to 4.65 | VNW |
+| VDD rail | Metal1 | 4.89 to 5.19 | VDD |
+| ring sides | Activ, 0.30 wide, centred on each cell edge | p+ 0.30 to 2.17, n+ 2.65 to 4.74 | VSUB, VNW |
+
+The rails are 0.30 um wide and centred on the cell edges. The NWell starts at 2.41 um, which gives NW.f to the inner p+ band and NW.e to the inner n+ band, and runs to the VDD edge. The pSD of the p+ ring encloses its Activ by 0.03 um (pSD.c1), and the PMOS pSD runs from 2.98 to 4.41 um, 0.03 um clear of both n+ bands (pSD.d1). Device Activ starts 0.36 um inside each cell edge (Act.b and pSD.d from the ring side).
+
+A ring side is half drawn in each neighbour, so the rings close only when cells abut, and a cell alone is not DRC clean at its edges. The tap policy follows from this. Every row ends in `odlet_tap`, which closes both rings with solid tie Activ, and `odlet_tap` also stands in columns across the rows. Every cell carries its own ties as well: each outer band is contacted through Metal1 islands with Via1 to its Metal2 rail in every gap that no source strap needs. Tapless cells are not made, because multiple-cell upsets are tied to missing well contacts (Effects of Neutron-Induced Well Potential Perturbation for Multiple Cell Upset of Flip-Flops in 65 nm, Sections IV and V).
+
+Gate poly never crosses a band, so every input has separate NMOS and PMOS gates, each ending in a contacted pad in its row's pad strip. Each signal net is a vertical Metal1 column 0.22 um wide on a Metal2 track (x = 0.24 + 0.48 k um), joined to its pads and contacts by Metal1 jogs. A column covers at least one access point on Metal1 tracks 3 to 9 (y = 0.42 k um). Tracks 2 and 10 are never access points, because a Via1 landing there is closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands. Metal2 inside a cell carries only the VSUB and VNW rails. Signal Metal1 keeps 0.09 um from the left and right cell edges.
+
+`odlet_tap` is two sites wide. It carries via stacks from its VSUB and VNW rails to Metal4 pads 0.20 by 0.72 um, centred at x = 0.24 um (VSUB) and x = 0.72 um (VNW), so that block-level Metal4 straps can join the rails of every row.
+
+## Nets and pins
+
+| Pin | Direction | Layer | Use |
+| --- | --- | --- | --- |
+| VDD | inout | Metal1 rail | power |
+| VSS | inout | Metal1 rail | ground |
+| VNW | inout | Metal2 rail (Metal4 pad in odlet_tap) | n-well bias, tied to a quiet supply at block level |
+| VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
+| A | input | Metal1 | logic input |
+| Y | output | Metal1 | logic output |
+
+Every PMOS bulk is VNW and every NMOS bulk is VSUB. VSUB and VNW are never joined to VSS and VDD inside the library.
+
+VNW must never be more than 0.3 V below VDD, including during power-up and power-down, so VNW is powered first or together with VDD. Below that, the p+ source of every PMOS on VDD becomes a forward-biased junction into its n-well, which injects current into the substrate beside the analog blocks and can start latch-up.
+
+## Cells
+
+| Cell | Function | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| odlet_inv_1 | Y = !A | 1.92 by 5.04 | 9.68 | sg13g2_inv_1 | 5.44 |
+| odlet_tap | ring closure and tap column | 0.96 by 5.04 | 4.84 | none | |
+
+The areas are the figures `odlet_inv_1.area_um2` and `odlet_tap.area_um2` of `signoff run signoff/odlet.toml` in `make check`. odlet_inv_1 has an NMOS of 0.50 um and a PMOS of 0.72 um, which are 0.68 and 0.64 of sg13g2_inv_1's widths, because one finger must fit inside the rings. Its width of four sites is the least that the model allows, and CP-SAT proves that three sites have no solution.
+
+Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the Verilog model `NAME.v` and the abstract `NAME.lef`. The site is `lef/odlet_site.lef`. Liberty, Verilog delays and the remaining cells of the first release are listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine of this project's kind, from a clone:
+
+    make          # builds every committed cell into build/gds and build/lef
+    make check    # solves every cell again, runs the tests and signoff run
+
+One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen inv --drive 1`, which writes `cells/odlet_inv_1/`. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+
+## Tools
+
+The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2 and pytest) are pinned in `requirements.txt` and installed into `build/venv` by `make`. Python 3.11 must be on PATH as `python3.11`.
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| odlet/ | the Python package: rule table, families, folding, constraint model, geometry, layout source writer, LEF, command line |
+| odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
+| cells/NAME/ | committed views of each cell |
+| lef/odlet_site.lef | the site |
+| signoff/ | odlet.toml, odlet.limits.toml (a locked copy) and pending |
+| tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
+| doc/ | design_review.rst |
+
+GDS, extracted netlists and signoff's reports stay in `build/` and are never committed.
