@@ -2,9 +2,9 @@ PYTHON := build/venv/bin/python
 ODLET := $(PYTHON) -m odlet
 SIGNOFF := signoff
 
-.PHONY: all venv build resolve test check signoff clean
+.PHONY: all venv build extract char views resolve test check signoff clean
 
-all: build
+all: build extract char
 
 venv: build/venv/installed
 
@@ -18,6 +18,18 @@ build: venv
 	$(ODLET) build
 	$(ODLET) site build/site/odlet_site.lef
 
+# netlists with parasitics, as signoff simulates them
+extract: build
+	$(SIGNOFF) extract signoff/odlet.toml
+
+# liberty and verilog of every cell at both corners
+char: extract
+	$(ODLET) char --corner typ,slow
+
+# copy the characterised views over the committed ones
+views: char
+	for folder in build/char/odlet_*; do cp $$folder/* cells/$$(basename $$folder)/; done
+
 # every cell solved again from its template, for the rebuilt check
 resolve: venv
 	$(ODLET) gen inv --drive 1 --out build/cells
@@ -26,12 +38,12 @@ resolve: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: build resolve
+signoff: all resolve
 	$(SIGNOFF) run signoff/odlet.toml
 
-check: build resolve
+check: all resolve
 	$(MAKE) test
 	$(MAKE) signoff
 
 clean:
-	rm -rf build/gds build/lef build/site build/cells build/signoff build/extracted
+	rm -rf build/gds build/lef build/site build/cells build/signoff build/extracted build/char

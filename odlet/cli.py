@@ -56,7 +56,6 @@ def command_gen(args):
         return fail(str(error))
     folder = os.path.join(args.out, name)
     write(os.path.join(folder, f"{name}.sp"), text)
-    write(os.path.join(folder, f"{name}.v"), families.render(name, family, sizes, "v"))
     source = os.path.join(folder, f"{name}.py")
     write(source, writer.layout_source(cell, f"{family} {' '.join(f'{k}={v}' for k, v in sizes.items())}".strip()))
     with tempfile.TemporaryDirectory() as scratch:
@@ -92,6 +91,42 @@ def command_build(args):
     return 0
 
 
+def command_char(args):
+    from . import char, liberty
+    try:
+        corners = char.read_corners(args.limits, args.corner.split(","))
+    except char.CharError as error:
+        return fail(str(error))
+    names = args.cells or sorted(os.path.basename(os.path.dirname(p))
+                                 for p in glob.glob(os.path.join(args.views, "*", "*.py")))
+    if not names:
+        return fail(f"no cells under {args.views}")
+    jobs = []
+    for name in names:
+        netlist = os.path.join(args.extracted, f"{name}.spice")
+        for corner in corners:
+            jobs.append((name, corner, netlist, os.path.join(args.work, name, corner.name)))
+    workers = args.jobs or char.workers_available()
+    try:
+        results = char.run_all(jobs, workers)
+    except (char.CharError, ValueError) as error:
+        return fail(str(error))
+    for result in results:
+        folder = os.path.join(args.out, result.cell)
+        with open(os.path.join(args.views, result.cell, f"{result.cell}.lef")) as handle:
+            area = liberty.lef_area(handle.read())
+        netlist = f"build/extracted/{result.cell}.spice"
+        try:
+            text = liberty.library(result, area, netlist)
+        except liberty.LibertyError as error:
+            return fail(f"{result.cell} at {result.corner.name}: {error}")
+        write(os.path.join(folder, f"{result.cell}_{result.corner.name}.lib"), text)
+        if result.corner.name == "typ":
+            write(os.path.join(folder, f"{result.cell}.v"), liberty.verilog(result))
+        print(f"odlet: {result.cell} at {result.corner.name} in {result.seconds:.1f} s")
+    return 0
+
+
 def command_site(args):
     write(args.path, lef.site())
     return 0
@@ -114,6 +149,17 @@ def main(argv=None):
     build.add_argument("--cells", default="cells")
     build.add_argument("--out", default="build")
     build.set_defaults(handler=command_build)
+
+    characterise = sub.add_parser("char", help="characterise every committed cell from its extracted netlist")
+    characterise.add_argument("--corner", default="typ,slow")
+    characterise.add_argument("--cells", nargs="*")
+    characterise.add_argument("--views", default="cells")
+    characterise.add_argument("--extracted", default="build/extracted")
+    characterise.add_argument("--work", default="build/char/runs")
+    characterise.add_argument("--out", default="build/char")
+    characterise.add_argument("--limits", default="signoff/odlet.limits.toml")
+    characterise.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: the cores)")
+    characterise.set_defaults(handler=command_char)
 
     site = sub.add_parser("site", help="write the site LEF")
     site.add_argument("path")

@@ -1,6 +1,8 @@
 """Cell families: names, sizes and the hand-written templates they render."""
 
 import os
+import re
+from dataclasses import dataclass
 
 import jinja2
 
@@ -8,7 +10,8 @@ from . import rules, spice
 
 TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                 trim_blocks=True, lstrip_blocks=True)
 
 
 class FamilyError(ValueError):
@@ -44,3 +47,25 @@ def schematic(name, family, sizes):
     if name not in cells:
         raise FamilyError(f"template {family} did not define {name}")
     return text, cells[name]
+
+
+@dataclass
+class Description:
+    family: str
+    inputs: list
+    functions: dict       # output -> Liberty function
+
+
+FUNCTIONS = {
+    "inv": (["A"], {"Y": "!A"}),
+    "tap": ([], {}),
+}
+
+
+def describe(cell):
+    """Family, inputs and functions of a cell, from its name."""
+    match = re.fullmatch(r"odlet_([a-z]+?)(\d*)(?:_(\d+))?", cell)
+    if not match or match.group(1) not in FUNCTIONS:
+        raise FamilyError(f"no family for cell {cell}")
+    inputs, functions = FUNCTIONS[match.group(1)]
+    return Description(match.group(1), list(inputs), dict(functions))

@@ -22,10 +22,21 @@ class Mosfet:
 
 
 @dataclass
+class Passive:
+    name: str
+    nodes: tuple
+    value: float
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    passives: list = field(default_factory=list)
+
+    def capacitance(self, net):
+        return sum(p.value for p in self.passives if p.name[0] in "cC" and net in p.nodes)
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -94,6 +105,10 @@ def read_text(text):
                     raise SpiceError(f"{words[0]} has no {needed}")
                 device.size(needed)
             current.devices.append(device)
+        elif key[0] in "cr" and current is not None:
+            if len(words) < 4:
+                raise SpiceError(f"cannot read the line {line!r} in {current.name}")
+            current.passives.append(Passive(words[0], (words[1], words[2]), parse_value(words[3])))
         elif current is not None:
             raise SpiceError(f"cannot read the line {line!r} in {current.name}")
     if current is not None:
