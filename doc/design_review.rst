@@ -75,6 +75,42 @@ Second review of the plan
      - Folding refuses a width that no whole number of fingers within the limits can make, and names the nearest widths that can be built (0.50 and 0.60 um).
      - ``tests/test_folding.py`` at 0.51, 0.55 and 0.59 um, and 0.60 um folded into two fingers of 0.30 um.
 
+Review of the changed plan
+--------------------------
+
+The changes taken from the second review, the tap landings and the signal columns were reviewed again against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With one Metal1 jog at contact height from each terminal to its net column, a Y diffusion beyond a VSS source strap in odlet_nor4_1 or odlet_inv_4 cannot reach the column. The jog must clear the strap's contact by M1.b, which needs 0.64 um of row against 0.50 um.
+     - high
+     - Cells with parallel fingers get Metal1 risers from a contact to a horizontal track before the column, and an unsatisfiability case of odlet_nor4_1 without risers. Only odlet_inv_1 is built, which has one finger a row.
+     - ``project:cell:odlet_nor4_1`` and ``project:cell:odlet_inv_4``.
+   * - The vnw_lag figure depends on the input state (both PMOS junctions conduct with A low) and grows by about four orders from typ to slow.
+     - medium
+     - The bench runs both input states and takes the worse, at both corners, and its one limit (3 nA) is set by the slow corner, where 0.3 V gives 1.05 nA.
+     - The spec row vnw_lag_0v3 in ``signoff/odlet.toml``. The widest PMOS (odlet_psc) waits for ``project:cell:odlet_psc``.
+   * - The vnw_lag figure at VNW = 0 V is set by the model's junction current limit, and the vertical PNP that carries the injection into VSUB is not modelled.
+     - low
+     - The row stays a printed stretch row and says so. The binding row is the 0.3 V one, where the junction current is far below the limit.
+     - The spec row vnw_lag_full.
+   * - The noise bench compares odlet's VSUB current, which includes the wire capacitance of every net to the substrate, with the kit cell's NMOS bulk current, which has none.
+     - medium
+     - odlet's device bulks go on a 0 V source apart from VSUB in the bench copy, and the wire term is printed on its own.
+     - ``project:bench:noise``.
+   * - Splitting only the kit's NMOS bulks leaves the kit's PMOS drain junction charge inside its IDD while odlet's goes to VNW, which favours odlet at light load.
+     - low
+     - The kit's PMOS bulks also go on their own source at vdd, and channel currents are compared.
+     - ``project:bench:noise``.
+
+The review found the extraction of the routed block (two more core-minutes, 49 minutes on two cores in all), the folding limits and the tap landings sound. It noted that the Metal4 straps over the tap pads can be at most 0.27 um wide, because the two pad centres are 0.48 um apart.
+
 Found while building
 --------------------
 

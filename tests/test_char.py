@@ -1,0 +1,119 @@
+import os
+
+import pytest
+
+from odlet import char, cli, liberty
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "build", "extracted", "odlet_inv_1.spice")
+TYP = char.Corner("typ", "tt", 1.2, 25.0)
+
+
+def test_inverter_arc_is_negative_unate():
+    arcs = char.arcs_of(["A"], {"Y": "!A"})
+    assert [(a.pin, a.output, a.sense, a.side) for a in arcs] == [("A", "Y", "negative_unate", {})]
+
+
+def test_side_states_of_a_nand2():
+    arcs = char.arcs_of(["A", "B"], {"Y": "!(A&B)"})
+    assert {(a.pin, tuple(a.side.items())) for a in arcs} == {("A", (("B", 1),)), ("B", (("A", 1),))}
+
+
+@pytest.mark.parametrize("candidates", [[("one", 3.0), ("two", 5.0)], [("two", 5.0), ("one", 3.0)]])
+def test_slowest_side_state_in_either_order(candidates):
+    assert char.slowest(candidates)[0] == "two"
+
+
+@pytest.mark.parametrize("states", [[("!A", 22.7), ("A", 52.4)], [("A", 52.4), ("!A", 22.7)]])
+def test_worst_leakage_in_either_order(states):
+    assert char.worst_leakage(states) == ("A", 52.4)
+
+
+def test_picks_refuse_nothing_to_pick():
+    with pytest.raises(char.CharError):
+        char.slowest([])
+    with pytest.raises(char.CharError):
+        char.worst_leakage([])
+
+
+def deck_parts():
+    arcs = char.arcs_of(["A"], {"Y": "!A"})
+    ports = ["A", "Y", "VDD", "VNW", "VSS", "VSUB"]
+    return char.deck("odlet_inv_1", TYP, "x.spice", ports, ["A"], ["Y"], arcs, [0.0186], [0.001])
+
+
+def good_log():
+    _, copies, states = deck_parts()
+    lines = ["odlet: leak 0 1.9e-11", "odlet: leak 1 4.4e-11"]
+    lines.append("odlet: point 31p 0 1e-11 2e-11 1e-11 1e-11 1e-15 -1e-16 3e-15 -3e-15")
+    lines.append("odlet: done")
+    return "\n".join(lines), copies, states
+
+
+def test_parse_reads_a_complete_log():
+    log, copies, states = good_log()
+    leakage, points = char.parse(log, copies, states, [0.0186])
+    assert leakage == {0: 1.9e-11, 1: 4.4e-11}
+    assert points[(31.0, 0)][0] == 1e-11
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("odlet: point 31p 0 1e-11", "odlet: point 31p 0 "),      # failed measure
+    lambda log: log.replace("odlet: leak 1 4.4e-11\n", ""),                           # a state missing
+    lambda log: log.replace("odlet: done", ""),                                       # stopped early
+    lambda log: "Error: measure  delay_in_rise_0  (TRIG) : out of interval\n" + log,
+    lambda log: log + "\n meas tran slew_in_rise_0 trig v(out0) val=0.24 fall=1 failed!",
+    lambda log: log.replace("2e-11", "2e-1x"),
+])
+def test_parse_refuses_a_damaged_log(damage):
+    log, copies, states = good_log()
+    with pytest.raises(char.CharError):
+        char.parse(damage(log), copies, states, [0.0186])
+
+
+def test_missing_netlist_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "char"
+    code = cli.main(["char", "--cells", "odlet_inv_1", "--corner", "typ", "--views", os.path.join(ROOT, "cells"),
+                     "--extracted", str(tmp_path / "none"), "--work", str(tmp_path / "runs"), "--out", str(out),
+                     "--limits", os.path.join(ROOT, "signoff", "odlet.limits.toml")])
+    assert code != 0
+    assert not out.exists()
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(char.CharError, match="no corner fast"):
+        char.read_corners(os.path.join(ROOT, "signoff", "odlet.limits.toml"), ["fast"])
+
+
+def damaged_netlist(tmp_path, old, new):
+    with open(NETLIST) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "odlet_inv_1.spice"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def test_ngspice_error_fails(tmp_path):
+    netlist = damaged_netlist(tmp_path, "sg13_lv_nmos", "sg13_lv_nmos_none")
+    with pytest.raises(char.CharError):
+        char.characterise("odlet_inv_1", TYP, netlist, str(tmp_path / "run"), [0.0186], [0.001])
+
+
+def test_output_that_never_switches_fails(tmp_path):
+    # the pull-down drives a floating node, so Y never falls and a measure fails
+    netlist = damaged_netlist(tmp_path, "X1 Y A VSS VSUB", "X1 n1 A VSS VSUB")
+    with pytest.raises(char.CharError):
+        char.characterise("odlet_inv_1", TYP, netlist, str(tmp_path / "run"), [0.0186], [0.001])
+
+
+def test_writer_refuses_an_empty_row():
+    rows = [[0.1] * 7 for _ in range(7)]
+    rows[3] = []
+    with pytest.raises(liberty.LibertyError, match="row"):
+        liberty.table_text(rows)
+
+
+def test_writer_refuses_a_missing_row():
+    with pytest.raises(liberty.LibertyError, match="rows"):
+        liberty.table_text([[0.1] * 7 for _ in range(6)])

@@ -57,14 +57,48 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 
 The areas are the figures `odlet_inv_1.area_um2` and `odlet_tap.area_um2` of `signoff run signoff/odlet.toml` in `make check`. odlet_inv_1 has an NMOS of 0.50 um and a PMOS of 0.72 um, which are 0.68 and 0.64 of sg13g2_inv_1's widths, because one finger must fit inside the rings. Its width of four sites is the least that the model allows, and CP-SAT proves that three sites have no solution.
 
-Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the Verilog model `NAME.v` and the abstract `NAME.lef`. The site is `lef/odlet_site.lef`. Liberty, Verilog delays and the remaining cells of the first release are listed in `signoff/pending`.
+Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. The remaining cells of the first release are listed in `signoff/pending`.
+
+## Characterisation
+
+Every cell is characterised in ngspice on the netlist that `signoff extract` writes (`build/extracted/NAME.spice`), with the kit's models at each corner of `signoff/odlet.limits.toml`. VNW is held at VDD and VSUB at 0 V.
+
+| Corner | Process | VDD (V) | Temperature (C) |
+| --- | --- | --- | --- |
+| typ | tt | 1.20 | 25 |
+| slow | ss | 1.08 | 125 |
+
+The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. One ngspice process runs one cell at one corner, with one thread, and loops over the seven slews inside the deck, so the models load once. The seven loads of a table row are seven copies of the cell driven by the same ramp in one transient, each with its own supply and input ammeters. The processes run in parallel up to the cores that the process may use.
+
+| Figure | Definition |
+| --- | --- |
+| cell_rise, cell_fall | input at 50% to output at 50% |
+| rise_transition, fall_transition | output from 20% to 80% |
+| rise_power, fall_power | VDD charge over 19.5 ns after the input edge, times VDD, less leakage and, for a rising output, the load's C VDD^2 (pJ) |
+| capacitance | input charge over the swing at the fastest slew, the mean over the seven loads |
+| leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state |
+
+A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
+
+odlet_inv_1 beside sg13g2_inv_1 at typ, 18.6 ps input slew and 23.4 fF load, from the committed `odlet_inv_1_typ.lib` (written by `make char`) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`:
+
+| Figure | odlet_inv_1 | sg13g2_inv_1 | Ratio |
+| --- | --- | --- | --- |
+| cell_rise (ps) | 120.6 | 84.9 | 1.42 |
+| cell_fall (ps) | 96.9 | 72.1 | 1.34 |
+| rise_transition (ps) | 154.1 | 100.9 | 1.53 |
+| fall_transition (ps) | 113.8 | 75.1 | 1.52 |
+| A capacitance (fF) | 2.57 | 2.87 | 0.89 |
+| worst leakage (pW) | 52.4 | 82.5 | 0.63 |
+
+The delays follow the narrower devices (0.68 and 0.64 of the kit's widths).
 
 ## Use
 
 On a fresh machine of this project's kind, from a clone:
 
-    make          # builds every committed cell into build/gds and build/lef
-    make check    # solves every cell again, runs the tests and signoff run
+    make          # builds, extracts and characterises every committed cell into build/
+    make check    # also solves every cell again, runs the tests and signoff run
 
 One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen inv --drive 1`, which writes `cells/odlet_inv_1/`. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
