@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 ODLET := $(PYTHON) -m odlet
 SIGNOFF := signoff
 
-.PHONY: all venv build extract char views resolve test check signoff clean
+.PHONY: all venv build extract char views resolve test check signoff clean bench-char budget
 
 all: build extract char
 
@@ -44,6 +44,14 @@ signoff: all resolve
 check: all resolve
 	$(MAKE) test
 	$(MAKE) signoff
+
+# looped against one ngspice run per table point
+bench-char: extract
+	$(PYTHON) benches/char_speed.py
+
+# seconds of each stage of check, from a clean build
+budget: venv
+	$(PYTHON) benches/budget.py --make "$(MAKE)"
 
 clean:
 	rm -rf build/gds build/lef build/site build/cells build/signoff build/extracted build/char

@@ -3,6 +3,7 @@
 import argparse
 import glob
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -55,13 +56,20 @@ def command_gen(args):
     except (FoldError, families.FamilyError, rows.RowError, model.ModelError, ValueError) as error:
         return fail(str(error))
     folder = os.path.join(args.out, name)
-    write(os.path.join(folder, f"{name}.sp"), text)
-    source = os.path.join(folder, f"{name}.py")
-    write(source, writer.layout_source(cell, f"{family} {' '.join(f'{k}={v}' for k, v in sizes.items())}".strip()))
     with tempfile.TemporaryDirectory() as scratch:
+        staged = os.path.join(scratch, name)
+        write(os.path.join(staged, f"{name}.sp"), text)
+        source = os.path.join(staged, f"{name}.py")
+        write(source, writer.layout_source(cell, f"{family} {' '.join(f'{k}={v}' for k, v in sizes.items())}".strip()))
         gds = os.path.join(scratch, f"{name}.gds")
-        build_gds(source, gds)
-        write(os.path.join(folder, f"{name}.lef"), lef.library(gds, name, f"{name}.py"))
+        try:
+            build_gds(source, gds)
+            write(os.path.join(staged, f"{name}.lef"), lef.library(gds, name, f"{name}.py"))
+        except (RuntimeError, lef.LefError) as error:
+            return fail(str(error))
+        os.makedirs(folder, exist_ok=True)
+        for view in sorted(os.listdir(staged)):
+            shutil.copy(os.path.join(staged, view), os.path.join(folder, view))
     if solution is not None:
         report(solution)
     print(f"odlet: wrote {folder}")

@@ -164,7 +164,7 @@ def logic_cell(solution, cell_model):
     # routes
     metal = []
     for rect in solution.rects:
-        if rect.layer == "Metal1":
+        if rect.layer == "Metal1" and not rect.role.startswith("island"):
             shape = Shape("Metal1", (rect.left * step, rect.y0 * step, rect.right * step, rect.y1 * step), rect.net)
             metal.append(shape)
             cell.shapes.append(shape)

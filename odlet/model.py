@@ -193,6 +193,16 @@ class CellModel:
                 model.AddMaxEquality(right, [rect.right, centre + COLUMN_HALF])
                 rects.append(Rect("Metal1", net, j0, j1, left, right, f"jog.{net}.{index}"))
 
+        # one contacted island on each outer band at least
+        area = round(rules.rule("M1.d") / rules.GRID_UM ** 2)
+        height = g(rules.OUTER_P_ISLAND[1]) - g(rules.OUTER_P_ISLAND[0])
+        least = max(-(-area // height), R["V1.a"] + 2 * R["V1.c1"])
+        for net, band in (("VSUB", rules.OUTER_P_ISLAND), ("VNW", rules.OUTER_N_ISLAND)):
+            left = var(f"island.{net}.l", edge, width - edge)
+            right = var(f"island.{net}.r", edge, width - edge)
+            model.Add(right - left >= least)
+            rects.append(Rect("Metal1", net, g(band[0]), g(band[1]), left, right, f"island.{net}"))
+
         # signal metal keeps clear of the cell edges
         for rect in rects:
             if rect.layer == "Metal1" and rect.net not in rules.NETS:
@@ -204,9 +214,10 @@ class CellModel:
 
         self.spacing(model, rects)
 
-        # shortest Metal1
+        # shortest Metal1, then everything packed to the left so that ties break the same way
         length = sum(r.right - r.left for r in rects if r.layer == "Metal1" and r.role.startswith("jog"))
-        model.Minimize(length)
+        packing = sum(v for name, v in variables.items() if not name.startswith(("jog.", "island.")))
+        model.Minimize(length * 100 * width + packing)
         return model, variables, rects, tracks, width
 
     def spacing(self, model, rects):

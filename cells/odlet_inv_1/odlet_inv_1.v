@@ -8,6 +8,6 @@ module odlet_inv_1 (A, Y, VDD, VNW, VSS, VSUB);
   not (Y, A);
 
   specify
-    (A => Y) = (0.120632, 0.0969127);
+    (A => Y) = (0.120488, 0.096766);
   endspecify
 endmodule

@@ -1,0 +1,113 @@
+import os
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from odlet import char, families
+from odlet.families import ENVIRONMENT
+
+CELLS = os.path.join(ROOT, "cells")
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+LIMITS = os.path.join(ROOT, "signoff", "odlet.limits.toml")
+WORK = os.path.join(ROOT, "build", "bench")
+CORNERS = ["typ", "slow"]
+
+# naive reference sample
+REFERENCE_CELL = "odlet_inv_1"
+REFERENCE_CORNER = "typ"
+SAMPLE_SLEWS = [char.SLEWS_NS[0], char.SLEWS_NS[3], char.SLEWS_NS[6]]
+SAMPLE_LOADS = [char.LOADS_PF[0], char.LOADS_PF[3], char.LOADS_PF[6]]
+
+
+def point_deck(cell, corner, netlist, slew, load):
+    """One table point with a single copy of the cell, as a deck of its own."""
+    family = families.describe(cell)
+    ports = char.netlist_ports(netlist, cell)
+    arcs = char.arcs_of(family.inputs, family.functions)
+    _, copies, _ = char.deck(cell, corner, netlist, ports, family.inputs, list(family.functions),
+                             arcs, [slew], [load])
+    ramp = f"{char.ramp_key(slew):g}p"
+    fall_at = char.RISE_AT_NS + char.EDGE_GAP_NS
+    text = ENVIRONMENT.get_template("char.sp.j2").render(
+        cell=cell, corner=corner, section=char.SECTIONS[corner.process], netlist=netlist,
+        copies=copies, states=[], ramps=ramp, half=f"{char.DELAY_AT * corner.vdd:.6g}",
+        rise_at=f"{char.RISE_AT_NS:g}", fall_at=f"{fall_at:g}",
+        rise_end=f"{fall_at - 0.5:g}", fall_end=f"{fall_at + char.EDGE_GAP_NS - 0.5:g}",
+        stop=f"{fall_at + char.EDGE_GAP_NS:g}", max_step=char.MAX_STEP_PS)
+
+    # Take out the slew loop and the leakage op. A reset parses the deck and the
+    # models again, which a run of one point never needs.
+    drop = {"op", f"foreach ramp {ramp}", "alterparam ramp = $ramp", "reset", "end"}
+    lines = text.splitlines()
+    kept = [line for line in lines if line.strip() not in drop]
+    if len(kept) != len(lines) - len(drop) or ".param ramp=100p" not in text:
+        raise char.CharError("char.sp.j2 no longer has the slew loop that the naive deck takes out")
+    text = "\n".join(kept).replace(".param ramp=100p", f".param ramp={ramp}").replace("$ramp", ramp)
+    return text + "\n", copies
+
+
+def time_cells(corners):
+    rows = []
+    for cell in sorted(os.listdir(CELLS)):
+        if not os.path.isdir(os.path.join(CELLS, cell)):
+            continue
+        netlist = os.path.join(EXTRACTED, f"{cell}.spice")
+        if not os.path.exists(netlist):
+            rows.append((cell, "", None, "no extracted netlist, not timed"))
+            continue
+        note = "" if families.describe(cell).inputs else "no inputs, no ngspice run"
+        for corner in corners:
+            folder = os.path.join(WORK, "char", cell, corner.name)
+            start = time.perf_counter()
+            char.characterise(cell, corner, netlist, folder)
+            rows.append((cell, corner.name, time.perf_counter() - start, note))
+    return rows
+
+
+def time_sample(corner):
+    netlist = os.path.join(EXTRACTED, f"{REFERENCE_CELL}.spice")
+    total = 0.0
+    for slew in SAMPLE_SLEWS:
+        for load in SAMPLE_LOADS:
+            folder = os.path.join(WORK, "naive", f"{char.ramp_key(slew):g}p_{load:g}p")
+            start = time.perf_counter()
+            text, copies = point_deck(REFERENCE_CELL, corner, netlist, slew, load)
+            log = char.run_deck(folder, text, 1)
+            char.parse(log, copies, [], [slew])
+            total += time.perf_counter() - start
+    return total
+
+
+def main():
+    try:
+        corners = char.read_corners(LIMITS, CORNERS)
+        rows = time_cells(corners)
+        timed = {(cell, corner): seconds for cell, corner, seconds, _ in rows}
+        looped = timed.get((REFERENCE_CELL, REFERENCE_CORNER))
+        if looped is None:
+            raise char.CharError(f"{REFERENCE_CELL} was not characterised at {REFERENCE_CORNER}")
+        reference = next(corner for corner in corners if corner.name == REFERENCE_CORNER)
+        sample = time_sample(reference)
+    except (char.CharError, families.FamilyError) as error:
+        print(f"char_speed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'cell':<14} {'corner':<7} {'seconds':>8}")
+    for cell, corner, seconds, note in rows:
+        figure = "" if seconds is None else f"{seconds:.2f}"
+        print(f"{cell:<14} {corner:<7} {figure:>8}  {note}".rstrip())
+
+    count = len(SAMPLE_SLEWS) * len(SAMPLE_LOADS)
+    points = len(char.SLEWS_NS) * len(char.LOADS_PF)
+    naive = sample / count * points
+    print()
+    print(f"naive {REFERENCE_CELL} at {REFERENCE_CORNER}: {count} points in {sample:.2f} s, "
+          f"{naive:.2f} s for all {points} points (scaled from the {count})")
+    print(f"ratio naive over looped: {naive / looped:.1f} (from the scaled naive figure)")
+    return 0
+
+if __name__ == "__main__":
+    sys.exit(main())
