@@ -42,8 +42,8 @@ signoff: all resolve
 	$(SIGNOFF) run signoff/odlet.toml
 
 check: all resolve
-	$(MAKE) test
-	$(MAKE) signoff
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/odlet.toml
 
 # looped against one ngspice run per table point
 bench-char: extract

@@ -25,7 +25,7 @@ Review of the plan
    * - On two cores the solving, the kit's DRC, benches run twice and a fault that re-solves every cell pass 60 minutes.
      - high
      - Budgets are counted in core-minutes, benches run once through signoff, and the loose_constraint fault re-solves only the cell it binds.
-     - ``project:budget:make``. ``make check`` took 47 s on eight cores for the two cells built so far.
+     - ``make budget``, which times each stage of ``make check``. With two cells the stages took 85 s in all on two cores (README, Budget).
    * - A pin that reaches only Metal1 track 2 or 10 puts its Via1 landing closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands.
      - medium
      - Access points are tracks 3 to 9 only, in the rule table, the model and the pin labels.

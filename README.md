@@ -102,6 +102,22 @@ On a fresh machine of this project's kind, from a clone:
 
 One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen inv --drive 1`, which writes `cells/odlet_inv_1/`. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
+## Budget
+
+CI must end within 60 minutes on a machine of two cores. `make budget` runs `make clean` and then each stage of `make check` on its own, and prints its time. `make bench-char` prints the characterisation time of every cell and corner and the ratio against one plain ngspice run for each table point, both measured in the same session.
+
+| Stage | Seconds on two cores |
+| --- | --- |
+| build (GDS and LEF) | 3.8 |
+| extract | 2.2 |
+| char (two corners, one worker each) | 18.9 |
+| resolve | 3.8 |
+| test | 5.5 |
+| signoff | 50.9 |
+| all | 85.1 |
+
+The times come from one run of `taskset -c 0,1 make budget` on a clone of the commit that added the islands to the model, with two cells. In the same session `make bench-char` took 14.8 s (typ) and 16.2 s (slow) for odlet_inv_1, and one ngspice run for each table point would take 1.9 times as long (scaled from nine of the 49 points).
+
 ## Tools
 
 The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2 and pytest) are pinned in `requirements.txt` and installed into `build/venv` by `make`. Python 3.11 must be on PATH as `python3.11`.
