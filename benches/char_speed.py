@@ -7,7 +7,6 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from odlet import char, families
-from odlet.families import ENVIRONMENT
 
 CELLS = os.path.join(ROOT, "cells")
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
@@ -30,13 +29,7 @@ def point_deck(cell, corner, netlist, slew, load):
     _, copies, _ = char.deck(cell, corner, netlist, ports, family.inputs, list(family.functions),
                              arcs, [slew], [load])
     ramp = f"{char.ramp_key(slew):g}p"
-    fall_at = char.RISE_AT_NS + char.EDGE_GAP_NS
-    text = ENVIRONMENT.get_template("char.sp.j2").render(
-        cell=cell, corner=corner, section=char.SECTIONS[corner.process], netlist=netlist,
-        copies=copies, states=[], ramps=ramp, half=f"{char.DELAY_AT * corner.vdd:.6g}",
-        rise_at=f"{char.RISE_AT_NS:g}", fall_at=f"{fall_at:g}",
-        rise_end=f"{fall_at - 0.5:g}", fall_end=f"{fall_at + char.EDGE_GAP_NS - 0.5:g}",
-        stop=f"{fall_at + char.EDGE_GAP_NS:g}", max_step=char.MAX_STEP_PS)
+    text = char.render_deck(cell, corner, netlist, copies, [], [slew])
 
     # Take out the slew loop and the leakage op. A reset parses the deck and the
     # models again, which a run of one point never needs.

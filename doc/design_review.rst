@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any layout was drawn, and later changes to it were reviewed the same way. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its line in ``signoff/pending``.
+The plan was checked against the specification by reviewers who saw only those two documents (Design review of the architecture), and later changes to it went to a reviewer who saw only the specification, the plan and the list of changes. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its line in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -78,7 +78,7 @@ Second review of the plan
 Review of the changed plan
 --------------------------
 
-The changes taken from the second review, the tap landings and the signal columns were reviewed again against the specification alone.
+The changes taken from the second review, the tap landings and the signal columns went to one more reviewer, who saw only the specification, the plan and the list of changes.
 
 .. list-table::
    :header-rows: 1

@@ -170,15 +170,19 @@ def deck(cell, corner, netlist, ports, inputs, outputs, arcs, slews=SLEWS_NS, lo
                        "current": " + ".join([f"i(vleak{index})", f"i(vleaknw{index})"] +
                                              [f"i(vleakin{index}_{pin})" for pin, value in zip(inputs, values) if value]),
                        "nodes": node_map(ports, inputs, outputs, None, side, index, leak=True)})
+    text = render_deck(cell, corner, netlist, copies, states, slews)
+    return text, copies, states
+
+
+def render_deck(cell, corner, netlist, copies, states, slews):
     fall_at = RISE_AT_NS + EDGE_GAP_NS
     ramps = " ".join(f"{ramp_key(slew):g}p" for slew in slews)
-    text = ENVIRONMENT.get_template("char.sp.j2").render(
+    return ENVIRONMENT.get_template("char.sp.j2").render(
         cell=cell, corner=corner, section=SECTIONS[corner.process], netlist=netlist,
         copies=copies, states=states, ramps=ramps, half=f"{DELAY_AT * corner.vdd:.6g}",
         rise_at=f"{RISE_AT_NS:g}", fall_at=f"{fall_at:g}",
         rise_end=f"{fall_at - 0.5:g}", fall_end=f"{fall_at + EDGE_GAP_NS - 0.5:g}",
         stop=f"{fall_at + EDGE_GAP_NS:g}", max_step=MAX_STEP_PS)
-    return text, copies, states
 
 
 def ramp_key(slew_ns):
