@@ -68,7 +68,7 @@ def time_sample(corner):
             folder = os.path.join(WORK, "naive", f"{char.ramp_key(slew):g}p_{load:g}p")
             start = time.perf_counter()
             text, copies = point_deck(REFERENCE_CELL, corner, netlist, slew, load)
-            log = char.run_deck(folder, text, 1)
+            log = char.run_deck(folder, text)
             char.parse(log, copies, [], [slew])
             total += time.perf_counter() - start
     return total

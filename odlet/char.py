@@ -1,7 +1,6 @@
 """Characterisation of extracted cells in ngspice, one process per cell and corner."""
 
 import itertools
-import math
 import os
 import re
 import shutil
@@ -224,7 +223,7 @@ def parse(log, copies, states, slews):
     return leakage, points
 
 
-def run_deck(folder, text, timeout_points):
+def run_deck(folder, text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "char.sp"), "w") as handle:
         handle.write(text)
@@ -257,7 +256,7 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     arcs = arcs_of(family.inputs, family.functions)
     text, copies, states = deck(cell, corner, os.path.abspath(netlist), ports, family.inputs,
                                 list(family.functions), arcs, slews, loads)
-    log = run_deck(folder, text, len(slews))
+    log = run_deck(folder, text)
     leakage, points = parse(log, copies, states, slews)
 
     tables = []

@@ -144,30 +144,24 @@ def logic_cell(solution, cell_model):
                     right = values[f"{kind}.{last}.act_right"]
                     cell.add("Activ", left * step, ay0 * step, right * step, ay1 * step)
             else:
-                length = round(item.length / rules.GRID_UM) * step
                 pad = Y["nmos_pad"] if nmos else Y["pmos_pad"]
                 centre = values[f"{kind}.{index}.pad"] * step
-                half = 150
-                cell.add("GatPoly", centre - half, pad[0] * step, centre + half, pad[1] * step, item.net)
-                ay0, ay1 = cell_model.activ_y(nmos, round(item.width / rules.GRID_UM))
-                if nmos:
-                    cell.add("GatPoly", x, (ay0 - R["Gat.c"]) * step, x + length, pad[0] * step, item.net)
-                else:
-                    cell.add("GatPoly", x, pad[1] * step, x + length, (ay1 + R["Gat.c"]) * step, item.net)
                 cy = (pad[0] + pad[1]) * step // 2
                 size = R["Cnt.a"] * step
                 cell.add("Cont", centre - size // 2, cy - size // 2, centre + size // 2, cy + size // 2)
         if not nmos:
-            enclose = nm(rules.rule("pSD.c1")) + nm(rules.SIDE_WIDTH) // 2
-            cell.add("pSD", enclose, nm(rules.PMOS_PSD[0]), w - enclose, nm(rules.PMOS_PSD[1]))
+            inset = nm(rules.SIDE_WIDTH) // 2 + nm(rules.rule("pSD.d1"))
+            cell.add("pSD", inset, nm(rules.PMOS_PSD[0]), w - inset, nm(rules.PMOS_PSD[1]))
 
-    # routes
+    # gates, pads and routes as solved
     metal = []
     for rect in solution.rects:
-        if rect.layer == "Metal1" and not rect.role.startswith("island"):
-            shape = Shape("Metal1", (rect.left * step, rect.y0 * step, rect.right * step, rect.y1 * step), rect.net)
+        if rect.role.startswith("island"):
+            continue
+        shape = Shape(rect.layer, (rect.left * step, rect.y0 * step, rect.right * step, rect.y1 * step), rect.net)
+        cell.shapes.append(shape)
+        if rect.layer == "Metal1":
             metal.append(shape)
-            cell.shapes.append(shape)
 
     # band islands
     edge = nm(rules.EDGE_METAL_MARGIN)

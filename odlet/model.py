@@ -116,18 +116,14 @@ class CellModel:
         for kind, items in self.rows.items():
             nmos = kind == "nmos"
             previous = None
-            active_left = None
-            diff_start = None
             for index, item in enumerate(items):
                 x = var(f"{kind}.{index}.x", 0, width)
-                item_x = x
                 if item.kind == "diff":
                     if item.new_island:
                         active_left = var(f"{kind}.{index}.act", margin, width)
                         if previous is not None:
                             model.Add(active_left >= variables[f"{kind}.{index - 1}.act_right"] + R["Act.b"])
                         model.Add(x >= active_left + R["Cnt.c"])
-                        diff_start = index
                     else:
                         model.Add(x >= previous + g(items[index - 1].length) + R["Cnt.f"])
                     is_last = index + 1 == len(items) or items[index + 1].new_island
@@ -151,7 +147,7 @@ class CellModel:
                 else:
                     model.Add(x >= previous + R["Cnt.a"] + R["Cnt.f"])
                     pad_centre = var(f"{kind}.{index}.pad", 0, width)
-                    half = g(0.30) // 2
+                    half = g(rules.PAD_SIZE) // 2
                     model.Add(pad_centre - half <= x)
                     model.Add(pad_centre + half >= x + g(item.length))
                     pad = Y["nmos_pad"] if nmos else Y["pmos_pad"]
@@ -170,7 +166,7 @@ class CellModel:
                               pad_centre + R["Cnt.a"] // 2 + R["M1.c1"], f"{kind}.{index}.padm1")
                     rects.append(m1)
                     terminals.setdefault(item.net, []).append((m1, m1.y0, m1.y1))
-                previous = item_x
+                previous = x
 
         # net columns on Metal2 tracks, with a jog from each terminal
         tracks = {}

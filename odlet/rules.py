@@ -102,6 +102,7 @@ EDGE_METAL_MARGIN = 0.09              # signal Metal1 from the cell edge, half o
 MIN_FINGER = 0.30                     # Cnt.a plus two Cnt.c
 MAX_FINGER = {"nmos": 0.50, "pmos": 0.72}
 GATE_LENGTH = 0.13
+PAD_SIZE = 0.30                       # GatPoly pad: Cnt.a plus two Cnt.d
 
 # cells wider than this contact each inner band through islands
 INNER_CONTACT_SITES = 16
