@@ -63,15 +63,17 @@ def library(result, area, netlist):
 
 # specify delays are the typ table's at the fastest slew and the second load
 SPECIFY_POINT = (0, 1)
+# Round specify delays to 1 ps, so that a last-digit change of ngspice on another
+# host does not change the committed model.
+SPECIFY_DIGITS = 3
 
 
 def verilog(result):
     description = families.describe(result.cell)
     delays = []
-    if result is not None:
-        row, column = SPECIFY_POINT
-        for tables in result.arcs:
-            delays.append({"pin": tables.arc.pin, "output": tables.arc.output,
-                           "rise": number(tables.cell_rise[row][column]),
-                           "fall": number(tables.cell_fall[row][column])})
+    row, column = SPECIFY_POINT
+    for tables in result.arcs:
+        delays.append({"pin": tables.arc.pin, "output": tables.arc.output,
+                       "rise": f"{tables.cell_rise[row][column]:.{SPECIFY_DIGITS}f}",
+                       "fall": f"{tables.cell_fall[row][column]:.{SPECIFY_DIGITS}f}"})
     return ENVIRONMENT.get_template(f"{description.family}.v.j2").render(name=result.cell, delays=delays)
