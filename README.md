@@ -78,7 +78,7 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 | capacitance | input charge over the swing at the fastest slew, the mean over the seven loads |
 | leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state |
 
-A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
+A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
 odlet_inv_1 beside sg13g2_inv_1 at typ, 18.6 ps input slew and 23.4 fF load, from the committed `odlet_inv_1_typ.lib` (written by `make char`) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`:
 
