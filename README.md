@@ -84,11 +84,11 @@ odlet_inv_1 beside sg13g2_inv_1 at typ, 18.6 ps input slew and 23.4 fF load, fro
 
 | Figure | odlet_inv_1 | sg13g2_inv_1 | Ratio |
 | --- | --- | --- | --- |
-| cell_rise (ps) | 120.6 | 84.9 | 1.42 |
-| cell_fall (ps) | 96.9 | 72.1 | 1.34 |
-| rise_transition (ps) | 154.1 | 100.9 | 1.53 |
-| fall_transition (ps) | 113.8 | 75.1 | 1.52 |
-| A capacitance (fF) | 2.57 | 2.87 | 0.89 |
+| cell_rise (ps) | 120.5 | 84.9 | 1.42 |
+| cell_fall (ps) | 96.8 | 72.1 | 1.34 |
+| rise_transition (ps) | 153.9 | 100.9 | 1.53 |
+| fall_transition (ps) | 113.7 | 75.1 | 1.51 |
+| A capacitance (fF) | 2.56 | 2.87 | 0.89 |
 | worst leakage (pW) | 52.4 | 82.5 | 0.63 |
 
 The delays follow the narrower devices (0.68 and 0.64 of the kit's widths).
