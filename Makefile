@@ -1,6 +1,8 @@
 PYTHON := build/venv/bin/python
 ODLET := $(PYTHON) -m odlet
 SIGNOFF := signoff
+TESTS = $(PYTHON) -m pytest -q tests
+SIGNOFF_RUN = $(SIGNOFF) run signoff/odlet.toml
 
 .PHONY: all venv build extract char views resolve test check signoff clean bench-char budget
 
@@ -36,14 +38,14 @@ resolve: venv
 	$(ODLET) gen tap --out build/cells
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(TESTS)
 
 signoff: all resolve
-	$(SIGNOFF) run signoff/odlet.toml
+	$(SIGNOFF_RUN)
 
 check: all resolve
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/odlet.toml
+	$(TESTS)
+	$(SIGNOFF_RUN)
 
 # looped against one ngspice run per table point
 bench-char: extract

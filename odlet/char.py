@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import families
+from . import families, spice
 from .families import ENVIRONMENT
 
 # the kit's index points
@@ -22,7 +22,6 @@ RISE_AT_NS = 1.0
 EDGE_GAP_NS = 20.0
 MAX_STEP_PS = 10
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-SUPPLIES = ("VDD", "VNW", "VSS", "VSUB")
 
 
 class CharError(RuntimeError):
@@ -156,7 +155,7 @@ def deck(cell, corner, netlist, ports, inputs, outputs, arcs, slews=SLEWS_NS, lo
             low, high = SLEW_LOW * corner.vdd, SLEW_HIGH * corner.vdd
             copies.append({
                 "index": index, "arc": arc_index, "load": load,
-                "nodes": node_map(ports, inputs, outputs, arc.pin, arc.side, index) if arc.output in outputs else "",
+                "nodes": node_map(ports, inputs, outputs, arc.pin, arc.side, index),
                 "after_rise": after_rise, "after_fall": after_fall,
                 "first_rise": f"{low if rising else high:.6g}", "second_rise": f"{high if rising else low:.6g}",
                 "first_fall": f"{high if rising else low:.6g}", "second_fall": f"{low if rising else high:.6g}",
@@ -194,9 +193,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def parse(log, copies, states, slews):
     """Read the echoed figures; a missing or unreadable one fails the run."""
-    if re.search(r"^\s*(Error|.*failed!)", log, re.MULTILINE | re.IGNORECASE):
-        first = next(line for line in log.splitlines() if re.search(r"error|failed!", line, re.IGNORECASE))
-        raise CharError(f"ngspice reported: {first.strip()}")
+    complaint = re.search(r"^\s*(Error.*|.*failed!)$", log, re.MULTILINE | re.IGNORECASE)
+    if complaint:
+        raise CharError(f"ngspice reported: {complaint.group(0).strip()}")
     if "odlet: done" not in log:
         raise CharError("ngspice stopped before the last table point")
     leakage = {}
@@ -206,9 +205,9 @@ def parse(log, copies, states, slews):
             continue
         words = line.split()[1:]
         if words[0] == "leak":
-            if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
+            if len(words) != 4 or not all(re.fullmatch(NUMBER, w) for w in words[2:]):
                 raise CharError(f"unreadable leakage line: {line}")
-            leakage[int(words[1])] = float(words[2])
+            leakage[int(words[1])] = (float(words[2]), float(words[3]))
         elif words[0] == "point":
             if len(words) != 11 or not all(re.fullmatch(NUMBER, w) for w in words[3:]):
                 raise CharError(f"unreadable measure line: {line}")
@@ -264,6 +263,11 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         mine = [c for c in copies if c["arc"] == arc_index]
         table = ArcTables(arc)
         rising = arc.sense == "positive_unate"
+
+        # only VDD's leakage comes off the VDD charge of an edge
+        leak_high = leakage_current(leakage, states, arc, high_output=True)[1]
+        leak_low = leakage_current(leakage, states, arc, high_output=False)[1]
+        window = (EDGE_GAP_NS - 0.5) * 1e-9
         for slew in slews:
             ramp = ramp_key(slew)
             rows = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -272,14 +276,11 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
                 d_in_rise, d_in_fall, s_in_rise, s_in_fall, q_in_rise, q_in_fall, _, _ = points[(ramp, copy["index"])]
                 out_rise = (d_in_rise, s_in_rise, q_in_rise) if rising else (d_in_fall, s_in_fall, q_in_fall)
                 out_fall = (d_in_fall, s_in_fall, q_in_fall) if rising else (d_in_rise, s_in_rise, q_in_rise)
-                leak = leakage_current(leakage, states, arc, high_output=True)
-                window = (EDGE_GAP_NS - 0.5) * 1e-9
                 rows["cell_rise"].append(out_rise[0] * 1e9)
                 rows["cell_fall"].append(out_fall[0] * 1e9)
                 rows["rise_transition"].append(out_rise[1] * 1e9)
                 rows["fall_transition"].append(out_fall[1] * 1e9)
-                energy_rise = corner.vdd * (out_rise[2] - leak * window) - copy["load"] * 1e-12 * corner.vdd ** 2
-                leak_low = leakage_current(leakage, states, arc, high_output=False)
+                energy_rise = corner.vdd * (out_rise[2] - leak_high * window) - copy["load"] * 1e-12 * corner.vdd ** 2
                 energy_fall = corner.vdd * (out_fall[2] - leak_low * window)
                 rows["rise_power"].append(energy_rise * 1e12)
                 rows["fall_power"].append(energy_fall * 1e12)
@@ -309,13 +310,13 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     for state in states:
         values = state["values"]
         outputs = [(name, int(evaluate(fn, dict(values)))) for name, fn in family.functions.items()]
-        leaks.append((when_of(values + outputs), leakage[state["index"]] * corner.vdd * 1e12))
+        leaks.append((when_of(values + outputs), leakage[state["index"]][0] * corner.vdd * 1e12))
     arcs_out = pick_slowest(tables)
     return Result(cell, corner, arcs_out, capacitance, leaks, time.monotonic() - start)
 
 
 def leakage_current(leakage, states, arc, high_output):
-    """Leakage current of the state that the arc leaves the cell in, input pins included."""
+    """Leakage currents (all sources, VDD alone) of the state that the arc leaves the cell in."""
     for state in states:
         values = dict(state["values"])
         if all(values[name] == level for name, level in arc.side.items()):
@@ -336,7 +337,6 @@ def pick_slowest(tables):
 
 
 def netlist_ports(path, cell):
-    from . import spice
     cells = spice.read_file(path)
     if cell not in cells:
         raise CharError(f"{path} has no subckt {cell}")

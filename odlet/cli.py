@@ -119,18 +119,22 @@ def command_char(args):
         results = char.run_all(jobs, workers)
     except (char.CharError, ValueError) as error:
         return fail(str(error))
+    views = {}
     for result in results:
-        folder = os.path.join(args.out, result.cell)
-        with open(os.path.join(args.views, result.cell, f"{result.cell}.lef")) as handle:
-            area = liberty.lef_area(handle.read())
-        netlist = f"build/extracted/{result.cell}.spice"
         try:
-            text = liberty.library(result, area, netlist)
-        except liberty.LibertyError as error:
+            with open(os.path.join(args.views, result.cell, f"{result.cell}.lef")) as handle:
+                area = liberty.lef_area(handle.read())
+            netlist = os.path.join(args.extracted, f"{result.cell}.spice")
+            views[f"{result.cell}_{result.corner.name}.lib"] = (result, liberty.library(result, area, netlist))
+            if result.corner.name == "typ":
+                views[f"{result.cell}.v"] = (result, liberty.verilog(result))
+        except (OSError, liberty.LibertyError) as error:
             return fail(f"{result.cell} at {result.corner.name}: {error}")
-        write(os.path.join(folder, f"{result.cell}_{result.corner.name}.lib"), text)
-        if result.corner.name == "typ":
-            write(os.path.join(folder, f"{result.cell}.v"), liberty.verilog(result))
+
+    # nothing is written until every view is made
+    for view, (result, text) in views.items():
+        write(os.path.join(args.out, result.cell, view), text)
+    for result in results:
         print(f"odlet: {result.cell} at {result.corner.name} in {result.seconds:.1f} s")
     return 0
 

@@ -29,7 +29,8 @@ def inv(drive):
     sizes = {"wn": size_text(rules.MAX_FINGER["nmos"] * drive),
              "wp": size_text(rules.MAX_FINGER["pmos"] * drive),
              "l": size_text(rules.GATE_LENGTH)}
-    return name, "inv", sizes, ["A", "Y"]
+    inputs, functions = FUNCTIONS["inv"]
+    return name, "inv", sizes, inputs + list(functions)
 
 
 def tap():

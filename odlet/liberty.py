@@ -76,4 +76,4 @@ def verilog(result):
         delays.append({"pin": tables.arc.pin, "output": tables.arc.output,
                        "rise": f"{tables.cell_rise[row][column]:.{SPECIFY_DIGITS}f}",
                        "fall": f"{tables.cell_fall[row][column]:.{SPECIFY_DIGITS}f}"})
-    return ENVIRONMENT.get_template(f"{description.family}.v.j2").render(name=result.cell, delays=delays)
+    return families.render(result.cell, description.family, {"delays": delays}, "v")

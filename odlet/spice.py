@@ -35,9 +35,6 @@ class Subckt:
     devices: list = field(default_factory=list)
     passives: list = field(default_factory=list)
 
-    def capacitance(self, net):
-        return sum(p.value for p in self.passives if p.name[0] in "cC" and net in p.nodes)
-
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

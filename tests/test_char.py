@@ -44,7 +44,7 @@ def deck_parts():
 
 def good_log():
     _, copies, states = deck_parts()
-    lines = ["odlet: leak 0 1.9e-11", "odlet: leak 1 4.4e-11"]
+    lines = ["odlet: leak 0 1.9e-11 1.8e-11", "odlet: leak 1 4.4e-11 3.2e-11"]
     lines.append("odlet: point 31p 0 1e-11 2e-11 1e-11 1e-11 1e-15 -1e-16 3e-15 -3e-15")
     lines.append("odlet: done")
     return "\n".join(lines), copies, states
@@ -53,13 +53,14 @@ def good_log():
 def test_parse_reads_a_complete_log():
     log, copies, states = good_log()
     leakage, points = char.parse(log, copies, states, [0.0186])
-    assert leakage == {0: 1.9e-11, 1: 4.4e-11}
+    assert leakage == {0: (1.9e-11, 1.8e-11), 1: (4.4e-11, 3.2e-11)}
     assert points[(31.0, 0)][0] == 1e-11
 
 
 @pytest.mark.parametrize("damage", [
     lambda log: log.replace("odlet: point 31p 0 1e-11", "odlet: point 31p 0 "),      # failed measure
-    lambda log: log.replace("odlet: leak 1 4.4e-11\n", ""),                           # a state missing
+    lambda log: log.replace("odlet: leak 1 4.4e-11 3.2e-11\n", ""),                   # a state missing
+    lambda log: log.replace(" 3.2e-11", ""),                                          # VDD share missing
     lambda log: log.replace("odlet: done", ""),                                       # stopped early
     lambda log: "Error: measure  delay_in_rise_0  (TRIG) : out of interval\n" + log,
     lambda log: log + "\n meas tran slew_in_rise_0 trig v(out0) val=0.24 fall=1 failed!",
