@@ -90,8 +90,8 @@ The changes taken from the second review, the tap landings and the signal column
      - Covered by
    * - With one Metal1 jog at contact height from each terminal to its net column, a Y diffusion beyond a VSS source strap in odlet_nor4_1 or odlet_inv_4 cannot reach the column. The jog must clear the strap's contact by M1.b, which needs 0.64 um of row against 0.50 um.
      - high
-     - Cells with parallel fingers get Metal1 risers from a contact to a horizontal track before the column, and an unsatisfiability case of odlet_nor4_1 without risers. Only odlet_inv_1 is built, which has one finger a row.
-     - ``project:cell:odlet_nor4_1`` and ``project:cell:odlet_inv_4``.
+     - Columns with jogs are replaced by the level model. A net reaches the pad strip through ties and crosses the middle as a path in a gap between inputs, and odlet_nor4_1 joins its two NMOS Y contacts over the VSS contact between them. odlet_inv_4 still needs several gates of one input in a row.
+     - ``tests/test_layout.py`` (odlet_nor4_1's Y contacts joined through the NMOS pad level) and signoff's drc and lvs on odlet_nor4_1 in ``make check``. odlet_inv_4 waits for ``project:cell:odlet_inv_4``.
    * - The vnw_lag figure depends on the input state (both PMOS junctions conduct with A low) and grows by about four orders from typ to slow.
      - medium
      - The bench runs both input states and takes the worse, at both corners, and its one limit (3 nA) is set by the slow corner, where 0.3 V gives 1.05 nA.
@@ -111,6 +111,66 @@ The changes taken from the second review, the tap landings and the signal column
 
 The review found the extraction of the routed block (two more core-minutes, 49 minutes on two cores in all), the folding limits and the tap landings sound. It noted that the Metal4 straps over the tap pads can be at most 0.27 um wide, because the two pad centres are 0.48 um apart.
 
+Second review of the architecture
+---------------------------------
+
+These are the findings 12, 13 and 17 of the second turn of Design review of the architecture, which the central cells answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - odlet_nand4_1 and odlet_nor4_1 need 8 sites by hand count, because a drain that rises between two pads needs 0.52 um between their pad metal.
+     - medium
+     - The model chooses the pad metal (at least 0.16 um wide in the NMOS pad strip and 0.26 um in the PMOS one) and the pad offsets, and proves the least width. Both cells come out at 8 sites, and 7 sites are infeasible in all 20 order pairs that fit the rows.
+     - ``tests/test_model.py`` (least widths with the proof of one site less, and every odlet_nor4_1 subproblem at 7 sites infeasible), and ``make resolve`` in ``make check``, which proves them again.
+   * - odlet_aoi21_1 routes only with contacts standing off their gates, because its PMOS node p1 has two diffusion regions in every order.
+     - medium
+     - Contacts may stand off their gates by more than Cnt.f, and a free segment of the PMOS pad strip joins p1's two contacts under the VDD contact through two ties. The cell is 7 sites, and 6 are infeasible in all 4 order pairs.
+     - ``tests/test_model.py``: odlet_aoi21_1 solves at 7 sites, and with every contact held at Cnt.f from its gate it has no solution up to 8 sites.
+   * - The proof of one site less stayed unknown after 150 units of deterministic time in a grid model, and an unknown is a failure.
+     - high
+     - The finger orders are split into subproblems, pruned by a forward pass that gives each row's least span, by the mirror image and by the input order. Inside a subproblem the inputs and the nets between them are paths across the middle whose left-to-right order is fixed, so planarity is linear. A first version that kept a free choice of net for every segment and crossing of every level was still unknown at 60 units for odlet_nor4_1 at 8 and at 7 sites. Each proof now takes under 0.1 unit.
+     - ``tests/test_model.py`` and ``make resolve``. The deterministic time of each cell is in the README (Constraint model).
+
+Review of the changed constraint model
+--------------------------------------
+
+The level model went to one more reviewer, who saw only the specification and the plan with its new Constraint model section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - odlet_inv_4, odlet_buf_2, odlet_aoi22_2, odlet_psc and odlet_tie lie outside the model. They need several gates of one input in a row, a net that drives gates and joins diffusion, or gates on no input, and the width search would run on to its end without a message.
+     - high
+     - The model refuses such a netlist before solving, with a message that names the limit. Their rows in ``signoff/pending`` say what is missing.
+     - ``tests/test_model.py`` (a buffer netlist and a tie netlist refused). The cells wait for their pending rows.
+   * - The plan's text did not say where the forward pass puts the pads. With pads centred on their gates it would drop row orders that fit, such as the NMOS order A B, break, D C of odlet_nand4_1 at 7 sites.
+     - high
+     - No change to the code. The pass puts each pad as far left as it may sit and still cover its gate, which is the least solution of the row's constraints, and that order is among the 20 pairs solved at 7 sites. The README states the pass.
+     - ``tests/test_model.py`` compares the pass with CP-SAT's least span on the row constraints alone for every row order of odlet_nand4_1 and odlet_nor4_1 up to 9 sites.
+   * - A 0.22 um access crossing that only overlaps a 0.16 um segment would come 0.12 um from the next pad.
+     - medium
+     - No fault in the model, because a crossing must lie inside its segment on both levels. The README states it.
+     - ``tests/test_layout.py`` (no two nets closer than M1.b in the three cells) and signoff's drc.
+   * - Order pairs of equal rank and equal optima leave the layout to enumeration order and the solver's build.
+     - medium
+     - The rank ends in the full row signature, so it is total, sets are never iterated, CP-SAT runs with one worker and seed 1, and OR-Tools is pinned.
+     - ``tests/test_model.py`` (two solves give the same layout) and signoff's rebuilt check, which compares the re-solved layout sources.
+   * - A gap of 0.30 um between two straps cannot hold a legal band island.
+     - low
+     - No fault in the model, which asks for 0.30 um of island with M1.b to each strap (0.66 um between strap edges). The plan's text was corrected.
+     - signoff's drc on every cell.
+
 Found while building
 --------------------
 
@@ -122,6 +182,10 @@ Found while building
      - Severity
      - Fix
      - Covered by
+   * - The access crossing was 0.21 um wide and the Metal2 track stood 0.10 um from its left edge, so the Via1 had 5 nm of Metal1 on that side against V1.c.
+     - medium
+     - Access crossings are 0.22 um wide, centred on the track.
+     - ``tests/test_layout.py`` checks the Via1 landing of every access point of the three cells.
    * - Tap via landings 0.29 um wide on Metal3 and Metal4 came 0.095 um from the cell edge, so two abutted taps, one mirrored, left two VNW landings 0.19 um apart (M3.b and M4.b, 0.21 um).
      - medium
      - The landings are 0.20 by 0.72 um, 0.14 um from the cell edges, and keep Mn.d.

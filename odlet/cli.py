@@ -22,17 +22,47 @@ def family_of(args):
         return families.inv(args.drive)
     if args.family == "tap":
         return families.tap()
+    if args.family in ("nand", "nor"):
+        if args.inputs is None:
+            raise families.FamilyError(f"{args.family} needs --inputs")
+        return getattr(families, args.family)(args.inputs, args.drive)
+    if args.family == "aoi":
+        if args.groups is None:
+            raise families.FamilyError("aoi needs --groups, for example --groups 2,1")
+        try:
+            groups = [int(size) for size in args.groups.split(",")]
+        except ValueError:
+            raise families.FamilyError(f"cannot read --groups {args.groups}") from None
+        return families.aoi(groups, args.drive)
     raise families.FamilyError(f"family {args.family} is not built yet")
 
 
-def solve_cell(name, family, sizes, pins, work_limit):
+def family_of_name(name):
+    """The generator call that makes a cell of this name."""
+    description = families.describe(name)
+    drive = int(name.rsplit("_", 1)[1]) if name.rsplit("_", 1)[-1].isdigit() else 1
+    if description.family == "inv":
+        return families.inv(drive)
+    if description.family in ("nand", "nor"):
+        return getattr(families, description.family)(len(description.inputs), drive)
+    if description.family == "aoi":
+        return families.aoi([len(group) for group in description.groups], drive)
+    raise families.FamilyError(f"{name} has no devices to solve")
+
+
+def cell_model(name, family, sizes, pins):
     text, subckt = families.schematic(name, family, sizes)
+    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
+    return text, model.CellModel(name, fingers, pins, rows.terminal_counts(subckt), subckt.ports)
+
+
+def solve_cell(name, family, sizes, pins, work_limit):
     if family == "tap":
+        text, _ = families.schematic(name, family, sizes)
         return text, None, geometry.tap_cell(name)
-    arranged = {kind: rows.arrange(rows.fingers_of(subckt, kind)) for kind in ("nmos", "pmos")}
-    cell_model = model.CellModel(name, arranged, pins)
-    solution = model.solve(cell_model, work_limit)
-    return text, solution, geometry.logic_cell(solution, cell_model)
+    text, problem = cell_model(name, family, sizes, pins)
+    solution = model.solve(problem, work_limit)
+    return text, solution, geometry.logic_cell(solution)
 
 
 def build_gds(source, gds):
@@ -77,10 +107,54 @@ def command_gen(args):
 
 
 def report(solution):
-    print(f"{solution.name}: {solution.sites} sites ({solution.width / 100:.2f} um), "
-          f"{solution.proof}, CP-SAT {solution.wall:.2f} s")
-    for net, track in sorted(solution.tracks.items()):
-        print(f"  {net}: Metal1 column on Metal2 track {track} (x = {rules.m2_track_x(track):.2f} um)")
+    print(f"{solution.name}: {solution.sites} sites ({solution.width / 100:.2f} um), {solution.proof}, "
+          f"CP-SAT deterministic time {solution.deterministic:.3f}, {solution.wall:.2f} s")
+
+
+def row_text(items):
+    words = []
+    for item in items:
+        if item.kind == "diff" and item.new_island and words:
+            words.append("|")
+        if item.kind == "gate":
+            words.append(f"[{item.net}]")
+        else:
+            words.append(item.net if item.contacted else f"({item.net})")
+    return " ".join(words)
+
+
+def describe_solution(solution):
+    lines = ["diffusion order, left to right ([gate], (node without contact), | break):"]
+    for kind in ("pmos", "nmos"):
+        lines.append(f"  {kind.upper()}  {row_text(solution.orders[kind])}")
+    lines.append("Metal1 by level, top to bottom (x in um):")
+    for name, y0, y1 in reversed(solution.levels):
+        pieces = sorted((left, right, net) for level, net, left, right, _ in solution.segments if level == name)
+        text = "  ".join(f"{net} {left / 100:.2f}-{right / 100:.2f}" for left, right, net in pieces) or "free"
+        lines.append(f"  {name:5} y {y0 / 100:.2f}-{y1 / 100:.2f}  {text}")
+    for (lower, upper) in zip([n for n, _, _ in solution.levels], [n for n, _, _ in solution.levels][1:]):
+        pieces = sorted((left, right, net, track) for low, high, net, left, right, track in solution.crossings
+                        if (low, high) == (lower, upper))
+        if pieces:
+            text = "  ".join(f"{net} {left / 100:.2f}-{right / 100:.2f}" + (f" (access, track {track})" if track else "")
+                             for left, right, net, track in pieces)
+            lines.append(f"  {lower}-{upper} crossings  {text}")
+    lines.append("access points (x, y in um):")
+    for net, (x, y) in sorted(solution.access.items()):
+        lines.append(f"  {net}  {x / 100:.2f}, {y / 100:.2f}")
+    return "\n".join(lines)
+
+
+def command_solve(args):
+    try:
+        name, family, sizes, pins = family_of_name(args.name)
+        _, problem = cell_model(name, family, sizes, pins)
+        solution = model.solve(problem, args.timeout, sites=args.sites)
+    except (FoldError, families.FamilyError, rows.RowError, model.ModelError, ValueError) as error:
+        return fail(str(error))
+    report(solution)
+    print(describe_solution(solution))
+    return 0
 
 
 def command_build(args):
@@ -139,6 +213,21 @@ def command_char(args):
     return 0
 
 
+def command_compare(args):
+    from . import compare
+    return compare.main(args.rest)
+
+
+def command_picture(args):
+    from . import picture
+    try:
+        picture.draw(args.gds, args.png, args.cell)
+    except picture.PictureError as error:
+        return fail(str(error))
+    print(f"odlet: drew {args.png}")
+    return 0
+
+
 def command_site(args):
     write(args.path, lef.site())
     return 0
@@ -151,11 +240,20 @@ def main(argv=None):
     gen = sub.add_parser("gen", help="generate one cell")
     gen.add_argument("family")
     gen.add_argument("--drive", type=int, default=1)
+    gen.add_argument("--inputs", type=int)
+    gen.add_argument("--groups")
     gen.add_argument("--kit", default=rules.KIT)
     gen.add_argument("--out", default="cells")
-    gen.add_argument("--work-limit", type=float, default=model.WORK_LIMIT,
-                     help="CP-SAT deterministic time for each width tried")
+    gen.add_argument("--timeout", "--work-limit", dest="work_limit", type=float, default=model.WORK_LIMIT,
+                     help="CP-SAT deterministic time of each run")
     gen.set_defaults(handler=command_gen)
+
+    solve = sub.add_parser("solve", help="solve one cell and print its rows and Metal1")
+    solve.add_argument("name")
+    solve.add_argument("--timeout", type=float, default=model.WORK_LIMIT,
+                       help="CP-SAT deterministic time of each run")
+    solve.add_argument("--sites", type=int, help="solve at this width only")
+    solve.set_defaults(handler=command_solve)
 
     build = sub.add_parser("build", help="build GDS and LEF of every committed cell")
     build.add_argument("--cells", default="cells")
@@ -176,6 +274,17 @@ def main(argv=None):
     site = sub.add_parser("site", help="write the site LEF")
     site.add_argument("path")
     site.set_defaults(handler=command_site)
+
+    compare = sub.add_parser("compare", help="print delays, slews, capacitance and area beside the kit's cells",
+                             add_help=False)
+    compare.add_argument("rest", nargs=argparse.REMAINDER)
+    compare.set_defaults(handler=command_compare)
+
+    picture = sub.add_parser("picture", help="draw a built GDS to a PNG with the kit's layer colours")
+    picture.add_argument("gds")
+    picture.add_argument("png")
+    picture.add_argument("--cell")
+    picture.set_defaults(handler=command_picture)
 
     args = parser.parse_args(argv)
     try:

@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import jinja2
 
@@ -37,9 +37,67 @@ def tap():
     return "odlet_tap", "tap", {}, []
 
 
+LETTERS = "ABCDEFGH"
+GATE_INPUTS = range(2, 5)
+BUILT_GROUPS = [[2, 1]]
+
+
+def single_finger(drive):
+    if drive != 1:
+        raise FamilyError(f"only drive 1 is built, not drive {drive}, "
+                          "because a larger drive needs parallel fingers")
+    return {"wn": size_text(rules.MAX_FINGER["nmos"]),
+            "wp": size_text(rules.MAX_FINGER["pmos"]),
+            "l": size_text(rules.GATE_LENGTH)}
+
+
+def gate_inputs(count):
+    if count not in GATE_INPUTS:
+        raise FamilyError(f"{count} inputs are not built, only {GATE_INPUTS.start} to {GATE_INPUTS.stop - 1}")
+    return list(LETTERS[:count])
+
+
+def group_pins(groups):
+    if (not isinstance(groups, list) or not groups
+            or not all(isinstance(size, int) and not isinstance(size, bool) and size > 0 for size in groups)):
+        raise FamilyError(f"aoi groups must be a list of positive integers, not {groups!r}")
+    if groups not in BUILT_GROUPS:
+        built = " and ".join(",".join(map(str, built)) for built in BUILT_GROUPS)
+        raise FamilyError(f"aoi groups {','.join(map(str, groups))} are not built, only {built}")
+    return [[f"{LETTERS[index]}{member}" for member in range(1, size + 1)]
+            for index, size in enumerate(groups)]
+
+
+def nand(inputs, drive):
+    gate_inputs(inputs)
+    sizes = single_finger(drive)
+    name = f"odlet_nand{inputs}_{drive}"
+    return name, "nand", sizes, pins_of(name)
+
+
+def nor(inputs, drive):
+    gate_inputs(inputs)
+    sizes = single_finger(drive)
+    name = f"odlet_nor{inputs}_{drive}"
+    return name, "nor", sizes, pins_of(name)
+
+
+def aoi(groups, drive):
+    group_pins(groups)
+    sizes = single_finger(drive)
+    name = f"odlet_aoi{''.join(map(str, groups))}_{drive}"
+    return name, "aoi", sizes, pins_of(name)
+
+
+def pins_of(name):
+    description = describe(name)
+    return description.inputs + list(description.functions)
+
+
 def render(name, family, sizes, suffix):
     template = ENVIRONMENT.get_template(f"{family}.{suffix}.j2")
-    return template.render(name=name, **sizes)
+    description = describe(name)
+    return template.render(name=name, inputs=description.inputs, groups=description.groups, **sizes)
 
 
 def schematic(name, family, sizes):
@@ -55,6 +113,7 @@ class Description:
     family: str
     inputs: list
     functions: dict       # output -> Liberty function
+    groups: list = field(default_factory=list)    # aoi pins, one list for each AND
 
 
 FUNCTIONS = {
@@ -66,7 +125,23 @@ FUNCTIONS = {
 def describe(cell):
     """Family, inputs and functions of a cell, from its name."""
     match = re.fullmatch(r"odlet_([a-z]+?)(\d*)(?:_(\d+))?", cell)
-    if not match or match.group(1) not in FUNCTIONS:
+    if not match:
         raise FamilyError(f"no family for cell {cell}")
-    inputs, functions = FUNCTIONS[match.group(1)]
-    return Description(match.group(1), list(inputs), dict(functions))
+    family, digits = match.group(1), match.group(2)
+
+    # fixed families
+    if family in FUNCTIONS and not digits:
+        inputs, functions = FUNCTIONS[family]
+        return Description(family, list(inputs), dict(functions))
+
+    # input count or AND groups from the name
+    if family in ("nand", "nor") and digits:
+        inputs = gate_inputs(int(digits))
+        operator = "&" if family == "nand" else "|"
+        return Description(family, inputs, {"Y": f"!({operator.join(inputs)})"})
+    if family == "aoi" and digits:
+        groups = group_pins([int(digit) for digit in digits])
+        terms = ["&".join(group) for group in groups]
+        return Description(family, [pin for group in groups for pin in group],
+                           {"Y": f"!({'|'.join(terms)})"}, groups)
+    raise FamilyError(f"no family for cell {cell}")

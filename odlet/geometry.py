@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from . import rules
-from .model import contact_rows, Y, R
+from .model import CONT, PAD_HALF, R, Y, activ_y, contact_metal_y, contact_rows, g, node_width
 
 
 def nm(value_um):
@@ -118,50 +120,74 @@ def vias(cell, start, end, rail, island):
         cell.add("Via1", x, y0, x + size, y0 + size)
 
 
-def logic_cell(solution, cell_model):
+def logic_cell(solution):
     """Shapes of a solved logic cell."""
     step = 10
     cell = Cell(solution.name, solution.width * step)
     template(cell)
     w = cell.width
     values = solution.values
+    level_y = {name: (y0, y1) for name, y0, y1 in solution.levels}
+    metal = []
+
+    def metal1(x0, y0, x1, y1, net):
+        shape = Shape("Metal1", (x0 * step, y0 * step, x1 * step, y1 * step), net)
+        cell.shapes.append(shape)
+        metal.append(shape)
 
     # devices
-    for kind, items in cell_model.rows.items():
-        nmos = kind == "nmos"
+    for kind, items in solution.orders.items():
         for index, item in enumerate(items):
-            x = values[f"{kind}.{index}.x"] * step
+            x = values[f"{kind}.{index}.x"]
             if item.kind == "diff":
-                wide = cell_model.finger_width(items, index)
-                ay0, ay1 = cell_model.activ_y(nmos, round(wide / rules.GRID_UM))
-                for c0, c1 in contact_rows(ay0, ay1):
-                    cell.add("Cont", x, c0 * step, x + R["Cnt.a"] * step, c1 * step)
-                left = values.get(f"{kind}.{index}.act")
-                if left is not None:
-                    last = index
+                wide = node_width(items, index)
+                if item.new_island:
+                    last = index + 1
                     while last + 1 < len(items) and not items[last + 1].new_island:
                         last += 1
-                    right = values[f"{kind}.{last}.act_right"]
-                    cell.add("Activ", left * step, ay0 * step, right * step, ay1 * step)
+                    widths = {g(items[j].width) for j in range(index, last + 1) if items[j].kind == "gate"}
+                    if len(widths) != 1:
+                        raise ValueError(f"{solution.name}: fingers of unequal width in one Activ piece")
+                    ay0, ay1 = activ_y(kind, widths.pop())
+                    start = values[f"{kind}.{index}.act"]
+                    end = values[f"{kind}.{last}.act_end"]
+                    cell.add("Activ", start * step, ay0 * step, end * step, ay1 * step)
+                if not item.contacted:
+                    continue
+                for c0, c1 in contact_rows(*activ_y(kind, wide)):
+                    cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
+                m0, m1 = contact_metal_y(kind, wide)
+                if item.net == "VSS":
+                    m0 = Y["vss"][0]
+                elif item.net == "VDD":
+                    m1 = Y["vdd"][1]
+                metal1(x, m0, x + CONT, m1, item.net)
             else:
-                pad = Y["nmos_pad"] if nmos else Y["pmos_pad"]
-                centre = values[f"{kind}.{index}.pad"] * step
-                cy = (pad[0] + pad[1]) * step // 2
-                size = R["Cnt.a"] * step
-                cell.add("Cont", centre - size // 2, cy - size // 2, centre + size // 2, cy + size // 2)
-        if not nmos:
+                ay0, ay1 = activ_y(kind, g(item.width))
+                length = g(item.length)
+                pad = values[f"{kind}.{index}.pad"]
+                if kind == "nmos":
+                    strip = Y["nmos_pad"]
+                    line = (ay0 - R["Gat.c"], strip[0])
+                else:
+                    strip = Y["pmos_pad"]
+                    line = (strip[1], ay1 + R["Gat.c"])
+                cell.add("GatPoly", x * step, line[0] * step, (x + length) * step, line[1] * step, item.net)
+                cell.add("GatPoly", (pad - PAD_HALF) * step, strip[0] * step, (pad + PAD_HALF) * step,
+                         strip[1] * step, item.net)
+                centre = (strip[0] + strip[1]) // 2
+                cell.add("Cont", (pad - CONT // 2) * step, (centre - CONT // 2) * step,
+                         (pad + CONT // 2) * step, (centre + CONT // 2) * step)
+        if kind == "pmos":
             inset = nm(rules.SIDE_WIDTH) // 2 + nm(rules.rule("pSD.d1"))
             cell.add("pSD", inset, nm(rules.PMOS_PSD[0]), w - inset, nm(rules.PMOS_PSD[1]))
 
-    # gates, pads and routes as solved
-    metal = []
-    for rect in solution.rects:
-        if rect.role.startswith("island"):
-            continue
-        shape = Shape(rect.layer, (rect.left * step, rect.y0 * step, rect.right * step, rect.y1 * step), rect.net)
-        cell.shapes.append(shape)
-        if rect.layer == "Metal1":
-            metal.append(shape)
+    # metal1 as solved
+    for level, net, left, right, _ in solution.segments:
+        y0, y1 = level_y[level]
+        metal1(left, y0, right, y1, net)
+    for lower, upper, net, left, right, _ in solution.crossings:
+        metal1(left, level_y[lower][0], right, level_y[upper][1], net)
 
     # band islands
     edge = nm(rules.EDGE_METAL_MARGIN)
@@ -171,24 +197,30 @@ def logic_cell(solution, cell_model):
         raise ValueError(f"{cell.name}: no room for a band island (p+ {made_p}, n+ {made_n})")
 
     # pins
-    for net in cell_model.pins:
-        column = next(r for r in solution.rects if r.role == f"column.{net}")
+    pins = solution.pins
+    for net in pins:
+        if net not in solution.access:
+            raise ValueError(f"{cell.name}: pin {net} has no access point")
         for shape in metal:
             if shape.net == net:
                 cell.add("Metal1.pin", *shape.box, net)
-        access = access_point(column)
-        cell.labels.append(("Metal1.text", net, column.left * step + (column.right - column.left) * step // 2, access))
+        x, y = solution.access[net]
+        cell.labels.append(("Metal1.text", net, x * step, y * step))
         cell.pins[net] = "output" if net in ("Y", "HI", "LO") else "input"
     supply_pins(cell)
     return cell
 
 
-def access_point(column):
-    for k in rules.ACCESS_TRACKS:
-        y = round(rules.track_y(k) / rules.GRID_UM)
-        if column.y0 <= y - 15 and y + 15 <= column.y1:
-            return y * 10
-    raise ValueError(f"column of {column.net} covers no access point")
+def access_point(x_centre, y_track, shapes, net):
+    """True where the Via1 landing of an access point lies inside the net's Metal1."""
+    half_x = nm(rules.rule("V1.a")) // 2 + nm(rules.rule("V1.c"))
+    half_y = nm(rules.rule("V1.a")) // 2 + nm(rules.rule("V1.c1"))
+    region = db.Region()
+    for shape in shapes:
+        if shape.layer == "Metal1" and shape.net == net:
+            region.insert(db.Box(*shape.box))
+    landing = db.Region(db.Box(x_centre - half_x, y_track - half_y, x_centre + half_x, y_track + half_y))
+    return (landing - region).is_empty()
 
 
 def supply_pins(cell):

@@ -1,20 +1,24 @@
-"""Constraint model of a cell's placement and Metal1 routing, solved with CP-SAT.
+"""Constraint model of a cell's rows and Metal1, solved with CP-SAT.
 
-All lengths are integers in steps of 10 nm.  Every shape has a height fixed
-by the template and left and right edges that are linear in the model's
-variables, so each spacing rule becomes a pair of linear constraints with
-one Boolean for the side.
+Lengths are integers in steps of 10 nm.  The order of the fingers in both
+rows is split into subproblems, one for each pair of row orders up to the
+mirror image, so that each CP-SAT run places fixed sequences.  Metal1 is a
+stack of levels, each a left-to-right sequence of segments, joined by
+vertical crossings between neighbouring levels.  Planarity then follows
+from the order of the segments in a level and of the crossings at a
+boundary, and connectivity is a flow from one terminal of each net.
 """
 
+import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from . import rules
+from . import rows, rules
 from .rules import grid
 
 SEED = 1
-WORK_LIMIT = 20.0   # CP-SAT deterministic time, per width tried
+WORK_LIMIT = 20.0   # CP-SAT deterministic time of each run
 
 
 class ModelError(RuntimeError):
@@ -25,7 +29,24 @@ def g(value):
     return grid(value)
 
 
-# template heights in grid steps
+R = {name: g(value) for name, value in rules.KIT_RULES.items() if not name.startswith("LU")}
+WIRE = R["M1.a"]                       # 16
+SPACE = R["M1.b"]                      # 18
+HALF = SPACE // 2
+WIDE = 2 * g(rules.rule("V1.a") / 2 + rules.rule("V1.c"))     # 0.22 um, so the Via1 centres on the grid
+LANDING_HALF = 15                      # half of V1.a plus V1.c1, on the grid
+EDGE = g(rules.EDGE_METAL_MARGIN)      # 9
+MARGIN = g(rules.DEVICE_MARGIN)        # 36
+SITE = g(rules.SITE_WIDTH)             # 48
+PITCH = g(rules.M2_PITCH)
+OFFSET = g(rules.M2_OFFSET)
+PAD = g(rules.PAD_SIZE)                # 30
+PAD_HALF = PAD // 2
+CONT = R["Cnt.a"]
+PAD_METAL_HALF = {"nmos": CONT // 2, "pmos": CONT // 2 + R["M1.c1"]}
+ISLAND = max(-(-round(rules.rule("M1.d") / rules.GRID_UM ** 2) // (g(rules.OUTER_P_ISLAND[1]) - g(rules.OUTER_P_ISLAND[0]))),
+             R["V1.a"] + 2 * R["V1.c1"])
+
 Y = {
     "vss": (g(rules.VSS_RAIL[0]), g(rules.VSS_RAIL[1])),
     "vdd": (g(rules.VDD_RAIL[0]), g(rules.VDD_RAIL[1])),
@@ -34,36 +55,6 @@ Y = {
     "nmos_pad": (g(rules.NMOS_PAD[0]), g(rules.NMOS_PAD[1])),
     "pmos_pad": (g(rules.PMOS_PAD[0]), g(rules.PMOS_PAD[1])),
 }
-
-R = {name: g(value) for name, value in rules.KIT_RULES.items() if not name.startswith(("LU",))}
-COLUMN_HALF = 11          # Metal1 net column, 0.22 um wide, for a Via1 with V1.c on both sides
-LANDING_HALF = 15         # Via1 landing height on a column: half of V1.a plus V1.c1
-JOG_HALF = 8              # horizontal Metal1 jogs are M1.a tall
-
-
-@dataclass
-class Rect:
-    layer: str
-    net: str
-    y0: int
-    y1: int
-    left: object          # linear expression of model variables, or int
-    right: object
-    role: str = ""
-
-
-@dataclass
-class Solution:
-    name: str
-    sites: int
-    width: int
-    values: dict
-    rects: list
-    order: dict
-    tracks: dict
-    proof: str
-    wall: float = 0.0
-    extra: dict = field(default_factory=dict)
 
 
 def contact_rows(y0, y1):
@@ -75,186 +66,746 @@ def contact_rows(y0, y1):
     return [(start + i * (cont + space), start + i * (cont + space) + cont) for i in range(count)]
 
 
-class CellModel:
-    """Builds the model for one width in sites."""
+def activ_y(kind, wide):
+    if kind == "nmos":
+        return Y["nmos_top"] - wide, Y["nmos_top"]
+    return Y["pmos_bottom"], Y["pmos_bottom"] + wide
 
-    def __init__(self, name, rows, pins):
+
+def contact_metal_y(kind, wide):
+    conts = contact_rows(*activ_y(kind, wide))
+    return conts[0][0] - R["M1.c1"], conts[-1][1] + R["M1.c1"]
+
+
+def node_width(items, index):
+    """Finger width under a diffusion node: the narrower gate beside it."""
+    widths = [items[j].width for j in (index - 1, index + 1)
+              if 0 <= j < len(items) and items[j].kind == "gate"]
+    return g(min(widths)) if widths else g(items[index].width)
+
+
+def levels(nmos_items, pmos_items):
+    """Metal1 levels as (name, y0, y1), bottom to top."""
+    n_metal = [contact_metal_y("nmos", node_width(nmos_items, i))
+               for i, item in enumerate(nmos_items) if item.kind == "diff" and item.contacted]
+    p_metal = [contact_metal_y("pmos", node_width(pmos_items, i))
+               for i, item in enumerate(pmos_items) if item.kind == "diff" and item.contacted]
+    nrow = (min(y0 for y0, _ in n_metal), max(y1 for _, y1 in n_metal))
+    prow_bottom = min(y0 for y0, _ in p_metal)
+    prow = (prow_bottom, min(max(y1 for _, y1 in p_metal), prow_bottom + g(rules.rule("M1.e.width"))))
+    n_centre = sum(Y["nmos_pad"]) // 2
+    p_centre = sum(Y["pmos_pad"]) // 2
+    npad = (n_centre - CONT // 2 - R["M1.c1"], n_centre + CONT // 2 + R["M1.c1"])
+    ppad = (p_centre - CONT // 2, p_centre + CONT // 2)
+    table = [("nrow",) + nrow, ("npad",) + npad]
+    bottom = npad[1] + SPACE
+    for name in ("mid1", "mid2", "mid3"):
+        table.append((name, bottom, bottom + WIRE))
+        bottom += WIRE + SPACE
+    table += [("ppad",) + ppad, ("prow",) + prow]
+    for (low, _, top), (high, bottom_above, _) in zip(table, table[1:]):
+        if bottom_above - top < SPACE:
+            raise ModelError(f"Metal1 levels {low} and {high} are {bottom_above - top} apart, under M1.b")
+    p_top = max(y1 for _, y1 in p_metal)
+    if g(rules.OUTER_N_ISLAND[0]) - p_top < SPACE or nrow[0] - g(rules.OUTER_P_ISLAND[1]) < SPACE:
+        raise ModelError("device contacts come closer than M1.b to the band islands")
+    return table
+
+
+def access_tracks(table):
+    """The access track that a crossing between two levels covers with its Via1 landing, if any."""
+    tracks = {}
+    for (lower, y0, _), (upper, _, y1) in zip(table, table[1:]):
+        for k in rules.ACCESS_TRACKS:
+            y = g(rules.track_y(k))
+            if y0 <= y - LANDING_HALF and y + LANDING_HALF <= y1:
+                tracks[lower, upper] = k
+                break
+    return tracks
+
+
+def row_length(items):
+    """Least Activ span of a row from its first island start, by a forward pass.
+
+    Every constraint of a row points forward except the pair of a gate and its
+    pad, so the least positions are found left to right, each pad as far
+    left as it may sit and still cover its gate.
+    """
+    x = 0
+    previous = None          # (kind, x) of the last item
+    last_gate = None         # (x, length, pad)
+    end = 0
+    for index, item in enumerate(items):
+        if item.kind == "diff":
+            if item.new_island:
+                start = 0 if previous is None else end + R["Act.b"]
+                x = start + R["Cnt.c"]
+            elif item.contacted:
+                x = previous[1] + g(items[index - 1].length) + R["Cnt.f"]
+            else:
+                x = previous[1] + g(items[index - 1].length)
+            if item.contacted:
+                end = x + CONT + R["Cnt.c"]
+            previous = ("contact" if item.contacted else "node", x)
+        else:
+            length = g(item.length)
+            if previous[0] == "contact":
+                x = previous[1] + CONT + R["Cnt.f"]
+            else:
+                x = previous[1] + R["Gat.b"]
+            pad = -10 ** 6
+            if last_gate is not None:
+                gx, glength, gpad = last_gate
+                x = max(x, gpad + PAD_HALF + R["Gat.b"])
+                pad = max(gpad + PAD + R["Gat.b"], gx + glength + R["Gat.b"] + PAD_HALF)
+            x = max(x, pad - PAD_HALF)
+            pad = max(pad, x + length - PAD_HALF)
+            last_gate = (x, length, pad)
+            previous = ("gate", x)
+            end = x + length
+    return end
+
+
+def row_sites(items):
+    return -(-(row_length(items) + 2 * MARGIN) // SITE)
+
+
+def least_row(kind, items, work_limit=WORK_LIMIT):
+    """The least Activ span of one row by CP-SAT on the row constraints alone, to check the forward pass."""
+    problem = object.__new__(Subproblem)
+    problem.width = 64 * SITE
+    problem.items = {kind: items}
+    problem.model = cp_model.CpModel()
+    problem.variables = {}
+    problem.booleans = {}
+    problem.rows()
+    first = problem.variables[f"{kind}.0.act"]
+    last = problem.variables[f"{kind}.{len(items) - 1}.act_end"]
+    problem.model.Minimize(last - first)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = work_limit
+    if STATUS[solver.Solve(problem.model)] != "optimal":
+        raise ModelError("the row model has no proven least span")
+    return round(solver.objective_value)
+
+
+@dataclass
+class Slot:
+    level: str
+    kind: str            # "contact", "pad", "free"
+    net: object          # fixed net name, or None for a free slot
+    index: int           # row item index of a contact or pad
+    row: str = ""
+
+
+@dataclass
+class Solution:
+    name: str
+    sites: int
+    width: int
+    orders: dict                 # kind -> items
+    levels: list
+    values: dict
+    segments: list               # (level, net, left, right, role)
+    crossings: list              # (lower, upper, net, left, right, access track or 0)
+    access: dict                 # net -> (x, y) in grid steps
+    pins: list
+    proof: str
+    deterministic: float = 0.0
+    wall: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+
+class CellModel:
+    """The fingers of a cell and its signal pins; builds one subproblem at a time."""
+
+    def __init__(self, name, fingers, pins, counts, ports):
         self.name = name
-        self.rows = rows            # {"nmos": [Item], "pmos": [Item]}
-        self.pins = pins            # signal pins, in order
+        self.fingers = fingers          # {"nmos": [Finger], "pmos": [Finger]}
+        self.pins = pins                # signal pins that need an access point
+        self.counts = counts
+        self.ports = set(ports)
+        gates = {f.gate for kind in fingers for f in fingers[kind]}
+        drains = {net for kind in fingers for f in fingers[kind] for net in (f.left, f.right)}
+        both = sorted((gates & drains) - set(rules.NETS))
+        if both:
+            raise ModelError(f"{name}: {', '.join(both)} both drives gates and joins diffusion, "
+                             "which the model does not handle yet")
+        if not gates - set(rules.NETS) or gates & set(rules.NETS):
+            raise ModelError(f"{name}: every gate must be an input pin, which the model needs")
+
+    def row_orders(self, kind, sites):
+        limit = sites * SITE
+        return rows.orders(self.fingers[kind], self.counts, self.ports,
+                           lambda items: row_length(items) + 2 * MARGIN <= limit)
+
+    def subproblems(self, sites):
+        """Order pairs whose rows fit, one of each mirror pair, best guesses first.
+
+        The inputs cross the middle of the cell side by side, so a pair whose rows
+        order the inputs differently cannot be routed and is left out.
+        """
+        nmos = self.row_orders("nmos", sites)
+        pmos = self.row_orders("pmos", sites)
+        chosen = []
+        for n_sequence, n_items in nmos:
+            n_back = rows.signature(rows.chain(rows.mirrored(n_sequence), self.counts, self.ports))
+            n_gates = [item.net for item in n_items if item.kind == "gate"]
+            for p_sequence, p_items in pmos:
+                if [item.net for item in p_items if item.kind == "gate"] != n_gates:
+                    continue
+                p_back = rows.signature(rows.chain(rows.mirrored(p_sequence), self.counts, self.ports))
+                key = (rows.signature(n_items), rows.signature(p_items))
+                if (n_back, p_back) < key:
+                    continue
+                rank = (rows.breaks(n_items) + rows.breaks(p_items),
+                        max(row_length(n_items), row_length(p_items)), key)
+                chosen.append((rank, n_items, p_items))
+        chosen.sort(key=lambda entry: entry[0])
+        return [(n_items, p_items) for _, n_items, p_items in chosen]
 
     def lower_bound_sites(self):
-        best = 0
-        for items in self.rows.values():
-            length = 2 * g(rules.DEVICE_MARGIN)
-            for item in items:
-                if item.kind == "gate":
-                    length += g(item.length) + 2 * R["Cnt.f"]
-                elif item.contacted:
-                    length += R["Cnt.a"]
-                if item.kind == "diff" and item.new_island:
-                    length += 2 * R["Cnt.c"] + R["Act.b"]
-            length -= R["Act.b"]
-            best = max(best, -(-length // g(rules.SITE_WIDTH)))
-        return max(1, best)
+        sites = 1
+        while sites < 64:
+            if self.row_orders("nmos", sites) and self.row_orders("pmos", sites):
+                return sites
+            sites += 1
+        return sites
 
-    def build(self, sites):
-        model = cp_model.CpModel()
-        width = sites * g(rules.SITE_WIDTH)
-        margin = g(rules.DEVICE_MARGIN)
-        edge = g(rules.EDGE_METAL_MARGIN)
-        rects = []
-        variables = {}
-        terminals = {}      # net -> list of (rect, jog y0, jog y1)
+    def build(self, sites, nmos_items, pmos_items, objective=None):
+        return Subproblem(self, sites, {"nmos": nmos_items, "pmos": pmos_items}, objective)
 
-        def var(name, low, high):
-            v = model.NewIntVar(low, high, name)
-            variables[name] = v
-            return v
 
-        # rows
-        for kind, items in self.rows.items():
-            nmos = kind == "nmos"
+class Subproblem:
+    """One CP-SAT model: both row orders fixed, placement and Metal1 free.
+
+    Metal1 in the rows and pad strips is a sequence of segments in each
+    level.  Every input crosses the middle as a path from its NMOS pad to
+    its PMOS pad, and any other net may cross in the gap between two
+    inputs as a path of the same kind.  A path runs straight up through
+    the three middle levels and may jog sideways on each, so the order of
+    the paths is the same at every height and planarity is linear.
+    """
+
+    MIDDLE = ("npad", "mid1", "mid2", "mid3", "ppad")
+
+    def __init__(self, cell, sites, items, objective=True):
+        self.cell = cell
+        self.sites = sites
+        self.width = sites * SITE
+        self.items = items
+        self.model = cp_model.CpModel()
+        self.variables = {}
+        self.booleans = {}
+        self.levels = levels(items["nmos"], items["pmos"])
+        self.level_y = {name: (y0, y1) for name, y0, y1 in self.levels}
+        self.tracks = access_tracks(self.levels)
+
+        self.inputs = [item.net for item in items["nmos"] if item.kind == "gate"]
+        if len(set(self.inputs)) != len(self.inputs):
+            raise ModelError(f"{cell.name}: an input with two gates in one row is not handled yet")
+        self.rank = {net: position for position, net in enumerate(self.inputs)}
+        others = set()
+        for row in items.values():
+            for item in row:
+                if item.kind == "diff" and item.contacted and item.net not in rules.NETS:
+                    others.add(item.net)
+        self.others = sorted(others)
+
+        self.rows()
+        self.slots()
+        self.ties()
+        self.paths()
+        self.straps()
+        self.flow()
+        self.access()
+        if objective == "count":
+            self.model.Minimize(self.pieces())
+        elif objective == "metal":
+            self.model.Minimize(sum(self.metal))
+
+    def pieces(self):
+        """Free segments, stretched contacts and pads, ties, gap paths and wide landings."""
+        count = [v["active"] for v in self.slot_list if not isinstance(v["active"], int)]
+        count += [side for v in self.slot_list for side in v.get("stretch", [])]
+        for t in self.tie_list:
+            count += [t["active"], t["wide"]]
+        for p in self.path_list:
+            count += [p["present"]] if not isinstance(p["present"], int) else []
+            count += [wide for wide in p["wide"] if not isinstance(wide, int)]
+        return sum(count)
+
+    def fix_choices(self, other):
+        """Take every Boolean choice of another solved subproblem of the same orders."""
+        for name, v in self.booleans.items():
+            self.model.Add(v == other.solver.Value(other.booleans[name]))
+
+    def var(self, name, low, high):
+        v = self.model.NewIntVar(low, high, name)
+        self.variables[name] = v
+        return v
+
+    def bool(self, name):
+        v = self.model.NewBoolVar(name)
+        self.variables[name] = v
+        self.booleans[name] = v
+        return v
+
+    def height(self, lower, upper):
+        return self.level_y[upper][1] - self.level_y[lower][0]
+
+    # rows
+    def rows(self):
+        model = self.model
+        width = self.width
+        self.x = {}
+        self.pad = {}
+        for kind, row in self.items.items():
             previous = None
-            for index, item in enumerate(items):
-                x = var(f"{kind}.{index}.x", 0, width)
+            previous_contacted = True
+            last_gate = None
+            end = None
+            for index, item in enumerate(row):
+                x = self.var(f"{kind}.{index}.x", 0, width)
+                self.x[kind, index] = x
                 if item.kind == "diff":
                     if item.new_island:
-                        active_left = var(f"{kind}.{index}.act", margin, width)
-                        if previous is not None:
-                            model.Add(active_left >= variables[f"{kind}.{index - 1}.act_right"] + R["Act.b"])
-                        model.Add(x >= active_left + R["Cnt.c"])
+                        start = self.var(f"{kind}.{index}.act", MARGIN, width - MARGIN)
+                        if end is not None:
+                            model.Add(start >= end + R["Act.b"])
+                        model.Add(x == start + R["Cnt.c"])
+                    elif item.contacted:
+                        model.Add(x >= previous + g(row[index - 1].length) + R["Cnt.f"])
                     else:
-                        model.Add(x >= previous + g(items[index - 1].length) + R["Cnt.f"])
-                    is_last = index + 1 == len(items) or items[index + 1].new_island
-                    if is_last:
-                        act_right = var(f"{kind}.{index}.act_right", 0, width - margin)
-                        model.Add(act_right == x + R["Cnt.a"] + R["Cnt.c"])
-                    wide = g(self.finger_width(items, index))
-                    ay0, ay1 = self.activ_y(nmos, wide)
-                    conts = contact_rows(ay0, ay1)
-                    y0, y1 = conts[0][0] - R["M1.c1"], conts[-1][1] + R["M1.c1"]
-                    if item.net in rules.NETS:
-                        if nmos:
-                            y0 = Y["vss"][0]
-                        else:
-                            y1 = Y["vdd"][1]
-                    rect = Rect("Metal1", item.net, y0, y1, x, x + R["Cnt.a"], f"{kind}.{index}.cont")
-                    rects.append(rect)
-                    if item.net not in rules.NETS:
-                        middle = (conts[0][0] + conts[-1][1]) // 2
-                        terminals.setdefault(item.net, []).append((rect, middle - JOG_HALF, middle + JOG_HALF))
+                        model.Add(x >= previous + g(row[index - 1].length))
+                    if index + 1 == len(row) or row[index + 1].new_island:
+                        end = self.var(f"{kind}.{index}.act_end", MARGIN, width - MARGIN)
+                        model.Add(end == x + CONT + R["Cnt.c"])
+                    previous = x
+                    previous_contacted = item.contacted
                 else:
-                    model.Add(x >= previous + R["Cnt.a"] + R["Cnt.f"])
-                    pad_centre = var(f"{kind}.{index}.pad", 0, width)
-                    half = g(rules.PAD_SIZE) // 2
-                    model.Add(pad_centre - half <= x)
-                    model.Add(pad_centre + half >= x + g(item.length))
-                    pad = Y["nmos_pad"] if nmos else Y["pmos_pad"]
-                    rects.append(Rect("GatPoly", item.net, pad[0], pad[1], pad_centre - half,
-                                      pad_centre + half, f"{kind}.{index}.pad"))
-                    ay0, ay1 = self.activ_y(nmos, g(item.width))
-                    if nmos:
-                        line = (ay0 - R["Gat.c"], pad[0])
+                    length = g(item.length)
+                    if previous_contacted:
+                        model.Add(x >= previous + CONT + R["Cnt.f"])
                     else:
-                        line = (pad[1], ay1 + R["Gat.c"])
-                    rects.append(Rect("GatPoly", item.net, line[0], line[1], x, x + g(item.length),
-                                      f"{kind}.{index}.gate"))
-                    cy = (pad[0] + pad[1]) // 2
-                    m1 = Rect("Metal1", item.net, cy - R["Cnt.a"] // 2, cy + R["Cnt.a"] // 2,
-                              pad_centre - R["Cnt.a"] // 2 - R["M1.c1"],
-                              pad_centre + R["Cnt.a"] // 2 + R["M1.c1"], f"{kind}.{index}.padm1")
-                    rects.append(m1)
-                    terminals.setdefault(item.net, []).append((m1, m1.y0, m1.y1))
-                previous = x
+                        model.Add(x >= previous + R["Gat.b"])
+                    pad = self.var(f"{kind}.{index}.pad", MARGIN + PAD_HALF, width - MARGIN - PAD_HALF)
+                    self.pad[kind, index] = pad
+                    model.Add(pad - PAD_HALF <= x)
+                    model.Add(pad + PAD_HALF >= x + length)
+                    if last_gate is not None:
+                        gx, glength, gpad = last_gate
+                        model.Add(pad >= gpad + PAD + R["Gat.b"])
+                        model.Add(pad - PAD_HALF >= gx + glength + R["Gat.b"])
+                        model.Add(x >= gpad + PAD_HALF + R["Gat.b"])
+                    last_gate = (x, length, pad)
+                    previous = x
 
-        # net columns on Metal2 tracks, with a jog from each terminal
-        tracks = {}
-        pitch = g(rules.M2_PITCH)
-        offset = g(rules.M2_OFFSET)
-        for net, ends in sorted(terminals.items()):
-            k = var(f"track.{net}", 0, sites - 1)
-            tracks[net] = k
-            centre = offset + pitch * k
-            model.Add(centre - COLUMN_HALF >= edge)
-            model.Add(centre + COLUMN_HALF <= width - edge)
-            y0 = min(j0 for _, j0, _ in ends)
-            y1 = max(j1 for _, _, j1 in ends)
-            y0, y1 = self.reach_access(y0, y1)
-            rects.append(Rect("Metal1", net, y0, y1, centre - COLUMN_HALF, centre + COLUMN_HALF, f"column.{net}"))
-            for index, (rect, j0, j1) in enumerate(ends):
-                left = var(f"jog.{net}.{index}.l", 0, width)
-                right = var(f"jog.{net}.{index}.r", 0, width)
-                model.AddMinEquality(left, [rect.left, centre - COLUMN_HALF])
-                model.AddMaxEquality(right, [rect.right, centre + COLUMN_HALF])
-                rects.append(Rect("Metal1", net, j0, j1, left, right, f"jog.{net}.{index}"))
+    # segments of the row and pad levels
+    def slots(self):
+        model = self.model
+        width = self.width
+        self.level_slots = {}
+        self.slot_list = []
+        self.bridges = []
+        self.metal = []
+        for name, kind, layout in (("nrow", "nmos", "row"), ("npad", "nmos", "pad"),
+                                   ("ppad", "pmos", "pad"), ("prow", "pmos", "row")):
+            row = self.items[kind]
+            plan = []
+            if layout == "row":
+                contacts = [i for i, item in enumerate(row) if item.kind == "diff" and item.contacted]
+                for position, index in enumerate(contacts):
+                    if position:
+                        plan.append(Slot(name, "free", None, -1, kind))
+                    plan.append(Slot(name, "contact", row[index].net, index, kind))
+            else:
+                plan.append(Slot(name, "free", None, -1, kind))
+                for index, item in enumerate(row):
+                    if item.kind == "gate":
+                        plan.append(Slot(name, "pad", item.net, index, kind))
+                        plan.append(Slot(name, "free", None, -1, kind))
+            made = []
+            for position, slot in enumerate(plan):
+                tag = f"{name}.{position}"
+                v = {"slot": slot, "level": name, "position": position, "tag": tag}
+                v["left"] = self.var(f"{tag}.l", 0, width)
+                v["right"] = self.var(f"{tag}.r", 0, width)
+                if slot.kind == "free":
+                    v["active"] = self.bool(f"{tag}.on")
+                    neighbours = {plan[j].net for j in (position - 1, position + 1) if 0 <= j < len(plan)}
+                    v["net"] = {net: self.bool(f"{tag}.{net}") if net not in neighbours else 0
+                                for net in self.others}
+                    model.Add(sum(v["net"].values()) == v["active"])
+                    model.Add(v["right"] >= v["left"] + WIRE).OnlyEnforceIf(v["active"])
+                    model.Add(v["left"] >= EDGE).OnlyEnforceIf(v["active"])
+                    model.Add(v["right"] <= width - EDGE).OnlyEnforceIf(v["active"])
+                    model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["active"].Not())
+                else:
+                    v["active"] = 1
+                    v["net"] = {net: int(net == slot.net) for net in self.others}
+                    model.Add(v["left"] >= EDGE)
+                    model.Add(v["right"] <= width - EDGE)
+                    if slot.kind == "contact":
+                        x = self.x[kind, slot.index]
+                        anchor = (x, x + CONT)
+                    else:
+                        pad = self.pad[kind, slot.index]
+                        anchor = (pad - PAD_METAL_HALF[kind], pad + PAD_METAL_HALF[kind])
+                    model.Add(v["left"] <= anchor[0])
+                    model.Add(v["right"] >= anchor[1])
+                    v["stretch"] = [self.bool(f"{tag}.stretch_left"), self.bool(f"{tag}.stretch_right")]
+                    model.Add(v["left"] == anchor[0]).OnlyEnforceIf(v["stretch"][0].Not())
+                    model.Add(v["right"] == anchor[1]).OnlyEnforceIf(v["stretch"][1].Not())
+                made.append(v)
+                self.slot_list.append(v)
+                self.metal.append(v["right"] - v["left"])
 
-        # one contacted island on each outer band at least
-        area = round(rules.rule("M1.d") / rules.GRID_UM ** 2)
-        height = g(rules.OUTER_P_ISLAND[1]) - g(rules.OUTER_P_ISLAND[0])
-        least = max(-(-area // height), R["V1.a"] + 2 * R["V1.c1"])
-        for net, band in (("VSUB", rules.OUTER_P_ISLAND), ("VNW", rules.OUTER_N_ISLAND)):
-            left = var(f"island.{net}.l", edge, width - edge)
-            right = var(f"island.{net}.r", edge, width - edge)
-            model.Add(right - left >= least)
-            rects.append(Rect("Metal1", net, g(band[0]), g(band[1]), left, right, f"island.{net}"))
+            # order, half a space on each side of an active segment
+            for position in range(1, len(made)):
+                v = made[position]
+                before = made[position - 1]
+                bridge = None
+                if v["slot"].kind == "contact" and position >= 2:
+                    pair = made[position - 2]
+                    if pair["slot"].net == v["slot"].net and v["slot"].net in self.others:
+                        bridge = self.bool(f"{name}.{position}.bridge")
+                        self.bridges.append((pair, v, bridge))
+                        model.Add(before["active"] == 0).OnlyEnforceIf(bridge)
+                        model.Add(v["left"] <= pair["right"]).OnlyEnforceIf(bridge)
+                        model.Add(v["left"] >= pair["left"]).OnlyEnforceIf(bridge)
+                gap = v["left"] >= before["right"] + HALF * before["active"] + HALF * v["active"]
+                if bridge is None:
+                    model.Add(gap)
+                else:
+                    model.Add(gap).OnlyEnforceIf(bridge.Not())
+                if v["slot"].kind == "free":
+                    model.Add(v["left"] == before["right"] + HALF).OnlyEnforceIf(v["active"].Not())
+            if made[0]["slot"].kind == "free":
+                model.Add(made[0]["left"] == 0).OnlyEnforceIf(made[0]["active"].Not())
+            self.level_slots[name] = made
 
-        # signal metal keeps clear of the cell edges
-        for rect in rects:
-            if rect.layer == "Metal1" and rect.net not in rules.NETS:
-                model.Add(rect.left >= edge)
-                model.Add(rect.right <= width - edge)
-            if rect.layer == "GatPoly":
-                model.Add(rect.left >= margin)
-                model.Add(rect.right <= width - margin)
-
-        self.spacing(model, rects)
-
-        # shortest Metal1, then everything packed to the left so that ties break the same way
-        length = sum(r.right - r.left for r in rects if r.layer == "Metal1" and r.role.startswith("jog"))
-        packing = sum(v for name, v in variables.items() if not name.startswith(("jog.", "island.")))
-        model.Minimize(length * 100 * width + packing)
-        return model, variables, rects, tracks, width
-
-    def spacing(self, model, rects):
-        space = {"Metal1": R["M1.b"], "GatPoly": R["Gat.b"]}
-        for i, a in enumerate(rects):
-            for b in rects[i + 1:]:
-                if a.layer != b.layer:
+    # crossings from a free segment of a pad strip to its row level
+    def ties(self):
+        model = self.model
+        width = self.width
+        self.tie_list = []
+        for pad_level, row_level in (("npad", "nrow"), ("ppad", "prow")):
+            targets = [v for v in self.level_slots[row_level] if v["slot"].net not in rules.NETS]
+            lower, upper = (row_level, pad_level) if row_level == "nrow" else (pad_level, row_level)
+            track = self.tracks.get((lower, upper), 0)
+            height = self.height(lower, upper)
+            previous_index = None
+            for gap in self.level_slots[pad_level]:
+                if gap["slot"].kind != "free":
                     continue
-                gap = space[a.layer]
-                y_gap = max(a.y0, b.y0) - min(a.y1, b.y1)
-                if y_gap >= gap or (a.net == b.net and a.net in rules.NETS):
+                before = None
+                for side in range(2):
+                    tag = f"{gap['tag']}.tie{side}"
+                    t = {"gap": gap, "levels": (lower, upper), "track": track, "tag": tag}
+                    t["active"] = self.bool(f"{tag}.on")
+                    t["wide"] = self.bool(f"{tag}.wide")
+                    t["x"] = self.var(f"{tag}.x", 0, width)
+                    t["right"] = t["x"] + WIRE + (WIDE - WIRE) * t["wide"]
+                    t["landing"] = [self.bool(f"{tag}.to{i}") for i in range(len(targets))]
+                    t["targets"] = targets
+                    model.AddImplication(t["active"], gap["active"])
+                    model.AddImplication(t["wide"], t["active"])
+                    model.Add(sum(t["landing"]) == t["active"])
+                    model.Add(gap["left"] <= t["x"]).OnlyEnforceIf(t["active"])
+                    model.Add(t["right"] <= gap["right"]).OnlyEnforceIf(t["active"])
+                    model.Add(t["x"] == gap["left"]).OnlyEnforceIf(t["active"].Not())
+                    for on, v in zip(t["landing"], targets):
+                        if v["slot"].kind == "free":
+                            model.AddImplication(on, v["active"])
+                        model.Add(v["left"] <= t["x"]).OnlyEnforceIf(on)
+                        model.Add(t["right"] <= v["right"]).OnlyEnforceIf(on)
+                        for net in self.others:
+                            mine, theirs = gap["net"][net], v["net"][net]
+                            if isinstance(mine, int) and isinstance(theirs, int):
+                                if mine != theirs:
+                                    model.Add(on == 0)
+                            else:
+                                model.Add(mine == theirs).OnlyEnforceIf(on)
+                    t["index"] = sum(i * on for i, on in enumerate(t["landing"]))
+                    if previous_index is not None:
+                        model.Add(t["index"] >= previous_index).OnlyEnforceIf(t["active"])
+                    if before is not None:
+                        model.AddImplication(t["active"], before["active"])
+                        model.Add(t["x"] >= before["right"] + SPACE).OnlyEnforceIf(t["active"])
+                    if track:
+                        t["access"] = self.bool(f"{tag}.access")
+                        step = self.var(f"{tag}.track", 0, width // PITCH)
+                        model.AddImplication(t["access"], t["wide"])
+                        model.Add(t["x"] + WIDE // 2 == OFFSET + PITCH * step).OnlyEnforceIf(t["access"])
+                    else:
+                        t["access"] = 0
+                    self.metal.append(height * t["active"] + (WIDE - WIRE) * t["wide"])
+                    self.tie_list.append(t)
+                    before = t
+                    previous_index = t["index"]
+
+    # paths across the middle: an optional one in each gap, an input between gaps
+    def paths(self):
+        model = self.model
+        width = self.width
+        names = ("npad", "mid1", "mid2", "mid3", "ppad")
+        boundaries = list(zip(names, names[1:]))
+        self.path_boundaries = boundaries
+        n_gaps = [v for v in self.level_slots["npad"] if v["slot"].kind == "free"]
+        p_gaps = [v for v in self.level_slots["ppad"] if v["slot"].kind == "free"]
+        n_pads = [v for v in self.level_slots["npad"] if v["slot"].kind == "pad"]
+        p_pads = [v for v in self.level_slots["ppad"] if v["slot"].kind == "pad"]
+        self.path_list = []
+        for position in range(len(n_gaps)):
+            self.path_list.append(self.path(f"gap{position}", n_gaps[position], p_gaps[position], boundaries))
+            if position < len(n_pads):
+                self.path_list.append(self.path(f"input{position}", n_pads[position], p_pads[position], boundaries))
+
+        # order at every boundary and on every middle level
+        for first, second in zip(range(len(self.path_list)), range(1, len(self.path_list) + 1)):
+            for later in range(first + 1, min(first + 3, len(self.path_list))):
+                left, right = self.path_list[first], self.path_list[later]
+                skipped = self.path_list[first + 1:later]
+                if any(isinstance(p["present"], int) for p in skipped):
                     continue
-                left_of = model.NewBoolVar("")
-                right_of = model.NewBoolVar("")
-                model.Add(a.right + gap <= b.left).OnlyEnforceIf(left_of)
-                model.Add(b.right + gap <= a.left).OnlyEnforceIf(right_of)
-                choices = [left_of, right_of]
-                if a.net == b.net and y_gap <= 0:
-                    touching = model.NewBoolVar("")
-                    model.Add(a.left <= b.right).OnlyEnforceIf(touching)
-                    model.Add(b.left <= a.right).OnlyEnforceIf(touching)
-                    choices.append(touching)
-                model.AddBoolOr(choices)
+                condition = [p["present"] for p in (left, right) if not isinstance(p["present"], int)]
+                condition += [p["present"].Not() for p in skipped]
+                for low, high in ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2)):
+                    constraint = model.Add(right["x"][low] >= left["x"][high] + left["w"][high] + SPACE)
+                    if condition:
+                        constraint.OnlyEnforceIf(condition)
+        first_path, last_path = self.path_list[0], self.path_list[-1]
+        for b in range(4):
+            for p in self.path_list:
+                model.Add(p["x"][b] >= EDGE).OnlyEnforceIf(p["present"]) if not isinstance(p["present"], int) else model.Add(p["x"][b] >= EDGE)
+                model.Add(p["x"][b] + p["w"][b] <= width - EDGE).OnlyEnforceIf(p["present"]) if not isinstance(p["present"], int) \
+                    else model.Add(p["x"][b] + p["w"][b] <= width - EDGE)
 
-    def finger_width(self, items, index):
-        widths = [items[j].width for j in (index - 1, index + 1)
-                  if 0 <= j < len(items) and items[j].kind == "gate"]
-        return max(widths) if widths else items[index].width
+    def path(self, tag, below, above, boundaries):
+        model = self.model
+        width = self.width
+        p = {"tag": tag, "below": below, "above": above, "boundaries": boundaries}
+        if below["slot"].kind == "pad":
+            p["present"] = 1
+            p["net"] = below["slot"].net
+        else:
+            present = self.bool(f"{tag}.on")
+            p["present"] = present
+            p["net"] = None
+            model.AddImplication(present, below["active"])
+            model.AddImplication(present, above["active"])
+            for net in self.others:
+                mine, theirs = below["net"][net], above["net"][net]
+                if isinstance(mine, int) and isinstance(theirs, int):
+                    if mine != theirs:
+                        model.Add(present == 0)
+                else:
+                    model.Add(mine == theirs).OnlyEnforceIf(present)
+        p["x"], p["w"], p["wide"], p["access"] = [], [], [], []
+        for b, (lower, upper) in enumerate(boundaries):
+            x = self.var(f"{tag}.x{b}", 0, width)
+            track = self.tracks.get((lower, upper), 0)
+            if track:
+                wide = self.bool(f"{tag}.wide{b}")
+                access = self.bool(f"{tag}.access{b}")
+                step = self.var(f"{tag}.track{b}", 0, width // PITCH)
+                model.AddImplication(access, wide)
+                model.Add(x + WIDE // 2 == OFFSET + PITCH * step).OnlyEnforceIf(access)
+                if not isinstance(p["present"], int):
+                    model.AddImplication(wide, p["present"])
+            else:
+                wide, access = 0, 0
+            p["x"].append(x)
+            p["w"].append(WIRE + (WIDE - WIRE) * wide)
+            p["wide"].append(wide)
+            p["access"].append(access)
+            p.setdefault("tracks", []).append(track)
+            if not isinstance(p["present"], int):
+                model.Add(x == 0).OnlyEnforceIf(p["present"].Not())
+            self.metal.append(self.height(lower, upper) * p["present"] + (WIDE - WIRE) * wide)
+        for slot, b in ((below, 0), (above, 3)):
+            enforce = [] if isinstance(p["present"], int) else [p["present"]]
+            model.Add(slot["left"] <= p["x"][b]).OnlyEnforceIf(enforce)
+            model.Add(p["x"][b] + p["w"][b] <= slot["right"]).OnlyEnforceIf(enforce)
+        for b in range(1, 4):
+            jog = self.var(f"{tag}.jog{b}", 0, width)
+            model.Add(jog >= p["x"][b] - p["x"][b - 1])
+            model.Add(jog >= p["x"][b - 1] - p["x"][b])
+            self.metal.append(jog)
+        return p
 
-    def activ_y(self, nmos, wide):
-        if nmos:
-            return Y["nmos_top"] - wide, Y["nmos_top"]
-        return Y["pmos_bottom"], Y["pmos_bottom"] + wide
+    # supply straps and band islands
+    def straps(self):
+        model = self.model
+        width = self.width
+        for kind, supply, net in (("nmos", "VSS", "VSUB"), ("pmos", "VDD", "VNW")):
+            row = self.items[kind]
+            straps = [self.x[kind, i] for i, item in enumerate(row)
+                      if item.kind == "diff" and item.contacted and item.net == supply]
+            edges = [EDGE - CONT - SPACE] + straps + [width - EDGE + SPACE]
+            choices = []
+            for position in range(len(edges) - 1):
+                room = edges[position + 1] - SPACE - (edges[position] + CONT + SPACE)
+                if isinstance(room, int):
+                    choices.append(int(room >= ISLAND))
+                    continue
+                fits = self.bool(f"island.{net}.{position}")
+                model.Add(room >= ISLAND).OnlyEnforceIf(fits)
+                choices.append(fits)
+            literals = [c for c in choices if not isinstance(c, int)]
+            if not any(isinstance(c, int) and c for c in choices):
+                if literals:
+                    model.AddBoolOr(literals)
+                else:
+                    model.Add(self.var(f"island.{net}.none", 0, 0) == 1)
 
-    def reach_access(self, y0, y1):
-        tracks = [g(rules.track_y(k)) for k in rules.ACCESS_TRACKS]
-        if any(y0 <= t - LANDING_HALF and t + LANDING_HALF <= y1 for t in tracks):
-            return y0, y1
-        centre = (y0 + y1) // 2
-        nearest = min(tracks, key=lambda t: abs(t - centre))
-        return min(y0, nearest - LANDING_HALF), max(y1, nearest + LANDING_HALF)
+    # connectivity of the other nets: each segment takes one unit from its net's first contact
+    def flow(self):
+        model = self.model
+        nodes = [v for v in self.slot_list if v["slot"].kind != "pad" and v["slot"].net not in rules.NETS]
+        total = len(nodes)
+        inflow = {id(v): [] for v in nodes}
+
+        def edge(tag, one, other, literals):
+            f = self.var(f"{tag}.flow", -total, total)
+            for literal in literals:
+                model.Add(f == 0).OnlyEnforceIf(literal.Not())
+            return f
+
+        for t in self.tie_list:
+            f = edge(t["tag"], None, None, [t["active"]])
+            inflow[id(t["gap"])].append(-f)
+            for on, v in zip(t["landing"], t["targets"]):
+                part = self.var("", -total, total)
+                model.Add(part == f).OnlyEnforceIf(on)
+                model.Add(part == 0).OnlyEnforceIf(on.Not())
+                inflow[id(v)].append(part)
+        for p in self.path_list:
+            if isinstance(p["present"], int):
+                continue
+            f = edge(p["tag"], None, None, [p["present"]])
+            inflow[id(p["below"])].append(-f)
+            inflow[id(p["above"])].append(f)
+        for left, right, bridge in self.bridges:
+            f = edge(f"{left['tag']}.bridge", None, None, [bridge])
+            inflow[id(left)].append(-f)
+            inflow[id(right)].append(f)
+
+        roots = set()
+        seen = set()
+        for v in nodes:
+            if v["slot"].kind == "contact" and v["slot"].net not in seen:
+                seen.add(v["slot"].net)
+                roots.add(id(v))
+        for v in nodes:
+            if id(v) not in roots:
+                model.Add(sum(inflow[id(v)]) == v["active"])
+
+        # a free segment of a pad strip serves a path or a tie
+        for level in ("npad", "ppad"):
+            for v in self.level_slots[level]:
+                if v["slot"].kind != "free":
+                    continue
+                uses = [t["active"] for t in self.tie_list if t["gap"] is v]
+                uses += [p["present"] for p in self.path_list if p["below"] is v or p["above"] is v]
+                model.AddBoolOr(uses).OnlyEnforceIf(v["active"])
+
+    # every signal pin covers an access point
+    def access(self):
+        model = self.model
+        for net in self.cell.pins:
+            options = []
+            if net in self.rank:
+                p = next(p for p in self.path_list if p["net"] == net)
+                options = [a for a in p["access"] if not isinstance(a, int)]
+            else:
+                for t in self.tie_list:
+                    literal = t["gap"]["net"].get(net, 0)
+                    if isinstance(t["access"], int) or isinstance(literal, int):
+                        continue
+                    both = self.bool(f"access.{net}.{t['tag']}")
+                    model.AddImplication(both, t["access"])
+                    model.AddImplication(both, literal)
+                    options.append(both)
+                for p in self.path_list:
+                    if isinstance(p["present"], int):
+                        continue
+                    literal = p["below"]["net"].get(net, 0)
+                    if isinstance(literal, int):
+                        continue
+                    for access in p["access"]:
+                        if isinstance(access, int):
+                            continue
+                        both = self.bool(f"access.{net}.{p['tag']}.{len(options)}")
+                        model.AddImplication(both, access)
+                        model.AddImplication(both, literal)
+                        model.AddImplication(both, p["present"])
+                        options.append(both)
+            if not options:
+                raise ModelError(f"{self.cell.name}: pin {net} has no place for an access point")
+            model.AddBoolOr(options)
+
+    # solve and read back
+    def solve(self, work_limit=WORK_LIMIT, hook=None):
+        if hook is not None:
+            hook(self)
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_deterministic_time = work_limit
+        status = solver.Solve(self.model)
+        self.solver = solver
+        return STATUS[status]
+
+    def value(self, expression):
+        if isinstance(expression, int):
+            return expression
+        return self.solver.Value(expression)
+
+    def net_of(self, v):
+        if v["slot"].kind != "free":
+            return v["slot"].net
+        return next(net for net, on in v["net"].items() if self.value(on))
+
+    def read(self):
+        values = {name: self.solver.Value(v) for name, v in self.variables.items() if name}
+        segments = []
+        for v in self.slot_list:
+            if self.value(v["active"]):
+                slot = v["slot"]
+                segments.append((v["level"], self.net_of(v), self.value(v["left"]), self.value(v["right"]),
+                                 f"{slot.kind}.{slot.row}.{slot.index}"))
+        crossings = []
+        access = {}
+        for t in self.tie_list:
+            if not self.value(t["active"]):
+                continue
+            net = self.net_of(t["gap"])
+            left, right = self.value(t["x"]), self.value(t["right"])
+            track = t["track"] if self.value(t["access"]) else 0
+            crossings.append(t["levels"] + (net, left, right, track))
+            if track and net in self.cell.pins:
+                access.setdefault(net, ((left + right) // 2, g(rules.track_y(track))))
+        mids = ("mid1", "mid2", "mid3")
+        for p in self.path_list:
+            if not self.value(p["present"]):
+                continue
+            net = p["net"] or self.net_of(p["below"])
+            xs = [self.value(x) for x in p["x"]]
+            ws = [self.value(w) for w in p["w"]]
+            for b, (lower, upper) in enumerate(p["boundaries"]):
+                track = p["tracks"][b] if self.value(p["access"][b]) else 0
+                crossings.append((lower, upper, net, xs[b], xs[b] + ws[b], track))
+                if track and net in self.cell.pins:
+                    access.setdefault(net, (xs[b] + ws[b] // 2, g(rules.track_y(track))))
+            for k, level in enumerate(mids, start=1):
+                left = min(xs[k - 1], xs[k])
+                right = max(xs[k - 1] + ws[k - 1], xs[k] + ws[k])
+                segments.append((level, net, left, right, f"path.{p['tag']}"))
+        return values, segments, crossings, access
 
 
 STATUS = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible",
@@ -262,52 +813,81 @@ STATUS = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible",
           cp_model.UNKNOWN: "unknown"}
 
 
-def run(cell, sites, work_limit=WORK_LIMIT):
-    model, variables, rects, tracks, width = cell.build(sites)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = work_limit
-    status = solver.Solve(model)
-    return STATUS[status], solver, variables, rects, tracks, width
+def refute(cell, sites, work_limit=WORK_LIMIT, hook=None):
+    """CP-SAT's proof that no order pair fits this width; returns the runs' deterministic time."""
+    spent = 0.0
+    runs = 0
+    for n_items, p_items in cell.subproblems(sites):
+        problem = cell.build(sites, n_items, p_items)
+        status = problem.solve(work_limit, hook)
+        spent += problem.solver.deterministic_time
+        runs += 1
+        if status != "infeasible":
+            return status, spent, runs, problem
+    return "infeasible", spent, runs, None
 
 
-def solve(cell, work_limit=WORK_LIMIT, max_sites=64):
-    """Least width in sites, with CP-SAT's proof that one site less has no solution."""
-    sites = cell.lower_bound_sites()
+def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
+    """Least width in sites, with CP-SAT's proof that one site less has no solution.
+
+    At the least width the first order pair that CP-SAT finds feasible, in the
+    rank of fewest breaks and shortest rows, is taken, and its Metal1 length
+    is minimised.  An unknown result or a hit work limit is a failure.
+    """
     tried = {}
-    while sites <= max_sites:
-        status, solver, variables, rects, tracks, width = run(cell, sites, work_limit)
-        tried[sites] = status
-        if status in ("unknown", "invalid"):
-            raise ModelError(f"{cell.name}: CP-SAT gave {status} at {sites} sites "
-                             f"(work limit {work_limit})")
-        if status in ("optimal", "feasible"):
-            if status != "optimal":
-                raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the shortest "
-                                 f"Metal1 at {sites} sites")
+    spent = 0.0
+    wall = 0.0
+    first = cell.lower_bound_sites() if sites is None else sites
+    for width_sites in range(first, (max_sites if sites is None else sites) + 1):
+        found = None
+        runs = 0
+        for n_items, p_items in cell.subproblems(width_sites):
+            problem = cell.build(width_sites, n_items, p_items)
+            status = problem.solve(work_limit, hook)
+            spent += problem.solver.deterministic_time
+            wall += problem.solver.wall_time
+            runs += 1
+            if status in ("unknown", "invalid"):
+                raise ModelError(f"{cell.name}: CP-SAT gave {status} at {width_sites} sites for an order pair "
+                                 f"(work limit {work_limit})")
+            if status in ("feasible", "optimal"):
+                found = (n_items, p_items)
+                break
+        tried[width_sites] = ("feasible" if found else "infeasible", runs)
+        if found:
             break
-        sites += 1
     else:
-        raise ModelError(f"{cell.name}: no solution up to {max_sites} sites")
-    if sites > 1 and sites - 1 not in tried:
-        below, *_ = run(cell, sites - 1, work_limit)
-        tried[sites - 1] = below
-    if sites > 1 and tried[sites - 1] != "infeasible":
-        raise ModelError(f"{cell.name}: no proof that {sites - 1} sites have no solution "
-                         f"({tried[sites - 1]})")
-    values = {name: solver.Value(v) for name, v in variables.items()}
-    solved = []
-    for r in rects:
-        solved.append(Rect(r.layer, r.net, r.y0, r.y1, value_of(solver, r.left),
-                           value_of(solver, r.right), r.role))
-    track_values = {net: solver.Value(k) for net, k in tracks.items()}
-    proof = f"{sites - 1} sites: {tried.get(sites - 1, 'none')}" if sites > 1 else "one site"
-    return Solution(cell.name, sites, width, values, solved, {}, track_values, proof,
-                    solver.WallTime(), {"tried": tried})
+        limit = max_sites if sites is None else sites
+        raise ModelError(f"{cell.name}: no solution up to {limit} sites")
 
-
-def value_of(solver, expression):
-    if isinstance(expression, int):
-        return expression
-    return solver.Value(expression)
+    if sites is None and width_sites > 1 and width_sites - 1 not in tried:
+        tried[width_sites - 1] = ("infeasible", 0)
+    # fewest pieces of Metal1, then the shortest Metal1 with those pieces
+    topology = cell.build(width_sites, *found, objective="count")
+    status = topology.solve(work_limit, hook)
+    spent += topology.solver.deterministic_time
+    wall += topology.solver.wall_time
+    if status != "optimal":
+        raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the fewest Metal1 pieces "
+                         f"at {width_sites} sites ({status})")
+    problem = cell.build(width_sites, *found, objective="metal")
+    problem.fix_choices(topology)
+    status = problem.solve(work_limit, hook)
+    spent += problem.solver.deterministic_time
+    wall += problem.solver.wall_time
+    if status != "optimal":
+        raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the shortest Metal1 "
+                         f"at {width_sites} sites ({status})")
+    values, segments, crossings, access = problem.read()
+    below = tried.get(width_sites - 1)
+    if sites is not None:
+        proof = "width given, no proof"
+    elif below is None:
+        proof = "one site"
+    elif below[1] == 0:
+        proof = f"{width_sites - 1} sites: no order pair fits the rows"
+    else:
+        proof = f"{width_sites - 1} sites: infeasible in {below[1]} order pairs"
+    return Solution(cell.name, width_sites, width_sites * SITE, dict(problem.items), problem.levels, values,
+                    segments, crossings, access, list(cell.pins), proof, spent, wall,
+                    {"tried": tried, "problem": problem})

@@ -1,4 +1,4 @@
-"""Transistor rows of a cell: fingers, their order and diffusion sharing."""
+"""Transistor rows of a cell: fingers, the orders the model may give them, and diffusion sharing."""
 
 from dataclasses import dataclass
 
@@ -13,7 +13,7 @@ class RowError(ValueError):
     pass
 
 
-@dataclass
+@dataclass(frozen=True)
 class Finger:
     device: str
     gate: str
@@ -22,16 +22,26 @@ class Finger:
     width: float
     length: float
 
+    def flipped(self):
+        return Finger(self.device, self.gate, self.right, self.left, self.width, self.length)
+
+    def shape(self):
+        return (self.gate, self.width, self.length, frozenset((self.left, self.right)))
+
 
 @dataclass
 class Item:
-    """One column of a row: a diffusion terminal or a gate."""
-    kind: str          # "diff" or "gate"
+    """One place in a row: a diffusion node or a gate."""
+    kind: str                  # "diff" or "gate"
     net: str
     contacted: bool = True
     width: float = 0.0
     length: float = 0.0
-    new_island: bool = False   # a diffusion terminal that starts a new Activ piece
+    new_island: bool = False   # a diffusion node that starts an Activ piece
+    device: str = ""
+
+    def key(self):
+        return (self.kind, self.net, self.contacted, self.width, self.length, self.new_island)
 
 
 def fingers_of(subckt, kind):
@@ -55,20 +65,75 @@ def fingers_of(subckt, kind):
     return result
 
 
-def arrange(fingers):
-    """Chain the fingers in the given order, flipping each to share diffusion where it can."""
+def terminal_counts(subckt):
+    """How many device terminals each net has in the whole cell, gates included."""
+    counts = {}
+    for device in subckt.devices:
+        for net in (device.drain, device.gate, device.source):
+            counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+def chain(sequence, counts, ports):
+    """Items of a row whose fingers stand in this order and orientation.
+
+    Facing terminals of the same net share diffusion, anything else is a break.
+    A shared node carries no contact where its net has no terminal besides the
+    two that meet there and is not a port.
+    """
     items = []
     previous = None
-    for finger in fingers:
-        left, right = finger.left, finger.right
-        if previous is not None and right == previous and left != previous:
-            left, right = right, left
-        shared = previous is not None and left == previous
-        if not shared:
-            items.append(Item("diff", left, True, finger.width, new_island=True))
+    for finger in sequence:
+        shared = previous is not None and finger.left == previous
+        if shared:
+            node = items[-1]
+            node.width = min(node.width, finger.width)
+            alone = counts.get(finger.left, 0) == 2 and finger.left not in ports
+            node.contacted = not alone
         else:
-            items[-1].width = min(items[-1].width, finger.width)
-        items.append(Item("gate", finger.gate, width=finger.width, length=finger.length))
-        items.append(Item("diff", right, True, finger.width))
-        previous = right
+            items.append(Item("diff", finger.left, True, finger.width, new_island=True))
+        items.append(Item("gate", finger.gate, width=finger.width, length=finger.length,
+                          device=finger.device))
+        items.append(Item("diff", finger.right, True, finger.width))
+        previous = finger.right
     return items
+
+
+def breaks(items):
+    return sum(1 for item in items if item.new_island) - 1
+
+
+def signature(items):
+    return tuple(item.key() for item in items)
+
+
+def orders(fingers, counts, ports, fits):
+    """Every distinct row of these fingers in any order and orientation that `fits` accepts.
+
+    `fits(items)` is a lower bound test on a finished row.  Fingers of the same
+    shape are interchangeable, so only the first unused one of a shape is tried.
+    """
+    found = {}
+
+    def extend(sequence, used):
+        if len(sequence) == len(fingers):
+            items = chain(sequence, counts, ports)
+            if fits(items):
+                found.setdefault(signature(items), (sequence, items))
+            return
+        tried = set()
+        for index, finger in enumerate(fingers):
+            if index in used or finger.shape() in tried:
+                continue
+            tried.add(finger.shape())
+            for oriented in (finger, finger.flipped()):
+                if oriented.left == oriented.right and oriented is not finger:
+                    continue
+                extend(sequence + [oriented], used | {index})
+
+    extend([], frozenset())
+    return [found[key] for key in sorted(found)]
+
+
+def mirrored(sequence):
+    return [finger.flipped() for finger in reversed(sequence)]

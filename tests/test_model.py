@@ -1,63 +1,171 @@
 import pytest
 
-from odlet import families, geometry, model, rows
+from odlet import cli, families, model, rows, spice
+
+CELLS = ["odlet_inv_1", "odlet_nand4_1", "odlet_nor4_1", "odlet_aoi21_1"]
+CONTACT = 16            # Cnt.a in 10 nm steps
+CONTACT_TO_GATE = 11    # Cnt.f
 
 
-def inverter():
-    name, family, sizes, pins = families.inv(1)
+def cell_model(name):
+    return cli.cell_model(*cli.family_of_name(name))[1]
+
+
+@pytest.fixture(scope="module")
+def solutions():
+    return {name: model.solve(cell_model(name)) for name in CELLS}
+
+
+def gates(items):
+    return [item.net for item in items if item.kind == "gate"]
+
+
+def test_nor4_nmos_row_is_one_activ_piece(solutions):
+    items = solutions["odlet_nor4_1"].orders["nmos"]
+    assert items[0].new_island
+    assert not any(item.new_island for item in items[1:])
+    assert len(gates(items)) == 4
+
+
+def test_nand4_stack_shares_uncontacted_inner_nodes(solutions):
+    items = solutions["odlet_nand4_1"].orders["nmos"]
+    assert not any(item.new_island for item in items[1:])
+    assert len(gates(items)) == 4
+    inner = [item for item in items[1:-1] if item.kind == "diff"]
+    assert sorted(item.net for item in inner) == ["n1", "n2", "n3"]
+    assert not any(item.contacted for item in inner)
+
+
+def test_sharing_found_from_a_bad_order():
+    name, family, sizes, pins = cli.family_of_name("odlet_nor4_1")
     _, subckt = families.schematic(name, family, sizes)
-    arranged = {kind: rows.arrange(rows.fingers_of(subckt, kind)) for kind in ("nmos", "pmos")}
-    return model.CellModel(name, arranged, pins)
+    counts = rows.terminal_counts(subckt)
+    bad = [finger if finger.left == "VSS" else finger.flipped() for finger in rows.fingers_of(subckt, "nmos")]
+    assert rows.breaks(rows.chain(bad, counts, subckt.ports)) == 3
+
+    found = rows.orders(bad, counts, subckt.ports, lambda items: True)
+    assert min(rows.breaks(items) for _, items in found) == 0
+
+    fingers = {"nmos": bad, "pmos": rows.fingers_of(subckt, "pmos")}
+    solution = model.solve(model.CellModel(name, fingers, pins, counts, subckt.ports))
+    assert rows.breaks(solution.orders["nmos"]) == 0
 
 
-def test_inverter_least_width_with_proof():
-    solution = model.solve(inverter())
-    assert solution.sites == 4
-    assert solution.extra["tried"][3] == "infeasible"
-    assert solution.proof == "3 sites: infeasible"
+def contacts_at_cnt_f(sub):
+    for kind, items in sub.items.items():
+        for index, item in enumerate(items):
+            if item.kind != "diff" or not item.contacted:
+                continue
+            if index + 1 < len(items) and items[index + 1].kind == "gate":
+                sub.model.Add(sub.x[kind, index + 1] == sub.x[kind, index] + CONTACT + CONTACT_TO_GATE)
+            if index > 0 and items[index - 1].kind == "gate":
+                length = model.g(items[index - 1].length)
+                sub.model.Add(sub.x[kind, index] == sub.x[kind, index - 1] + length + CONTACT_TO_GATE)
 
 
-def test_one_site_narrower_has_no_solution():
-    status, *_ = model.run(inverter(), 3)
-    assert status == "infeasible"
+def test_aoi21_fails_with_every_contact_at_cnt_f(solutions):
+    assert solutions["odlet_aoi21_1"].sites == 7
+    with pytest.raises(model.ModelError, match="no solution up to 8 sites"):
+        model.solve(cell_model("odlet_aoi21_1"), hook=contacts_at_cnt_f, max_sites=8)
 
 
-def test_infeasible_width_fails():
-    with pytest.raises(model.ModelError, match="no solution up to 3 sites"):
-        model.solve(inverter(), max_sites=3)
+def test_nor4_routes_with_every_contact_at_cnt_f():
+    solution = model.solve(cell_model("odlet_nor4_1"), hook=contacts_at_cnt_f, max_sites=8)
+    assert solution.sites == 8
+
+    # the hook held in the final run
+    items = solution.orders["nmos"]
+    x = [solution.values[f"nmos.{index}.x"] for index in range(len(items))]
+    for index in range(len(items) - 1):
+        if items[index].kind == "diff" and items[index + 1].kind == "gate":
+            assert x[index + 1] - x[index] == CONTACT + CONTACT_TO_GATE
 
 
-def test_work_limit_hit_fails():
-    with pytest.raises(model.ModelError, match="work limit|unknown"):
-        model.solve(inverter(), work_limit=1e-9)
+@pytest.mark.parametrize("offset, expected", [(15, {"optimal", "feasible"}), (16, {"infeasible"}),
+                                              (-2, {"optimal", "feasible"}), (-3, {"infeasible"})])
+def test_inv_pad_at_the_pad_rule_limit(offset, expected):
+    problem = cell_model("odlet_inv_1")
+    n_items, p_items = problem.subproblems(4)[0]
+    gate = next(index for index, item in enumerate(n_items) if item.kind == "gate")
+    assert model.g(n_items[gate].length) == 13 and model.PAD == 30
+
+    sub = problem.build(4, n_items, p_items)
+    status = sub.solve(hook=lambda s: s.model.Add(s.pad["nmos", gate] == s.x["nmos", gate] + offset))
+    assert status in expected
 
 
-def test_solution_is_the_same_twice():
-    first = model.solve(inverter())
-    second = model.solve(inverter())
-    assert first.values == second.values
+@pytest.mark.parametrize("name, sites", [("odlet_nand4_1", 8), ("odlet_nor4_1", 8),
+                                         ("odlet_aoi21_1", 7), ("odlet_inv_1", 4)])
+def test_least_width_with_proof(solutions, name, sites):
+    solution = solutions[name]
+    assert solution.sites == sites
+    assert solution.extra["tried"][sites - 1][0] == "infeasible"
 
 
-def column(y0_um, y1_um):
-    return model.Rect("Metal1", "A", round(y0_um * 100), round(y1_um * 100), 61, 83, "column.A")
+def test_nor4_every_order_pair_infeasible_at_7_sites():
+    problem = cell_model("odlet_nor4_1")
+    statuses = {problem.build(7, n_items, p_items).solve() for n_items, p_items in problem.subproblems(7)}
+    assert statuses == {"infeasible"}
 
 
-@pytest.mark.parametrize("y0, y1", [(0.69, 0.99), (4.05, 4.35)])
-def test_access_on_track_2_or_10_refused(y0, y1):
-    with pytest.raises(ValueError, match="access point"):
-        geometry.access_point(column(y0, y1))
+def test_solution_is_the_same_twice(solutions):
+    first = solutions["odlet_aoi21_1"]
+    second = model.solve(cell_model("odlet_aoi21_1"))
+    assert second.segments == first.segments
+    assert second.crossings == first.crossings
 
 
-def test_access_on_track_3_accepted():
-    assert geometry.access_point(column(1.11, 1.41)) == 1260
+def inverter_row(length):
+    return [rows.Item("diff", "VSS", width=0.5, new_island=True),
+            rows.Item("gate", "A", width=0.5, length=length),
+            rows.Item("diff", "Y", width=0.5)]
 
 
-def test_access_just_short_of_track_3_refused():
-    with pytest.raises(ValueError):
-        geometry.access_point(column(1.12, 1.41))
+# 68 steps of Cnt.c, Cnt.a and Cnt.f on both sides plus the gate; 4 sites hold 192 - 2 * 36
+@pytest.mark.parametrize("length, steps, sites", [(0.13, 81, 4), (0.52, 120, 4), (0.53, 121, 5)])
+def test_row_length_at_a_site_boundary(length, steps, sites):
+    items = inverter_row(length)
+    assert model.row_length(items) == steps
+    assert model.row_sites(items) == sites
 
 
-def test_column_stretched_to_an_access_track():
-    cell = inverter()
-    assert cell.reach_access(70, 98) == (70, 141)
-    assert cell.reach_access(406, 434) == (363, 434)
+BUFFER = """.subckt odlet_buf_1 A Y VDD VNW VSS VSUB
+MN0 X A VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 X A VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+MN1 Y X VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP1 Y X VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+.ends
+"""
+
+TIE = """.subckt odlet_tie HI LO VDD VNW VSS VSUB
+MN0 LO HI VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 HI LO VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def model_of(text, pins):
+    subckt = next(iter(spice.read_text(text).values()))
+    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
+    return model.CellModel(subckt.name, fingers, pins, rows.terminal_counts(subckt), subckt.ports)
+
+
+def test_net_on_gates_and_diffusion_refused():
+    with pytest.raises(model.ModelError, match="X both drives gates and joins diffusion"):
+        model_of(BUFFER, ["A", "Y"])
+
+
+def test_tie_refused():
+    with pytest.raises(model.ModelError, match="both drives gates and joins diffusion|input pin"):
+        model_of(TIE, ["HI", "LO"])
+
+
+@pytest.mark.parametrize("name", ["odlet_nand4_1", "odlet_nor4_1"])
+def test_forward_pass_is_the_least_row_span(name):
+    problem = cell_model(name)
+    checked = 0
+    for kind in ("nmos", "pmos"):
+        for _, items in problem.row_orders(kind, 9):
+            assert model.row_length(items) == model.least_row(kind, items)
+            checked += 1
+    assert checked > 20

@@ -1,0 +1,67 @@
+import pytest
+
+from odlet import compare
+
+TABLE = """  cell (odlet_x_1) {{
+    area : 9.5;
+    pin (A) {{ direction : input; capacitance : 0.0021; }}
+    pin (B) {{ direction : input; capacitance : 0.0034; }}
+    pin (Y) {{ direction : output;
+      timing () {{ related_pin : "A";
+        cell_rise (t) {{ values ("0.1, {first}, 0.3", "1, 2, 3"); }}
+        cell_fall (t) {{ values ("0.1, 0.05, 0.3", "1, 2, 3"); }}
+        rise_transition (t) {{ values ("0.1, 0.06, 0.3", "1, 2, 3"); }}
+        fall_transition (t) {{ values ("0.1, 0.07, 0.3", "1, 2, 3"); }}
+      }}
+      timing () {{ related_pin : "B";
+        cell_rise (t) {{ values ("0.1, {second}, 0.3", "1, 2, 3"); }}
+        cell_fall (t) {{ values ("0.1, 0.04, 0.3", "1, 2, 3"); }}
+        rise_transition (t) {{ values ("0.1, 0.05, 0.3", "1, 2, 3"); }}
+        fall_transition (t) {{ values ("0.1, 0.06, 0.3", "1, 2, 3"); }}
+      }}
+    }}
+  }}
+"""
+
+
+@pytest.mark.parametrize("first, second", [("0.12", "0.15"), ("0.15", "0.12")])
+def test_slowest_arc_in_either_order(first, second):
+    figures = compare.figures(TABLE.format(first=first, second=second), "odlet_x_1")
+    assert figures["cell_rise"] == pytest.approx(150.0)
+    assert figures["cell_fall"] == pytest.approx(50.0)
+    assert figures["capacitance_ff"] == pytest.approx(3.4)
+    assert figures["area_um2"] == 9.5
+
+
+def test_point_is_first_slew_second_load():
+    figures = compare.figures(TABLE.format(first="0.11", second="0.02"), "odlet_x_1")
+    assert figures["cell_rise"] == pytest.approx(110.0)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(compare.CompareError, match="no cell"):
+        compare.figures(TABLE.format(first="0.1", second="0.1"), "odlet_y_1")
+
+
+def test_table_without_values_fails():
+    garbled = TABLE.format(first="0.1", second="0.1").replace('values ("0.1, 0.05, 0.3", "1, 2, 3");', "")
+    with pytest.raises(compare.CompareError, match="without values"):
+        compare.figures(garbled, "odlet_x_1")
+
+
+def test_missing_figure_fails():
+    text = TABLE.format(first="0.1", second="0.1").replace("fall_transition", "fall_slope")
+    with pytest.raises(compare.CompareError, match="no fall_transition"):
+        compare.figures(text, "odlet_x_1")
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    assert compare.main(["--kit", str(tmp_path / "none.lib"), "--cells", str(tmp_path)]) == 1
+    assert "none.lib" in capsys.readouterr().err
+
+
+def test_kit_figure_matches_the_kit_table():
+    # sg13g2_inv_1 cell_rise at 18.6 ps and 23.4 fF, read by hand from the kit's typ Liberty
+    with open(compare.kit_library()) as handle:
+        figures = compare.figures(handle.read(), "sg13g2_inv_1")
+    assert figures["cell_rise"] == pytest.approx(84.9, abs=0.1)

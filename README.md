@@ -1,6 +1,6 @@
 # odlet
 
-odlet generates logic cells for IHP SG13G2 in which every NMOS sits inside a p+ guard ring (ptap1) and every PMOS inside an n+ guard ring (ntap1). The rings are tied to their own Metal2 nets, VSUB and VNW, and never to the switching rails VSS and VDD, so that the logic of a particle monitor can sit beside charge amplifiers and PLLs without coupling its supply noise into their substrate. A cell starts as a transistor netlist rendered from a hand-written family template. A CP-SAT model places the fingers, the gate pads and the contacts and routes Metal1 on the grid, and the solution is written out as a klayout.db script (the layout source), which is committed and built into GDS. The library does not abut sg13g2_stdcell.
+odlet generates logic cells for IHP SG13G2 in which every NMOS sits inside a p+ guard ring (ptap1) and every PMOS inside an n+ guard ring (ntap1). The rings are tied to their own Metal2 nets, VSUB and VNW, and never to the switching rails VSS and VDD, so that the logic of a particle monitor can sit beside charge amplifiers and PLLs without coupling its supply noise into their substrate. A cell starts as a transistor netlist rendered from a hand-written family template. A CP-SAT model chooses the order of the fingers in both rows, places them with their gate pads and contacts, routes Metal1 and proves the cell's width least, and the solution is written out as a klayout.db script (the layout source), which is committed and built into GDS. The library does not abut sg13g2_stdcell.
 
 ## Template
 
@@ -29,7 +29,7 @@ The rails are 0.30 um wide and centred on the cell edges. The NWell starts at 2.
 
 A ring side is half drawn in each neighbour, so the rings close only when cells abut, and a cell alone is not DRC clean at its edges. The tap policy follows from this. Every row ends in `odlet_tap`, which closes both rings with solid tie Activ, and `odlet_tap` also stands in columns across the rows. Every cell carries its own ties as well: each outer band is contacted through Metal1 islands with Via1 to its Metal2 rail in every gap that no source strap needs. Tapless cells are not made, because multiple-cell upsets are tied to missing well contacts (Effects of Neutron-Induced Well Potential Perturbation for Multiple Cell Upset of Flip-Flops in 65 nm, Sections IV and V).
 
-Gate poly never crosses a band, so every input has separate NMOS and PMOS gates, each ending in a contacted pad in its row's pad strip. Each signal net is a vertical Metal1 column 0.22 um wide on a Metal2 track (x = 0.24 + 0.48 k um), joined to its pads and contacts by Metal1 jogs. A column covers at least one access point on Metal1 tracks 3 to 9 (y = 0.42 k um). Tracks 2 and 10 are never access points, because a Via1 landing there is closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands. Metal2 inside a cell carries only the VSUB and VNW rails. Signal Metal1 keeps 0.09 um from the left and right cell edges.
+Gate poly never crosses a band, so every input has separate NMOS and PMOS gates, each ending in a contacted pad in its row's pad strip, and the input's Metal1 joins the two pads across the middle of the cell. Every signal pin covers at least one access point, where a Metal2 track (x = 0.24 + 0.48 k um) crosses a Metal1 track 3 to 9 (y = 0.42 k um) with room for a Via1 and its enclosures. Tracks 2 and 10 are never access points, because a Via1 landing there is closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands. Metal2 inside a cell carries only the VSUB and VNW rails. Signal Metal1 keeps 0.09 um from the left and right cell edges.
 
 `odlet_tap` is two sites wide. It carries via stacks from its VSUB and VNW rails to Metal4 pads 0.20 by 0.72 um, centred at x = 0.24 um (VSUB) and x = 0.72 um (VNW), so that block-level Metal4 straps can join the rails of every row.
 
@@ -41,7 +41,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 | VSS | inout | Metal1 rail | ground |
 | VNW | inout | Metal2 rail (Metal4 pad in odlet_tap) | n-well bias, tied to a quiet supply at block level |
 | VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
-| A | input | Metal1 | logic input |
+| A, B, C, D, A1, A2, B1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
 | Y | output | Metal1 | logic output |
 
 Every PMOS bulk is VNW and every NMOS bulk is VSUB. VSUB and VNW are never joined to VSS and VDD inside the library.
@@ -53,11 +53,45 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | Cell | Function | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
 | --- | --- | --- | --- | --- | --- |
 | odlet_inv_1 | Y = !A | 1.92 by 5.04 | 9.68 | sg13g2_inv_1 | 5.44 |
+| odlet_nand4_1 | Y = !(A & B & C & D) | 3.84 by 5.04 | 19.35 | sg13g2_nand4_1 | 10.89 |
+| odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.84 by 5.04 | 19.35 | sg13g2_nor4_1 | 10.89 |
+| odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 3.36 by 5.04 | 16.93 | sg13g2_a21oi_1 | 9.07 |
 | odlet_tap | ring closure and tap column | 0.96 by 5.04 | 4.84 | none | |
 
-The areas are the figures `odlet_inv_1.area_um2` and `odlet_tap.area_um2` of `signoff run signoff/odlet.toml` in `make check`. odlet_inv_1 has an NMOS of 0.50 um and a PMOS of 0.72 um, which are 0.68 and 0.64 of sg13g2_inv_1's widths, because one finger must fit inside the rings. Its width of four sites is the least that the model allows, and CP-SAT proves that three sites have no solution.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. Every area is 1.78 to 1.87 times the kit cell's, because the cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. Each width in sites is the least that the model allows, and CP-SAT proves that one site less has no solution (Constraint model).
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. The remaining cells of the first release are listed in `signoff/pending`.
+
+## Constraint model
+
+The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
+
+The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each pad as far left as it may sit and still cover its gate, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre, and a pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+
+Inside a subproblem the row positions are variables: contacts may stand off their gates by more than Cnt.f, and a pad may sit off its gate's centre as long as it still covers the gate. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
+
+| Level | y (um) | Segments |
+| --- | --- | --- |
+| NMOS contact | 1.05 to 1.31 | each contact, growing sideways over gates, and one free segment between two contacts |
+| NMOS pad | 1.52 to 1.78 | each gate pad (Metal1 at least 0.16 um wide), and one free segment in each gap between pads or beyond the end pads |
+| middle 1, 2, 3 | 1.96 to 2.12, 2.30 to 2.46, 2.64 to 2.80 | the paths below |
+| PMOS pad | 3.09 to 3.25 | as the NMOS pad level, with pad Metal1 at least 0.26 um wide |
+| PMOS contact | 3.45 to 3.75 (contacts to 4.05) | as the NMOS contact level |
+
+Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad, and each gap between two inputs, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net other than the inputs is a flow from its first contact through ties, gap paths and joined contacts. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
+
+Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
+
+At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces of Metal1 (free segments, stretched contacts and pads, ties, gap paths and wide landings) and proves that number least, and with those choices fixed it finds the shortest Metal1 and proves it shortest. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
+
+The proof of one site less holds within these limits of the model:
+
+- one free segment between two contacts or two pads, and at most two ties from each pad gap;
+- one path of a net other than an input in each gap between inputs, and paths that never turn back downwards;
+- inputs only on their pads and paths, never on a contact level;
+- one gate of each input in a row, and fingers of one width in an Activ piece.
+
+`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, and `--sites N` solves one width only.
 
 ## Characterisation
 
@@ -100,7 +134,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again, runs the tests and signoff run
 
-One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen inv --drive 1`, which writes `cells/odlet_inv_1/`. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
