@@ -28,18 +28,7 @@ def point_deck(cell, corner, netlist, slew, load):
     arcs = char.arcs_of(family.inputs, family.functions)
     _, copies, _ = char.deck(cell, corner, netlist, ports, family.inputs, list(family.functions),
                              arcs, [slew], [load])
-    ramp = f"{char.ramp_key(slew):g}p"
-    text = char.render_deck(cell, corner, netlist, copies, [], [slew])
-
-    # Take out the slew loop and the leakage op. A reset parses the deck and the
-    # models again, which a run of one point never needs.
-    drop = {"op", f"foreach ramp {ramp}", "alterparam ramp = $ramp", "reset", "end"}
-    lines = text.splitlines()
-    kept = [line for line in lines if line.strip() not in drop]
-    if len(kept) != len(lines) - len(drop) or ".param ramp=100p" not in text:
-        raise char.CharError("char.sp.j2 no longer has the slew loop that the naive deck takes out")
-    text = "\n".join(kept).replace(".param ramp=100p", f".param ramp={ramp}").replace("$ramp", ramp)
-    return text + "\n", copies
+    return char.render_deck(cell, corner, netlist, copies, [], [slew]), copies
 
 
 def time_cells(corners):

@@ -168,19 +168,22 @@ def deck(cell, corner, netlist, ports, inputs, outputs, arcs, slews=SLEWS_NS, lo
                        "current": " + ".join([f"i(vleak{index})", f"i(vleaknw{index})"] +
                                              [f"i(vleakin{index}_{pin})" for pin, value in zip(inputs, values) if value]),
                        "nodes": node_map(ports, inputs, outputs, None, side, index, leak=True)})
-    text = render_deck(cell, corner, netlist, copies, states, slews)
-    return text, copies, states
+    # the leakage copies sit in a deck of their own, because in the transients
+    # they only enlarge the matrix
+    decks = {"leak.sp": render_deck(cell, corner, netlist, [], states, slews),
+             "char.sp": render_deck(cell, corner, netlist, copies, [], slews)}
+    return decks, copies, states
 
 
 def render_deck(cell, corner, netlist, copies, states, slews):
     fall_at = RISE_AT_NS + EDGE_GAP_NS
-    ramps = " ".join(f"{ramp_key(slew):g}p" for slew in slews)
+    points = [{"ramp": f"{ramp_key(slew):g}p", "step": MAX_STEP_PS} for slew in slews] if copies else []
     return ENVIRONMENT.get_template("char.sp.j2").render(
         cell=cell, corner=corner, section=SECTIONS[corner.process], netlist=netlist,
-        copies=copies, states=states, ramps=ramps, half=f"{DELAY_AT * corner.vdd:.6g}",
+        copies=copies, states=states, points=points, half=f"{DELAY_AT * corner.vdd:.6g}",
         rise_at=f"{RISE_AT_NS:g}", fall_at=f"{fall_at:g}",
         rise_end=f"{fall_at - 0.5:g}", fall_end=f"{fall_at + EDGE_GAP_NS - 0.5:g}",
-        stop=f"{fall_at + EDGE_GAP_NS:g}", max_step=MAX_STEP_PS)
+        stop=f"{fall_at + EDGE_GAP_NS:g}")
 
 
 def ramp_key(slew_ns):
@@ -222,9 +225,9 @@ def parse(log, copies, states, slews):
     return leakage, points
 
 
-def run_deck(folder, text):
+def run_deck(folder, text, name="char.sp"):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "char.sp"), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
     init = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.exists(init):
@@ -233,10 +236,10 @@ def run_deck(folder, text):
     if shutil.which("ngspice") is None:
         raise CharError("ngspice is not on PATH")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "char.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                             env=environment)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "char.log"), "w") as handle:
+    with open(os.path.join(folder, name.replace(".sp", ".log")), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         raise CharError(f"ngspice exited with {result.returncode} in {folder}")
@@ -253,9 +256,9 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         return Result(cell, corner, [], {}, [], time.monotonic() - start)
     ports = netlist_ports(netlist, cell)
     arcs = arcs_of(family.inputs, family.functions)
-    text, copies, states = deck(cell, corner, os.path.abspath(netlist), ports, family.inputs,
-                                list(family.functions), arcs, slews, loads)
-    log = run_deck(folder, text)
+    decks, copies, states = deck(cell, corner, os.path.abspath(netlist), ports, family.inputs,
+                                 list(family.functions), arcs, slews, loads)
+    log = "".join(run_deck(folder, text, name) for name, text in decks.items())
     leakage, points = parse(log, copies, states, slews)
 
     tables = []

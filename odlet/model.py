@@ -9,7 +9,6 @@ from the order of the segments in a level and of the crossings at a
 boundary, and connectivity is a flow from one terminal of each net.
 """
 
-import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -487,6 +486,16 @@ class Subproblem:
                 model.Add(made[0]["left"] == 0).OnlyEnforceIf(made[0]["active"].Not())
             self.level_slots[name] = made
 
+    def same_net(self, one, other, joined):
+        """Two segments carry the same net wherever `joined` holds."""
+        for net in self.others:
+            mine, theirs = one["net"][net], other["net"][net]
+            if isinstance(mine, int) and isinstance(theirs, int):
+                if mine != theirs:
+                    self.model.Add(joined == 0)
+            else:
+                self.model.Add(mine == theirs).OnlyEnforceIf(joined)
+
     # crossings from a free segment of a pad strip to its row level
     def ties(self):
         model = self.model
@@ -522,13 +531,7 @@ class Subproblem:
                             model.AddImplication(on, v["active"])
                         model.Add(v["left"] <= t["x"]).OnlyEnforceIf(on)
                         model.Add(t["right"] <= v["right"]).OnlyEnforceIf(on)
-                        for net in self.others:
-                            mine, theirs = gap["net"][net], v["net"][net]
-                            if isinstance(mine, int) and isinstance(theirs, int):
-                                if mine != theirs:
-                                    model.Add(on == 0)
-                            else:
-                                model.Add(mine == theirs).OnlyEnforceIf(on)
+                        self.same_net(gap, v, on)
                     t["index"] = sum(i * on for i, on in enumerate(t["landing"]))
                     if previous_index is not None:
                         model.Add(t["index"] >= previous_index).OnlyEnforceIf(t["active"])
@@ -564,8 +567,10 @@ class Subproblem:
             if position < len(n_pads):
                 self.path_list.append(self.path(f"input{position}", n_pads[position], p_pads[position], boundaries))
 
-        # order at every boundary and on every middle level
-        for first, second in zip(range(len(self.path_list)), range(1, len(self.path_list) + 1)):
+        # order at every boundary and on every middle level, between neighbours
+        # and across one gap path that is absent
+        pairs = ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2))
+        for first in range(len(self.path_list)):
             for later in range(first + 1, min(first + 3, len(self.path_list))):
                 left, right = self.path_list[first], self.path_list[later]
                 skipped = self.path_list[first + 1:later]
@@ -573,16 +578,13 @@ class Subproblem:
                     continue
                 condition = [p["present"] for p in (left, right) if not isinstance(p["present"], int)]
                 condition += [p["present"].Not() for p in skipped]
-                for low, high in ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2)):
-                    constraint = model.Add(right["x"][low] >= left["x"][high] + left["w"][high] + SPACE)
-                    if condition:
-                        constraint.OnlyEnforceIf(condition)
-        first_path, last_path = self.path_list[0], self.path_list[-1]
-        for b in range(4):
-            for p in self.path_list:
-                model.Add(p["x"][b] >= EDGE).OnlyEnforceIf(p["present"]) if not isinstance(p["present"], int) else model.Add(p["x"][b] >= EDGE)
-                model.Add(p["x"][b] + p["w"][b] <= width - EDGE).OnlyEnforceIf(p["present"]) if not isinstance(p["present"], int) \
-                    else model.Add(p["x"][b] + p["w"][b] <= width - EDGE)
+                for low, high in pairs:
+                    model.Add(right["x"][low] >= left["x"][high] + left["w"][high] + SPACE).OnlyEnforceIf(condition)
+        for p in self.path_list:
+            condition = [] if isinstance(p["present"], int) else [p["present"]]
+            for b in range(len(boundaries)):
+                model.Add(p["x"][b] >= EDGE).OnlyEnforceIf(condition)
+                model.Add(p["x"][b] + p["w"][b] <= width - EDGE).OnlyEnforceIf(condition)
 
     def path(self, tag, below, above, boundaries):
         model = self.model
@@ -597,13 +599,7 @@ class Subproblem:
             p["net"] = None
             model.AddImplication(present, below["active"])
             model.AddImplication(present, above["active"])
-            for net in self.others:
-                mine, theirs = below["net"][net], above["net"][net]
-                if isinstance(mine, int) and isinstance(theirs, int):
-                    if mine != theirs:
-                        model.Add(present == 0)
-                else:
-                    model.Add(mine == theirs).OnlyEnforceIf(present)
+            self.same_net(below, above, present)
         p["x"], p["w"], p["wide"], p["access"] = [], [], [], []
         for b, (lower, upper) in enumerate(boundaries):
             x = self.var(f"{tag}.x{b}", 0, width)

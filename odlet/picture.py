@@ -2,7 +2,6 @@
 
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 

@@ -118,3 +118,11 @@ def test_writer_refuses_an_empty_row():
 def test_writer_refuses_a_missing_row():
     with pytest.raises(liberty.LibertyError, match="rows"):
         liberty.table_text([[0.1] * 7 for _ in range(6)])
+
+
+def test_leakage_and_transients_in_separate_decks():
+    decks, copies, states = deck_parts()
+    assert sorted(decks) == ["char.sp", "leak.sp"]
+    assert "xleak" not in decks["char.sp"] and "tran " in decks["char.sp"]
+    assert "xleak" in decks["leak.sp"] and "tran " not in decks["leak.sp"]
+    assert "odlet: done" in decks["char.sp"] and "odlet: done" not in decks["leak.sp"]

@@ -102,7 +102,7 @@ Every cell is characterised in ngspice on the netlist that `signoff extract` wri
 | typ | tt | 1.20 | 25 |
 | slow | ss | 1.08 | 125 |
 
-The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. One ngspice process runs one cell at one corner, with one thread, and loops over the seven slews inside the deck, so the models load once. The seven loads of a table row are seven copies of the cell driven by the same ramp in one transient, each with its own supply and input ammeters. The processes run in parallel up to the cores that the process may use.
+The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. One ngspice process runs the transients of one cell at one corner, with one thread, and steps through the seven slews inside the deck, so the models load once. Every arc and side state at every load is a copy of the cell driven by the same ramp in one transient, each copy with its own supply and input ammeters. The step limit of every transient is 10 ps. A limit that grew with the input ramp (to 50 ps) ran three times as fast but moved the output slews at 1 fF by up to 10%, because the measures interpolate between time points on fast output edges. The leakage states are copies of the cell in a second, short deck that runs one operating point, because in the transients they only enlarge the matrix. The processes run in parallel up to the cores that the process may use.
 
 | Figure | Definition |
 | --- | --- |
@@ -114,18 +114,18 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 
 A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
-odlet_inv_1 beside sg13g2_inv_1 at typ, 18.6 ps input slew and 23.4 fF load, from the committed `odlet_inv_1_typ.lib` (written by `make char`) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`:
+Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the layouts of the general model) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's.
 
-| Figure | odlet_inv_1 | sg13g2_inv_1 | Ratio |
-| --- | --- | --- | --- |
-| cell_rise (ps) | 120.5 | 84.9 | 1.42 |
-| cell_fall (ps) | 96.8 | 72.1 | 1.34 |
-| rise_transition (ps) | 153.9 | 100.9 | 1.53 |
-| fall_transition (ps) | 113.7 | 75.1 | 1.51 |
-| A capacitance (fF) | 2.56 | 2.87 | 0.89 |
-| worst leakage (pW) | 52.4 | 82.5 | 0.63 |
+| Cell | Kit cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | input capacitance (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| odlet_inv_1 | sg13g2_inv_1 | 120.1 / 84.9 (1.42) | 96.5 / 72.1 (1.34) | 153.6 / 100.9 (1.52) | 113.5 / 75.1 (1.51) | 2.5 / 2.9 (0.87) |
+| odlet_nand4_1 | sg13g2_nand4_1 | 135.5 / 100.1 (1.35) | 362.3 / 260.9 (1.39) | 173.8 / 119.3 (1.46) | 426.3 / 283.6 (1.50) | 2.8 / 3.0 (0.93) |
+| odlet_nor4_1 | sg13g2_nor4_1 | 531.3 / 382.6 (1.39) | 107.8 / 84.2 (1.28) | 659.4 / 441.7 (1.49) | 128.8 / 91.0 (1.42) | 2.8 / 3.0 (0.93) |
+| odlet_aoi21_1 | sg13g2_a21oi_1 | 260.4 / 186.5 (1.40) | 189.4 / 138.2 (1.37) | 323.6 / 217.5 (1.49) | 222.5 / 149.8 (1.49) | 3.1 / 3.0 (1.02) |
 
-The delays follow the narrower devices (0.68 and 0.64 of the kit's widths).
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1 and 91.1 pW for odlet_aoi21_1 (`cell_leakage_power` of the same files).
+
+The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths).
 
 ## Use
 
@@ -160,11 +160,12 @@ The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngs
 
 | Path | Contents |
 | --- | --- |
-| odlet/ | the Python package: rule table, families, folding, constraint model, geometry, layout source writer, LEF, command line |
+| odlet/ | the Python package: rule table, families, folding, row orders, constraint model, geometry, layout source writer, LEF, characterisation, Liberty, kit comparison, pictures, command line |
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
 | signoff/ | odlet.toml, odlet.limits.toml (a locked copy) and pending |
+| benches/ | the vnw_lag deck, the characterisation speed bench and the stage timer of `make budget` |
 | tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/ | design_review.rst |
 
