@@ -91,6 +91,17 @@ The proof of one site less holds within these limits of the model:
 - inputs only on their pads and paths, never on a contact level;
 - one gate of each input in a row, and fingers of one width in an Activ piece.
 
+The solve of each central cell, from one run of `odlet solve` pinned to one core (taskset) of the eight-core development machine, in the session that built the cells:
+
+| Cell | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
+| --- | --- | --- | --- | --- | --- |
+| odlet_inv_1 | 4 | no order pair fits 3 sites | 0.003 | 0.11 | 1.8 |
+| odlet_nand4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.042 | 1.67 | 4.5 |
+| odlet_nor4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.078 | 2.42 | 5.3 |
+| odlet_aoi21_1 | 7 | 6 sites infeasible in 4 order pairs | 0.030 | 0.79 | 2.6 |
+
+The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models.
+
 `odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, and `--sites N` solves one width only.
 
 ## Characterisation
@@ -142,15 +153,15 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 3.8 |
-| extract | 2.2 |
-| char (two corners, one worker each) | 18.9 |
-| resolve | 3.8 |
-| test | 5.5 |
-| signoff | 50.9 |
-| all | 85.1 |
+| build (GDS and LEF) | 4.5 |
+| extract | 3.8 |
+| char (two corners, one worker each) | 738.2 |
+| resolve | 14.8 |
+| test | 54.9 |
+| signoff | 65.8 |
+| all | 882.1 |
 
-The times come from one run of `taskset -c 0,1 make budget` on a clone of the commit that added the islands to the model, with two cells. In the same session `make bench-char` took 14.8 s (typ) and 16.2 s (slow) for odlet_inv_1, and one ngspice run for each table point would take 1.9 times as long (scaled from nine of the 49 points).
+The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that moved the leakage states into a deck of their own, with five cells. In the same session `.ci/run` on another clean clone, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 930 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit.
 
 ## Tools
 
