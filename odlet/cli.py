@@ -132,7 +132,8 @@ def describe_solution(solution):
         pieces = sorted((left, right, net) for level, net, left, right, _ in solution.segments if level == name)
         text = "  ".join(f"{net} {left / 100:.2f}-{right / 100:.2f}" for left, right, net in pieces) or "free"
         lines.append(f"  {name:5} y {y0 / 100:.2f}-{y1 / 100:.2f}  {text}")
-    for (lower, upper) in zip([n for n, _, _ in solution.levels], [n for n, _, _ in solution.levels][1:]):
+    names = [name for name, _, _ in solution.levels]
+    for lower, upper in zip(names, names[1:]):
         pieces = sorted((left, right, net, track) for low, high, net, left, right, track in solution.crossings
                         if (low, high) == (lower, upper))
         if pieces:

@@ -809,20 +809,6 @@ STATUS = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible",
           cp_model.UNKNOWN: "unknown"}
 
 
-def refute(cell, sites, work_limit=WORK_LIMIT, hook=None):
-    """CP-SAT's proof that no order pair fits this width; returns the runs' deterministic time."""
-    spent = 0.0
-    runs = 0
-    for n_items, p_items in cell.subproblems(sites):
-        problem = cell.build(sites, n_items, p_items)
-        status = problem.solve(work_limit, hook)
-        spent += problem.solver.deterministic_time
-        runs += 1
-        if status != "infeasible":
-            return status, spent, runs, problem
-    return "infeasible", spent, runs, None
-
-
 def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
     """Least width in sites, with CP-SAT's proof that one site less has no solution.
 
