@@ -4,7 +4,7 @@ SIGNOFF := signoff
 TESTS = $(PYTHON) -m pytest -q tests
 SIGNOFF_RUN = $(SIGNOFF) run signoff/odlet.toml
 
-.PHONY: all venv build extract char views resolve test check signoff clean bench-char budget
+.PHONY: all venv build extract char views resolve prove test check signoff clean bench-char budget
 
 all: build extract char
 
@@ -40,13 +40,17 @@ resolve: venv
 	$(ODLET) gen nor --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen aoi --groups 2,1 --drive 1 --out build/cells
 
+# z3's proof of every committed width, beside CP-SAT's in resolve
+prove: venv
+	$(ODLET) prove --solver z3
+
 test: venv
 	$(TESTS)
 
 signoff: all resolve
 	$(SIGNOFF_RUN)
 
-check: all resolve
+check: all resolve prove
 	$(TESTS)
 	$(SIGNOFF_RUN)
 

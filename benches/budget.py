@@ -15,6 +15,7 @@ STAGES = [
     ("extract", ["build"]),
     ("char", ["extract"]),
     ("resolve", []),
+    ("prove", []),
     ("test", []),
     ("signoff", ["all", "resolve"]),
 ]

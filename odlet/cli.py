@@ -107,8 +107,12 @@ def command_gen(args):
 
 
 def report(solution):
+    if solution.extra["solver"] == "z3":
+        work = f"z3 rlimit {solution.work:.0f}"
+    else:
+        work = f"CP-SAT deterministic time {solution.work:.3f}"
     print(f"{solution.name}: {solution.sites} sites ({solution.width / 100:.2f} um), {solution.proof}, "
-          f"CP-SAT deterministic time {solution.deterministic:.3f}, {solution.wall:.2f} s")
+          f"{work}, {solution.wall:.2f} s")
 
 
 def row_text(items):
@@ -150,12 +154,49 @@ def command_solve(args):
     try:
         name, family, sizes, pins = family_of_name(args.name)
         _, problem = cell_model(name, family, sizes, pins)
-        solution = model.solve(problem, args.timeout, sites=args.sites)
+        solution = model.solve(problem, args.timeout, sites=args.sites, solver=args.solver)
     except (FoldError, families.FamilyError, rows.RowError, model.ModelError, ValueError) as error:
         return fail(str(error))
     report(solution)
     print(describe_solution(solution))
     return 0
+
+
+def committed_sites(folder, name):
+    """The width in sites of a committed layout source, from its WIDTH line."""
+    path = os.path.join(folder, name, f"{name}.py")
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("WIDTH = "):
+                    return int(line.split("=")[1]) // round(rules.SITE_WIDTH * 1000)
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    raise ValueError(f"{path} has no WIDTH line")
+
+
+def command_prove(args):
+    names = args.names or sorted(os.path.basename(os.path.dirname(p))
+                                 for p in glob.glob(os.path.join(args.cells, "*", "*.py")))
+    logic = [name for name in names if families.describe(name).inputs]
+    if not logic:
+        return fail(f"no logic cells under {args.cells}")
+    failures = 0
+    for name in logic:
+        try:
+            committed = committed_sites(args.cells, name)
+            _, problem = cell_model(*family_of_name(name))
+            solution = model.solve(problem, args.timeout, solver=args.solver)
+        except (FoldError, families.FamilyError, rows.RowError, model.ModelError, ValueError) as error:
+            print(f"odlet: {name}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        report(solution)
+        if solution.sites != committed:
+            print(f"odlet: {name}: {model.SOLVERS[args.solver]} gives {solution.sites} sites, "
+                  f"the committed layout has {committed}", file=sys.stderr)
+            failures += 1
+    return 1 if failures else 0
 
 
 def command_build(args):
@@ -254,7 +295,16 @@ def main(argv=None):
     solve.add_argument("--timeout", type=float, default=model.WORK_LIMIT,
                        help="CP-SAT deterministic time of each run")
     solve.add_argument("--sites", type=int, help="solve at this width only")
+    solve.add_argument("--solver", choices=sorted(model.SOLVERS), default="cpsat")
     solve.set_defaults(handler=command_solve)
+
+    prove = sub.add_parser("prove", help="solve every committed cell again and compare its width")
+    prove.add_argument("names", nargs="*")
+    prove.add_argument("--solver", choices=sorted(model.SOLVERS), default="z3")
+    prove.add_argument("--timeout", type=float, default=model.WORK_LIMIT,
+                       help="CP-SAT deterministic time of each run; z3's rlimit is scaled from it")
+    prove.add_argument("--cells", default="cells")
+    prove.set_defaults(handler=command_prove)
 
     build = sub.add_parser("build", help="build GDS and LEF of every committed cell")
     build.add_argument("--cells", default="cells")

@@ -11,13 +11,13 @@ boundary, and connectivity is a flow from one terminal of each net.
 
 from dataclasses import dataclass, field
 
-from ortools.sat.python import cp_model
-
-from . import rows, rules
+from . import description, rows, rules
+from .description import Description
 from .rules import grid
 
 SEED = 1
 WORK_LIMIT = 20.0   # CP-SAT deterministic time of each run
+RLIMIT_PER_UNIT = 2_000_000     # z3 resource count granted for one unit of CP-SAT deterministic time
 
 
 class ModelError(RuntimeError):
@@ -174,20 +174,17 @@ def least_row(kind, items, work_limit=WORK_LIMIT):
     problem = object.__new__(Subproblem)
     problem.width = 64 * SITE
     problem.items = {kind: items}
-    problem.model = cp_model.CpModel()
+    problem.model = Description()
     problem.variables = {}
     problem.booleans = {}
     problem.rows()
     first = problem.variables[f"{kind}.0.act"]
     last = problem.variables[f"{kind}.{len(items) - 1}.act_end"]
     problem.model.Minimize(last - first)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = work_limit
-    if STATUS[solver.Solve(problem.model)] != "optimal":
+    result = description.solve_cpsat(problem.model, work_limit, SEED)
+    if result.status != "optimal":
         raise ModelError("the row model has no proven least span")
-    return round(solver.objective_value)
+    return result.value(last - first)
 
 
 @dataclass
@@ -212,7 +209,7 @@ class Solution:
     access: dict                 # net -> (x, y) in grid steps
     pins: list
     proof: str
-    deterministic: float = 0.0
+    work: float = 0.0                # CP-SAT deterministic time, or z3's resource count
     wall: float = 0.0
     extra: dict = field(default_factory=dict)
 
@@ -295,7 +292,7 @@ class Subproblem:
         self.sites = sites
         self.width = sites * SITE
         self.items = items
-        self.model = cp_model.CpModel()
+        self.model = Description()
         self.variables = {}
         self.booleans = {}
         self.levels = levels(items["nmos"], items["pmos"])
@@ -339,7 +336,7 @@ class Subproblem:
     def fix_choices(self, other):
         """Take every Boolean choice of another solved subproblem of the same orders."""
         for name, v in self.booleans.items():
-            self.model.Add(v == other.solver.Value(other.booleans[name]))
+            self.model.Add(v == other.result.value(other.booleans[name]))
 
     def var(self, name, low, high):
         v = self.model.NewIntVar(low, high, name)
@@ -745,21 +742,20 @@ class Subproblem:
             model.AddBoolOr(options)
 
     # solve and read back
-    def solve(self, work_limit=WORK_LIMIT, hook=None):
+    def solve(self, work_limit=WORK_LIMIT, hook=None, solver="cpsat"):
+        """Solve with CP-SAT under a deterministic-time limit, or decide with z3 under the rlimit scaled from it."""
         if hook is not None:
             hook(self)
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_deterministic_time = work_limit
-        status = solver.Solve(self.model)
-        self.solver = solver
-        return STATUS[status]
+        if solver == "cpsat":
+            self.result = description.solve_cpsat(self.model, work_limit, SEED)
+        elif solver == "z3":
+            self.result = description.solve_z3(self.model, work_limit * RLIMIT_PER_UNIT)
+        else:
+            raise ModelError(f"no solver {solver}")
+        return self.result.status
 
     def value(self, expression):
-        if isinstance(expression, int):
-            return expression
-        return self.solver.Value(expression)
+        return self.result.value(expression)
 
     def net_of(self, v):
         if v["slot"].kind != "free":
@@ -767,7 +763,7 @@ class Subproblem:
         return next(net for net, on in v["net"].items() if self.value(on))
 
     def read(self):
-        values = {name: self.solver.Value(v) for name, v in self.variables.items() if name}
+        values = {name: self.value(v) for name, v in self.variables.items() if name}
         segments = []
         for v in self.slot_list:
             if self.value(v["active"]):
@@ -804,18 +800,22 @@ class Subproblem:
         return values, segments, crossings, access
 
 
-STATUS = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible",
-          cp_model.INFEASIBLE: "infeasible", cp_model.MODEL_INVALID: "invalid",
-          cp_model.UNKNOWN: "unknown"}
+SOLVERS = {"cpsat": "CP-SAT", "z3": "z3"}
 
 
-def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
-    """Least width in sites, with CP-SAT's proof that one site less has no solution.
+def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None, solver="cpsat"):
+    """Least width in sites, with the solver's proof that one site less has no solution.
 
-    At the least width the first order pair that CP-SAT finds feasible, in the
-    rank of fewest breaks and shortest rows, is taken, and its Metal1 length
-    is minimised.  An unknown result or a hit work limit is a failure.
+    At the least width the first order pair that the solver finds feasible, in
+    the rank of fewest breaks and shortest rows, is taken.  CP-SAT then
+    minimises the pieces and the length of Metal1; z3 only decides each width.
+    An unknown result or a hit work limit is a failure.
     """
+    if solver not in SOLVERS:
+        raise ModelError(f"no solver {solver}; choose {' or '.join(SOLVERS)}")
+    label = SOLVERS[solver]
+    limit_text = (f"deterministic time {work_limit:g}" if solver == "cpsat"
+                  else f"rlimit {work_limit * RLIMIT_PER_UNIT:.0f}")
     tried = {}
     spent = 0.0
     wall = 0.0
@@ -825,15 +825,15 @@ def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
         runs = 0
         for n_items, p_items in cell.subproblems(width_sites):
             problem = cell.build(width_sites, n_items, p_items)
-            status = problem.solve(work_limit, hook)
-            spent += problem.solver.deterministic_time
-            wall += problem.solver.wall_time
+            status = problem.solve(work_limit, hook, solver)
+            spent += problem.result.work
+            wall += problem.result.wall
             runs += 1
             if status in ("unknown", "invalid"):
-                raise ModelError(f"{cell.name}: CP-SAT gave {status} at {width_sites} sites for an order pair "
-                                 f"(work limit {work_limit})")
+                raise ModelError(f"{cell.name}: {label} gave {status} at {width_sites} sites for an order pair "
+                                 f"({limit_text})")
             if status in ("feasible", "optimal"):
-                found = (n_items, p_items)
+                found = problem
                 break
         tried[width_sites] = ("feasible" if found else "infeasible", runs)
         if found:
@@ -844,22 +844,25 @@ def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
 
     if sites is None and width_sites > 1 and width_sites - 1 not in tried:
         tried[width_sites - 1] = ("infeasible", 0)
-    # fewest pieces of Metal1, then the shortest Metal1 with those pieces
-    topology = cell.build(width_sites, *found, objective="count")
-    status = topology.solve(work_limit, hook)
-    spent += topology.solver.deterministic_time
-    wall += topology.solver.wall_time
-    if status != "optimal":
-        raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the fewest Metal1 pieces "
-                         f"at {width_sites} sites ({status})")
-    problem = cell.build(width_sites, *found, objective="metal")
-    problem.fix_choices(topology)
-    status = problem.solve(work_limit, hook)
-    spent += problem.solver.deterministic_time
-    wall += problem.solver.wall_time
-    if status != "optimal":
-        raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the shortest Metal1 "
-                         f"at {width_sites} sites ({status})")
+    orders = (found.items["nmos"], found.items["pmos"])
+    problem = found
+    if solver == "cpsat":
+        # fewest pieces of Metal1, then the shortest Metal1 with those pieces
+        topology = cell.build(width_sites, *orders, objective="count")
+        status = topology.solve(work_limit, hook)
+        spent += topology.result.work
+        wall += topology.result.wall
+        if status != "optimal":
+            raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the fewest Metal1 pieces "
+                             f"at {width_sites} sites ({status})")
+        problem = cell.build(width_sites, *orders, objective="metal")
+        problem.fix_choices(topology)
+        status = problem.solve(work_limit, hook)
+        spent += problem.result.work
+        wall += problem.result.wall
+        if status != "optimal":
+            raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the shortest Metal1 "
+                             f"at {width_sites} sites ({status})")
     values, segments, crossings, access = problem.read()
     below = tried.get(width_sites - 1)
     if sites is not None:
@@ -872,4 +875,4 @@ def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None):
         proof = f"{width_sites - 1} sites: infeasible in {below[1]} order pairs"
     return Solution(cell.name, width_sites, width_sites * SITE, dict(problem.items), problem.levels, values,
                     segments, crossings, access, list(cell.pins), proof, spent, wall,
-                    {"tried": tried, "problem": problem})
+                    {"tried": tried, "problem": problem, "solver": solver})

@@ -1,6 +1,10 @@
+import pathlib
+
 import pytest
 
 from odlet import cli
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_wrong_kit_refused(tmp_path, capsys):
@@ -48,3 +52,18 @@ def test_solve_failure_prints_no_solution(capsys, options, message):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
+
+
+def test_prove_agrees_with_the_committed_inverter(capsys):
+    assert cli.main(["prove", "odlet_inv_1", "--solver", "z3"]) == 0
+    assert "z3 rlimit" in capsys.readouterr().out
+
+
+def test_prove_fails_on_a_width_that_disagrees(tmp_path, capsys):
+    folder = tmp_path / "odlet_inv_1"
+    folder.mkdir()
+    source = (ROOT / "cells" / "odlet_inv_1" / "odlet_inv_1.py").read_text()
+    assert "WIDTH = 1920" in source
+    (folder / "odlet_inv_1.py").write_text(source.replace("WIDTH = 1920", "WIDTH = 2400"))
+    assert cli.main(["prove", "odlet_inv_1", "--cells", str(tmp_path), "--solver", "cpsat"]) != 0
+    assert "committed layout has 5" in capsys.readouterr().err

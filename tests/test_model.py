@@ -169,3 +169,26 @@ def test_forward_pass_is_the_least_row_span(name):
             assert model.row_length(items) == model.least_row(kind, items)
             checked += 1
     assert checked > 20
+
+
+def test_z3_and_cpsat_agree_on_the_inverter(solutions):
+    solution = model.solve(cell_model("odlet_inv_1"), solver="z3")
+    assert solution.sites == solutions["odlet_inv_1"].sites == 4
+
+
+def test_z3_decides_the_nand4_widths():
+    # the first-ranked order pair: a layout at 8 sites and none at 7; odlet prove runs the whole proof
+    problem = cell_model("odlet_nand4_1")
+    for sites, status in ((8, "feasible"), (7, "infeasible")):
+        n_items, p_items = problem.subproblems(sites)[0]
+        assert problem.build(sites, n_items, p_items).solve(solver="z3") == status
+
+
+def test_z3_hit_limit_fails_with_a_message():
+    with pytest.raises(model.ModelError, match="z3 gave unknown .*rlimit"):
+        model.solve(cell_model("odlet_aoi21_1"), work_limit=1e-6, solver="z3")
+
+
+def test_unknown_solver_refused():
+    with pytest.raises(model.ModelError, match="no solver"):
+        model.solve(cell_model("odlet_inv_1"), solver="nosolver")
