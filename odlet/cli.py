@@ -260,6 +260,11 @@ def command_compare(args):
     return compare.main(args.rest)
 
 
+def command_spacing(args):
+    from . import spacing
+    return spacing.main(args.rest)
+
+
 def command_picture(args):
     from . import picture
     try:
@@ -275,7 +280,14 @@ def command_site(args):
     return 0
 
 
+# commands with their own argument parsers
+PASSED_ON = {"compare": command_compare, "spacing": command_spacing}
+
+
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] in PASSED_ON:
+        return PASSED_ON[argv[0]](argparse.Namespace(rest=argv[1:]))
     parser = argparse.ArgumentParser(prog="odlet")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -330,6 +342,10 @@ def main(argv=None):
                              add_help=False)
     compare.add_argument("rest", nargs=argparse.REMAINDER)
     compare.set_defaults(handler=command_compare)
+
+    spacing = sub.add_parser("spacing", help="recompute the rule table from built GDS", add_help=False)
+    spacing.add_argument("rest", nargs=argparse.REMAINDER)
+    spacing.set_defaults(handler=command_spacing)
 
     picture = sub.add_parser("picture", help="draw a built GDS to a PNG with the kit's layer colours")
     picture.add_argument("gds")

@@ -1,0 +1,172 @@
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from odlet import rules, spacing
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+
+P_ISLAND = ("Metal1", 770, 330, 1830, 630)
+N_ISLAND = ("Metal1", 770, 4410, 1830, 4710)
+STRAP_RIGHT = 590
+NMOS_ACTIV = ("Activ", 360, 930, 1320, 1430)
+INNER_N_BAND = ("Activ", 0, 2650, 1920, 2950)
+LABEL_A = (720, 2940)
+
+
+def layout_source(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_source", ROOT / "cells" / name / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def built(folder, edit=None, name="odlet_inv_1"):
+    module = layout_source(name)
+    if edit:
+        edit(module)
+    path = folder / f"{name}.gds"
+    module.build(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    return {name: built(folder, name=name) for name in CELLS}
+
+
+def replaced(*pairs):
+    def edit(module):
+        for old, new in pairs:
+            module.BOXES[module.BOXES.index(old)] = new
+    return edit
+
+
+def rules_of(violations):
+    return {violation.rule for violation in violations}
+
+
+def island_gap(island, gap):
+    return (island[0], STRAP_RIGHT + gap, *island[2:])
+
+
+# built cells and a row
+
+# a listed miss, with its row in signoff/pending: the tap's pSD runs past both side edges
+TAP_PSD = pytest.mark.xfail(reason="odlet_tap draws pSD 0.03 um past both side edges", strict=True)
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=TAP_PSD) if name == "odlet_tap" else name
+                                  for name in CELLS])
+def test_built_cell_passes(cells, name):
+    assert spacing.check(str(cells[name]), name) == []
+
+
+def test_row_of_three_passes(cells):
+    layout = db.Layout()
+    layout.dbu = 0.001
+
+    # the tap stands inside the row, because its pSD crosses its own edges (test_built_cell_passes)
+    names = ["odlet_inv_1", "odlet_tap", "odlet_nand4_1"]
+    for name in names:
+        layout.read(str(cells[name]))
+    row = layout.create_cell("row")
+    x = 0
+    for name in names:
+        cell = layout.cell(name)
+        row.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+        x += cell.bbox_per_layer(layout.find_layer(*rules.LAYERS["prBoundary"])).width()
+    assert x == 1920 + 960 + 3840
+    assert spacing.check_row(layout, row) == []
+
+
+# planted faults
+
+@pytest.mark.parametrize("gap, fails", [(spacing.limit("M1.b"), False), (spacing.limit("M1.b") - 10, True)])
+def test_metal1_space_at_the_limit(tmp_path, gap, fails):
+    path = built(tmp_path, replaced((P_ISLAND, island_gap(P_ISLAND, gap))))
+    assert ("M1.b" in rules_of(spacing.check(str(path), "odlet_inv_1"))) == fails
+
+
+def test_two_unequal_spaces_in_either_order(tmp_path):
+    short, shorter = spacing.limit("M1.b") - 5, spacing.limit("M1.b") - 10
+    places = []
+    for p_gap, n_gap in ((shorter, short), (short, shorter)):
+        path = built(tmp_path, replaced((P_ISLAND, island_gap(P_ISLAND, p_gap)),
+                                        (N_ISLAND, island_gap(N_ISLAND, n_gap))))
+        found = [v for v in spacing.check(str(path), "odlet_inv_1") if v.rule == "M1.b"]
+        places.append({(v.y_um, v.x_um) for v in found})
+    least = (STRAP_RIGHT + shorter / 2) / 1000
+    other = (STRAP_RIGHT + short / 2) / 1000
+    assert places[0] == {(0.48, least), (4.56, other)}
+    assert places[1] == {(0.48, other), (4.56, least)}
+
+
+def test_contact_enclosure_under_cnt_c(tmp_path):
+    narrower = (NMOS_ACTIV[0], NMOS_ACTIV[1] + 10, *NMOS_ACTIV[2:])
+    path = built(tmp_path, replaced((NMOS_ACTIV, narrower)))
+    assert rules_of(spacing.check(str(path), "odlet_inv_1")) == {"Cnt.c"}
+
+
+def pin_on_track(module, track):
+    metal = db.Region([db.Box(*box[1:]) for box in module.BOXES if box[0] == "Metal1"]).merged()
+    net = next(polygon for polygon in metal.each() if polygon.inside(db.Point(*LABEL_A)))
+    module.BOXES = [box for box in module.BOXES
+                    if box[0] not in ("Metal1", "Metal1.pin") or not net.inside(db.Box(*box[1:]).center())]
+
+    # 260 by 360 nm holds M1.d and one Via1 landing, so the pin reaches no other track
+    x, y = 1680, round(rules.track_y(track) * 1000)
+    module.BOXES.append(("Metal1", x - 130, y - 180, x + 130, y + 180))
+    module.LABELS = [label if label[1] != "A" else ("Metal1.text", "A", x, y) for label in module.LABELS]
+
+
+@pytest.mark.parametrize("track, fails", [(2, True), (3, False), (9, False), (10, True)])
+def test_pin_access_tracks(tmp_path, track, fails):
+    path = built(tmp_path, lambda module: pin_on_track(module, track))
+    found = [v for v in spacing.check(str(path), "odlet_inv_1") if v.rule == "PIN_ACCESS"]
+    assert found == ([spacing.Violation("PIN_ACCESS", "odlet_inv_1", 1.68, rules.track_y(track))] if fails else [])
+
+
+def test_metal2_outside_the_rails(tmp_path):
+    path = built(tmp_path, lambda module: module.BOXES.append(("Metal2", 1500, 2000, 1800, 2300)))
+    assert spacing.check(str(path), "odlet_inv_1") == [spacing.Violation("METAL2_RAILS", "odlet_inv_1", 1.65, 2.15)]
+
+
+def test_band_past_the_right_edge(tmp_path, capsys):
+    path = built(tmp_path, replaced((INNER_N_BAND, (*INNER_N_BAND[:3], 1940, INNER_N_BAND[4]))))
+    assert spacing.main([str(path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["BOUNDARY odlet_inv_1 1.930 2.800", "odlet_inv_1 = 1"]
+
+
+# cells that cannot be judged
+
+def test_cannot_run(tmp_path, cells, capsys):
+    no_boundary = built(tmp_path, lambda module: module.BOXES.remove(("prBoundary", 0, 0, 1920, 5040)))
+    wrong_cell = tmp_path / "odlet_nand4_1.gds"
+    wrong_cell.write_bytes(cells["odlet_inv_1"].read_bytes())
+    unreadable = tmp_path / "odlet_tap.gds"
+    unreadable.write_text("not a layout\n")
+    missing = tmp_path / "odlet_nor4_1.gds"
+
+    for path, said in ((missing, str(missing)), (wrong_cell, "no cell odlet_nand4_1"),
+                       (unreadable, f"cannot read {unreadable}"), (no_boundary, "odlet_inv_1 has no prBoundary")):
+        assert spacing.main([str(path)]) != 0
+        captured = capsys.readouterr()
+        assert said in captured.err
+        assert captured.out == ""
+
+
+def test_netlist_without_the_cell_fails(cells, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt odlet_other_1 A Y VDD VNW VSS VSUB\n.ends\n")
+    assert spacing.main(["--netlist", str(netlist), str(cells["odlet_inv_1"])]) == 1
+    assert "no subckt odlet_inv_1" in capsys.readouterr().err
+
+
+def test_figure_line_per_cell(cells, capsys):
+    assert spacing.main([str(cells["odlet_inv_1"])]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == "odlet_inv_1 = 0"
