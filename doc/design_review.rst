@@ -21,7 +21,7 @@ Review of the plan
    * - A one-site cell drawn with two half sides leaves 0.18 um of Activ space (Act.b) and a pSD slot under pSD.b.
      - high
      - A cell of one or two sites draws solid tie Activ across its width at both ring heights. ``odlet_tap`` does so now.
-     - signoff's drc and abutment on ``odlet_tap`` in ``make check``. ``odlet_fill_1`` waits for ``project:cell:odlet_fill_1``.
+     - signoff's drc and abutment on ``odlet_tap`` in ``make check``. ``odlet_fill_1`` and the case of three abutted fills in ``odlet spacing`` wait for ``project:cell:odlet_fill_1``. ``tests/test_spacing.py`` judges a row of three abutted cells (odlet_inv_1, odlet_tap, odlet_nand4_1).
    * - On two cores the solving, the kit's DRC, benches run twice and a fault that re-solves every cell pass 60 minutes.
      - high
      - Budgets are counted in core-minutes, benches run once through signoff, and the loose_constraint fault re-solves only the cell it binds.
@@ -29,7 +29,7 @@ Review of the plan
    * - A pin that reaches only Metal1 track 2 or 10 puts its Via1 landing closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands.
      - medium
      - Access points are tracks 3 to 9 only, in the rule table, the model and the pin labels.
-     - ``tests/test_model.py`` refuses columns on track 2 and on track 10, accepts track 3 and refuses a column 10 nm short of it.
+     - ``tests/test_spacing.py``: ``odlet spacing`` fails a pin that reaches only track 2 or only track 10 and passes one on track 3 or 9, with the whole Via1 landing checked against rails and islands. ``tests/test_layout.py`` checks the Via1 landing of every access point of the solved cells.
    * - At drive 1 the NMOS and PMOS are 0.68 and 0.64 of the kit's widths, so a quiet verdict at equal load follows the sizing.
      - medium
      - The noise bench also compares at equal output slew and prints the width ratio beside the verdict.
@@ -135,7 +135,7 @@ These are the findings 12, 13 and 17 of the second turn of Design review of the 
    * - The proof of one site less stayed unknown after 150 units of deterministic time in a grid model, and an unknown is a failure.
      - high
      - The finger orders are split into subproblems, pruned by a forward pass that gives each row's least span, by the mirror image and by the input order. Inside a subproblem the inputs and the nets between them are paths across the middle whose left-to-right order is fixed, so planarity is linear. A first version that kept a free choice of net for every segment and crossing of every level was still unknown at 60 units for odlet_nor4_1 at 8 and at 7 sites. Each proof now takes under 0.1 unit.
-     - ``tests/test_model.py`` and ``make resolve``. The deterministic time of each cell is in the README (Constraint model).
+     - ``tests/test_model.py`` and ``make resolve``. The deterministic time of each cell is in the README (Constraint model). On the z3 side, ``odlet prove`` in ``make check`` proves every committed width again within z3's resource limit (the whole proof of a cell counted 0.1 to 30 million units, and each run may use 40 million, README), and ``tests/test_model.py`` and ``tests/test_description.py`` check that z3 refutes a width with no solution and that a hit limit fails with a message.
 
 Review of the changed constraint model
 --------------------------------------
@@ -171,6 +171,22 @@ The level model went to one more reviewer, who saw only the specification and th
      - No fault in the model, which asks for 0.30 um of island with M1.b to each strap (0.66 um between strap edges). The plan's text was corrected.
      - signoff's drc on every cell.
 
+Mutation draw of the second review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Shapes past the cell's boundary pass every check of the kit, because the abutted neighbour draws the same layer there (the inner n+ band of odlet_inv_1 drawn 20 nm past the right edge, and the outer p+ band's pSD moved 10 nm left).
+     - medium
+     - ``odlet spacing`` checks that every shape lies inside the cell's boundary, and signoff holds every cell to zero violations. It found that odlet_tap's pSD runs 0.03 um past both side edges, which is left open in ``signoff/pending`` until the row ends get end caps of their own.
+     - ``tests/test_spacing.py`` (the band 20 nm past the right edge fails with the boundary rule) and the ``spacing_CELL`` rows of ``signoff/odlet.toml``.
+
 Found while building
 --------------------
 
@@ -182,6 +198,10 @@ Found while building
      - Severity
      - Fix
      - Covered by
+   * - odlet_tap encloses its tie Activ, which runs to both side edges, with pSD 0.03 um past the edges. At a row end this pSD reaches past the row, where the block may place other shapes.
+     - medium
+     - None yet. An end cap whose outer Activ stops inside its edge needs a cell for each end, because a tap is never mirrored in x.
+     - ``odlet:spec:spacing_odlet_tap`` in ``signoff/pending``, and a listed miss in ``tests/test_spacing.py``.
    * - The access crossing was 0.21 um wide and the Metal2 track stood 0.10 um from its left edge, so the Via1 had 5 nm of Metal1 on that side against V1.c.
      - medium
      - Access crossings are 0.22 um wide, centred on the track.

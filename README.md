@@ -102,7 +102,24 @@ The solve of each central cell, from one run of `odlet solve` pinned to one core
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models.
 
-`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, and `--sites N` solves one width only.
+The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives an independent proof of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources.
+
+| Cell | Sites | z3 resource count | z3 wall time (s) |
+| --- | --- | --- | --- |
+| odlet_inv_1 | 4 | 131,103 | 0.3 |
+| odlet_nand4_1 | 8 | 29,405,521 | 42.0 |
+| odlet_nor4_1 | 8 | 27,589,476 | 43.4 |
+| odlet_aoi21_1 | 7 | 6,003,216 | 8.2 |
+
+The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, pinned to one core of the development machine, after the cells were built. The resource count covers every run of the solve, the refutations at one site less included, and the default limit of each run is 40 million (`--timeout 20`).
+
+`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
+
+## Spacing check
+
+`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b.
+
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the five cells in 1.6 s (one run on the development machine). The four logic cells pass. odlet_tap fails, because its pSD runs 0.03 um past both side edges to enclose its tie Activ (pSD.c1), which the row's end leaves open, and the row `spacing_odlet_tap` stands in `signoff/pending`.
 
 ## Characterisation
 
@@ -171,7 +188,7 @@ The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngs
 
 | Path | Contents |
 | --- | --- |
-| odlet/ | the Python package: rule table, families, folding, row orders, constraint model, geometry, layout source writer, LEF, characterisation, Liberty, kit comparison, pictures, command line |
+| odlet/ | the Python package: rule table, families, folding, row orders, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
