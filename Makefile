@@ -36,6 +36,7 @@ views: char
 resolve: venv
 	$(ODLET) gen inv --drive 1 --out build/cells
 	$(ODLET) gen tap --out build/cells
+	$(ODLET) gen fill --out build/cells
 	$(ODLET) gen nand --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen nor --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen aoi --groups 2,1 --drive 1 --out build/cells

@@ -21,7 +21,7 @@ Review of the plan
    * - A one-site cell drawn with two half sides leaves 0.18 um of Activ space (Act.b) and a pSD slot under pSD.b.
      - high
      - A cell of one or two sites draws solid tie Activ across its width at both ring heights. ``odlet_tap`` does so now.
-     - signoff's drc and abutment on ``odlet_tap`` in ``make check``. ``odlet_fill_1`` and the case of three abutted fills in ``odlet spacing`` wait for ``project:cell:odlet_fill_1``. ``tests/test_spacing.py`` judges a row of three abutted cells (odlet_inv_1, odlet_tap, odlet_nand4_1).
+     - signoff's drc and abutment on ``odlet_tap`` and ``odlet_fill_1`` in ``make check`` (every pair of row cells in every flip), and ``tests/test_spacing.py``, where ``odlet spacing`` passes three abutted fills and a row of odlet_inv_1, odlet_tap and odlet_nand4_1.
    * - On two cores the solving, the kit's DRC, benches run twice and a fault that re-solves every cell pass 60 minutes.
      - high
      - Budgets are counted in core-minutes, benches run once through signoff, and the loose_constraint fault re-solves only the cell it binds.
@@ -36,8 +36,8 @@ Review of the plan
      - ``project:bench:noise``.
    * - The first block needs ``odlet_tie`` for its constant inputs and ``odlet_fill_1`` for its gaps, which were planned later.
      - medium
-     - Both cells are built with the first block.
-     - ``project:cell:odlet_tie``, ``project:cell:odlet_fill_1``, ``project:block:detector``.
+     - Both cells are built before the first block.
+     - odlet_fill_1 is built and passes signoff's drc, abutment, lvs, lef and rebuilt. ``project:cell:odlet_tie`` and ``project:block:detector`` are still open.
    * - A finger below 0.30 um (Cnt.a plus two Cnt.c) cannot hold a contact, so the model is infeasible at every width.
      - medium
      - Folding never makes a finger below 0.30 um, and a smaller device is refused with a message that names the limit.

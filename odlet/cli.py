@@ -22,6 +22,8 @@ def family_of(args):
         return families.inv(args.drive)
     if args.family == "tap":
         return families.tap()
+    if args.family == "fill":
+        return families.fill(args.drive)
     if args.family in ("nand", "nor"):
         if args.inputs is None:
             raise families.FamilyError(f"{args.family} needs --inputs")
@@ -57,9 +59,9 @@ def cell_model(name, family, sizes, pins):
 
 
 def solve_cell(name, family, sizes, pins, work_limit):
-    if family == "tap":
+    if family in ("tap", "fill"):
         text, _ = families.schematic(name, family, sizes)
-        return text, None, geometry.tap_cell(name)
+        return text, None, geometry.tap_cell(name) if family == "tap" else geometry.fill_cell(name)
     text, problem = cell_model(name, family, sizes, pins)
     solution = model.solve(problem, work_limit)
     return text, solution, geometry.logic_cell(solution)

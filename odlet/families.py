@@ -37,6 +37,12 @@ def tap():
     return "odlet_tap", "tap", {}, []
 
 
+def fill(sites=1):
+    if sites != 1:
+        raise FamilyError(f"only odlet_fill_1 is built, not {sites} sites")
+    return "odlet_fill_1", "fill", {}, []
+
+
 LETTERS = "ABCDEFGH"
 GATE_INPUTS = range(2, 5)
 BUILT_GROUPS = [[2, 1]]
@@ -119,6 +125,7 @@ class Description:
 FUNCTIONS = {
     "inv": (["A"], {"Y": "!A"}),
     "tap": ([], {}),
+    "fill": ([], {}),
 }
 
 

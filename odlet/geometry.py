@@ -259,6 +259,27 @@ def tap_cell(name="odlet_tap"):
     return cell
 
 
+def fill_cell(name="odlet_fill_1"):
+    """One site of solid tie Activ at both ring heights, because two half sides would leave an
+    Act.b gap and a pSD slot; pSD stops at the cell edges, where the neighbours' pSD continues."""
+    cell = Cell(name, nm(rules.SITE_WIDTH))
+    template(cell, sides=False)
+    w = cell.width
+    cell.add("Activ", 0, nm(rules.OUTER_P_ACTIV[0]), w, nm(rules.INNER_P_ACTIV[1]))
+    cell.add("pSD", 0, nm(rules.OUTER_P_PSD[0]), w, nm(rules.INNER_P_PSD[1]))
+    cell.add("Activ", 0, nm(rules.INNER_N_ACTIV[0]), w, nm(rules.OUTER_N_ACTIV[1]))
+
+    # one island on each outer band, as wide as M1.d allows between the neighbours' islands
+    edge = nm(rules.EDGE_METAL_MARGIN)
+    for net, band, island, rail in (("VSUB", rules.OUTER_P_ACTIV, rules.OUTER_P_ISLAND, rules.VSUB_RAIL),
+                                    ("VNW", rules.OUTER_N_ACTIV, rules.OUTER_N_ISLAND, rules.VNW_RAIL)):
+        cell.add("Metal1", edge, nm(island[0]), w - edge, nm(island[1]), net)
+        contacts(cell, edge, w - edge, band, nm(rules.rule("M1.c1")))
+        vias(cell, edge, w - edge, rail, island)
+    supply_pins(cell)
+    return cell
+
+
 def stack(cell, net, x, rail):
     """Via2 and Via3 from a Metal2 rail up to a Metal4 pad centred on the rail."""
     size = nm(rules.rule("Vn.a"))

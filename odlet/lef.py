@@ -87,7 +87,12 @@ def macro(path, name):
 
     lines = [f"MACRO {name}"]
     tap = not any(net not in SUPPLY_USE for net in pins)
-    lines.append("  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;")
+    if not tap:
+        lines.append("  CLASS CORE ;")
+    elif region(layout, cell, "Via2").is_empty():
+        lines.append("  CLASS CORE SPACER ;")
+    else:
+        lines.append("  CLASS CORE WELLTAP ;")
     lines += ["  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
               f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
               "  SYMMETRY X Y ;", "  SITE odlet_site ;"]

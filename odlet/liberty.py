@@ -55,7 +55,7 @@ def library(result, area, netlist):
     worst = number(char.worst_leakage(result.leakage)[1]) if result.leakage else None
     return ENVIRONMENT.get_template("liberty.lib.j2").render(
         library=f"{result.cell}_{result.corner.name}", cell=result.cell, corner=result.corner,
-        netlist=netlist, area=number(area), tap=description.family == "tap",
+        netlist=netlist, area=number(area), tap=description.family in ("tap", "fill"),
         leakage=leakage, worst_leakage=worst, inputs=inputs, outputs=outputs,
         slews=", ".join(number(v) for v in char.SLEWS_NS), loads=", ".join(number(v) for v in char.LOADS_PF),
         max_slew=number(char.SLEWS_NS[-1]), max_load=number(char.LOADS_PF[-1]))

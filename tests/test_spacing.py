@@ -84,6 +84,17 @@ def test_row_of_three_passes(cells):
     assert spacing.check_row(layout, row) == []
 
 
+def test_three_abutted_fills_pass(cells):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.read(str(cells["odlet_fill_1"]))
+    fill = layout.cell("odlet_fill_1")
+    row = layout.create_cell("row")
+    for position in range(3):
+        row.insert(db.CellInstArray(fill.cell_index(), db.Trans(480 * position, 0)))
+    assert spacing.check_row(layout, row) == []
+
+
 # planted faults
 
 @pytest.mark.parametrize("gap, fails", [(spacing.limit("M1.b"), False), (spacing.limit("M1.b") - 10, True)])

@@ -31,6 +31,8 @@ A ring side is half drawn in each neighbour, so the rings close only when cells 
 
 Gate poly never crosses a band, so every input has separate NMOS and PMOS gates, each ending in a contacted pad in its row's pad strip, and the input's Metal1 joins the two pads across the middle of the cell. Every signal pin covers at least one access point, where a Metal2 track (x = 0.24 + 0.48 k um) crosses a Metal1 track 3 to 9 (y = 0.42 k um) with room for a Via1 and its enclosures. Tracks 2 and 10 are never access points, because a Via1 landing there is closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands. Metal2 inside a cell carries only the VSUB and VNW rails. Signal Metal1 keeps 0.09 um from the left and right cell edges.
 
+`odlet_fill_1` fills one site. Two half sides would leave 0.18 um of Activ between them (Act.b) and a pSD slot, so it draws solid tie Activ across the site at both ring heights, with pSD over the p+ part up to its edges, and one contacted island with Via1 on each outer band, 0.30 um wide (M1.d) and 0.09 um clear of each edge.
+
 `odlet_tap` is two sites wide. It carries via stacks from its VSUB and VNW rails to Metal4 pads 0.20 by 0.72 um, centred at x = 0.24 um (VSUB) and x = 0.72 um (VNW), so that block-level Metal4 straps can join the rails of every row.
 
 ## Nets and pins
@@ -57,6 +59,7 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.84 by 5.04 | 19.35 | sg13g2_nor4_1 | 10.89 |
 | odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 3.36 by 5.04 | 16.93 | sg13g2_a21oi_1 | 9.07 |
 | odlet_tap | ring closure and tap column | 0.96 by 5.04 | 4.84 | none | |
+| odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. Every area is 1.78 to 1.87 times the kit cell's, because the cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. Each width in sites is the least that the model allows, and CP-SAT proves that one site less has no solution (Constraint model).
 
