@@ -163,9 +163,9 @@ The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower de
 On a fresh machine of this project's kind, from a clone:
 
     make          # builds, extracts and characterises every committed cell into build/
-    make check    # also solves every cell again, runs the tests and signoff run
+    make check    # also solves every cell again with CP-SAT and z3, runs the tests and signoff run
 
-One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
@@ -173,15 +173,16 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 4.5 |
-| extract | 3.8 |
-| char (two corners, one worker each) | 738.2 |
-| resolve | 14.8 |
-| test | 54.9 |
-| signoff | 65.8 |
-| all | 882.1 |
+| build (GDS and LEF) | 5.0 |
+| extract | 3.7 |
+| char (two corners, one worker each) | 574.7 |
+| resolve (CP-SAT) | 19.1 |
+| prove (z3) | 132.9 |
+| test | 72.7 |
+| signoff | 95.8 |
+| all | 903.9 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that moved the leakage states into a deck of their own, with five cells. In the same session `.ci/run` on another clean clone, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 930 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit.
+The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_fill_1, with six cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 948 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. z3's proofs run one cell after another on one core, so they take the second place.
 
 ## Tools
 
