@@ -61,7 +61,7 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_tap | ring closure and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. Every area is 1.78 to 1.87 times the kit cell's, because the cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. Each width in sites is the least that the model allows, and CP-SAT proves that one site less has no solution (Constraint model).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.78 to 1.87 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. The width in sites of each logic cell is the least that the model allows, and CP-SAT and z3 each prove that one site less has no solution (Constraint model).
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. The remaining cells of the first release are listed in `signoff/pending`.
 
