@@ -177,13 +177,13 @@ def deck(cell, corner, netlist, ports, inputs, outputs, arcs, slews=SLEWS_NS, lo
 
 def render_deck(cell, corner, netlist, copies, states, slews):
     fall_at = RISE_AT_NS + EDGE_GAP_NS
-    points = [{"ramp": f"{ramp_key(slew):g}p", "step": MAX_STEP_PS} for slew in slews] if copies else []
+    ramps = [f"{ramp_key(slew):g}p" for slew in slews] if copies else []
     return ENVIRONMENT.get_template("char.sp.j2").render(
         cell=cell, corner=corner, section=SECTIONS[corner.process], netlist=netlist,
-        copies=copies, states=states, points=points, half=f"{DELAY_AT * corner.vdd:.6g}",
+        copies=copies, states=states, ramps=ramps, half=f"{DELAY_AT * corner.vdd:.6g}",
         rise_at=f"{RISE_AT_NS:g}", fall_at=f"{fall_at:g}",
         rise_end=f"{fall_at - 0.5:g}", fall_end=f"{fall_at + EDGE_GAP_NS - 0.5:g}",
-        stop=f"{fall_at + EDGE_GAP_NS:g}")
+        stop=f"{fall_at + EDGE_GAP_NS:g}", max_step=MAX_STEP_PS)
 
 
 def ramp_key(slew_ns):

@@ -163,12 +163,12 @@ class Description:
 
 
 class Result:
-    def __init__(self, status, values, work, wall, limit_name):
+    def __init__(self, status, values, work, wall, reason=""):
         self.status = status        # "optimal", "feasible", "infeasible", "unknown", "invalid"
         self.values = values        # variable index -> value
         self.work = work            # CP-SAT deterministic time or z3 rlimit used
         self.wall = wall
-        self.limit_name = limit_name
+        self.reason = reason        # z3's word for an unknown result
 
     def value(self, expression):
         if isinstance(expression, int):
@@ -237,7 +237,7 @@ def solve_cpsat(description, work_limit, seed):
     values = {}
     if status in ("optimal", "feasible"):
         values = {index: solver.Value(v) for index, v in enumerate(mapped)}
-    return Result(status, values, solver.deterministic_time, solver.wall_time, "deterministic time")
+    return Result(status, values, solver.deterministic_time, solver.wall_time)
 
 
 # z3 back end
@@ -291,9 +291,8 @@ def solve_z3(description, rlimit):
         found = solver.model()
         values = {v.index: found.eval(name, model_completion=True).as_long()
                   for v, name in zip(description.variables, names)}
-    result = Result(status, values, used, time.monotonic() - start, "rlimit")
-    result.reason = solver.reason_unknown() if status == "unknown" else ""
-    return result
+    reason = solver.reason_unknown() if status == "unknown" else ""
+    return Result(status, values, used, time.monotonic() - start, reason)
 
 
 def resource_count(z3):

@@ -1,12 +1,13 @@
-"""Constraint model of a cell's rows and Metal1, solved with CP-SAT.
+"""Constraint model of a cell's rows and Metal1, handed to CP-SAT or z3.
 
 Lengths are integers in steps of 10 nm.  The order of the fingers in both
 rows is split into subproblems, one for each pair of row orders up to the
-mirror image, so that each CP-SAT run places fixed sequences.  Metal1 is a
-stack of levels, each a left-to-right sequence of segments, joined by
-vertical crossings between neighbouring levels.  Planarity then follows
-from the order of the segments in a level and of the crossings at a
-boundary, and connectivity is a flow from one terminal of each net.
+mirror image, so that each run places fixed sequences.  Metal1 in the
+contact and pad levels of both rows is a left-to-right sequence of
+segments; every input, and any other net in a gap between inputs, crosses
+the middle of the cell as a path whose order is the same at every height,
+so planarity is linear.  Connectivity of the other nets is a flow from
+their first contact.
 """
 
 from dataclasses import dataclass, field
@@ -169,19 +170,67 @@ def row_sites(items):
     return -(-(row_length(items) + 2 * MARGIN) // SITE)
 
 
+def place_rows(model, var, items, width):
+    """Contacts, gates and pads of both rows in their fixed order, under the row rules."""
+    xs = {}
+    pads = {}
+    for kind, row in items.items():
+        previous = None
+        previous_contacted = True
+        last_gate = None
+        end = None
+        for index, item in enumerate(row):
+            x = var(f"{kind}.{index}.x", 0, width)
+            xs[kind, index] = x
+            if item.kind == "diff":
+                if item.new_island:
+                    start = var(f"{kind}.{index}.act", MARGIN, width - MARGIN)
+                    if end is not None:
+                        model.Add(start >= end + R["Act.b"])
+                    model.Add(x == start + R["Cnt.c"])
+                elif item.contacted:
+                    model.Add(x >= previous + g(row[index - 1].length) + R["Cnt.f"])
+                else:
+                    model.Add(x >= previous + g(row[index - 1].length))
+                if index + 1 == len(row) or row[index + 1].new_island:
+                    end = var(f"{kind}.{index}.act_end", MARGIN, width - MARGIN)
+                    model.Add(end == x + CONT + R["Cnt.c"])
+                previous = x
+                previous_contacted = item.contacted
+            else:
+                length = g(item.length)
+                if previous_contacted:
+                    model.Add(x >= previous + CONT + R["Cnt.f"])
+                else:
+                    model.Add(x >= previous + R["Gat.b"])
+                pad = var(f"{kind}.{index}.pad", MARGIN + PAD_HALF, width - MARGIN - PAD_HALF)
+                pads[kind, index] = pad
+                model.Add(pad - PAD_HALF <= x)
+                model.Add(pad + PAD_HALF >= x + length)
+                if last_gate is not None:
+                    gx, glength, gpad = last_gate
+                    model.Add(pad >= gpad + PAD + R["Gat.b"])
+                    model.Add(pad - PAD_HALF >= gx + glength + R["Gat.b"])
+                    model.Add(x >= gpad + PAD_HALF + R["Gat.b"])
+                last_gate = (x, length, pad)
+                previous = x
+    return xs, pads
+
+
 def least_row(kind, items, work_limit=WORK_LIMIT):
     """The least Activ span of one row by CP-SAT on the row constraints alone, to check the forward pass."""
-    problem = object.__new__(Subproblem)
-    problem.width = 64 * SITE
-    problem.items = {kind: items}
-    problem.model = Description()
-    problem.variables = {}
-    problem.booleans = {}
-    problem.rows()
-    first = problem.variables[f"{kind}.0.act"]
-    last = problem.variables[f"{kind}.{len(items) - 1}.act_end"]
-    problem.model.Minimize(last - first)
-    result = description.solve_cpsat(problem.model, work_limit, SEED)
+    model = Description()
+    variables = {}
+
+    def var(name, low, high):
+        variables[name] = model.NewIntVar(low, high, name)
+        return variables[name]
+
+    place_rows(model, var, {kind: items}, 64 * SITE)
+    first = variables[f"{kind}.0.act"]
+    last = variables[f"{kind}.{len(items) - 1}.act_end"]
+    model.Minimize(last - first)
+    result = description.solve_cpsat(model, work_limit, SEED)
     if result.status != "optimal":
         raise ModelError("the row model has no proven least span")
     return result.value(last - first)
@@ -285,9 +334,7 @@ class Subproblem:
     the paths is the same at every height and planarity is linear.
     """
 
-    MIDDLE = ("npad", "mid1", "mid2", "mid3", "ppad")
-
-    def __init__(self, cell, sites, items, objective=True):
+    def __init__(self, cell, sites, items, objective=None):
         self.cell = cell
         self.sites = sites
         self.width = sites * SITE
@@ -354,50 +401,7 @@ class Subproblem:
 
     # rows
     def rows(self):
-        model = self.model
-        width = self.width
-        self.x = {}
-        self.pad = {}
-        for kind, row in self.items.items():
-            previous = None
-            previous_contacted = True
-            last_gate = None
-            end = None
-            for index, item in enumerate(row):
-                x = self.var(f"{kind}.{index}.x", 0, width)
-                self.x[kind, index] = x
-                if item.kind == "diff":
-                    if item.new_island:
-                        start = self.var(f"{kind}.{index}.act", MARGIN, width - MARGIN)
-                        if end is not None:
-                            model.Add(start >= end + R["Act.b"])
-                        model.Add(x == start + R["Cnt.c"])
-                    elif item.contacted:
-                        model.Add(x >= previous + g(row[index - 1].length) + R["Cnt.f"])
-                    else:
-                        model.Add(x >= previous + g(row[index - 1].length))
-                    if index + 1 == len(row) or row[index + 1].new_island:
-                        end = self.var(f"{kind}.{index}.act_end", MARGIN, width - MARGIN)
-                        model.Add(end == x + CONT + R["Cnt.c"])
-                    previous = x
-                    previous_contacted = item.contacted
-                else:
-                    length = g(item.length)
-                    if previous_contacted:
-                        model.Add(x >= previous + CONT + R["Cnt.f"])
-                    else:
-                        model.Add(x >= previous + R["Gat.b"])
-                    pad = self.var(f"{kind}.{index}.pad", MARGIN + PAD_HALF, width - MARGIN - PAD_HALF)
-                    self.pad[kind, index] = pad
-                    model.Add(pad - PAD_HALF <= x)
-                    model.Add(pad + PAD_HALF >= x + length)
-                    if last_gate is not None:
-                        gx, glength, gpad = last_gate
-                        model.Add(pad >= gpad + PAD + R["Gat.b"])
-                        model.Add(pad - PAD_HALF >= gx + glength + R["Gat.b"])
-                        model.Add(x >= gpad + PAD_HALF + R["Gat.b"])
-                    last_gate = (x, length, pad)
-                    previous = x
+        self.x, self.pad = place_rows(self.model, self.var, self.items, self.width)
 
     # segments of the row and pad levels
     def slots(self):
@@ -553,7 +557,6 @@ class Subproblem:
         width = self.width
         names = ("npad", "mid1", "mid2", "mid3", "ppad")
         boundaries = list(zip(names, names[1:]))
-        self.path_boundaries = boundaries
         n_gaps = [v for v in self.level_slots["npad"] if v["slot"].kind == "free"]
         p_gaps = [v for v in self.level_slots["ppad"] if v["slot"].kind == "free"]
         n_pads = [v for v in self.level_slots["npad"] if v["slot"].kind == "pad"]
@@ -650,10 +653,7 @@ class Subproblem:
                 choices.append(fits)
             literals = [c for c in choices if not isinstance(c, int)]
             if not any(isinstance(c, int) and c for c in choices):
-                if literals:
-                    model.AddBoolOr(literals)
-                else:
-                    model.Add(self.var(f"island.{net}.none", 0, 0) == 1)
+                model.AddBoolOr(literals)
 
     # connectivity of the other nets: each segment takes one unit from its net's first contact
     def flow(self):
@@ -662,14 +662,13 @@ class Subproblem:
         total = len(nodes)
         inflow = {id(v): [] for v in nodes}
 
-        def edge(tag, one, other, literals):
+        def edge(tag, literal):
             f = self.var(f"{tag}.flow", -total, total)
-            for literal in literals:
-                model.Add(f == 0).OnlyEnforceIf(literal.Not())
+            model.Add(f == 0).OnlyEnforceIf(literal.Not())
             return f
 
         for t in self.tie_list:
-            f = edge(t["tag"], None, None, [t["active"]])
+            f = edge(t["tag"], t["active"])
             inflow[id(t["gap"])].append(-f)
             for on, v in zip(t["landing"], t["targets"]):
                 part = self.var("", -total, total)
@@ -679,11 +678,11 @@ class Subproblem:
         for p in self.path_list:
             if isinstance(p["present"], int):
                 continue
-            f = edge(p["tag"], None, None, [p["present"]])
+            f = edge(p["tag"], p["present"])
             inflow[id(p["below"])].append(-f)
             inflow[id(p["above"])].append(f)
         for left, right, bridge in self.bridges:
-            f = edge(f"{left['tag']}.bridge", None, None, [bridge])
+            f = edge(f"{left['tag']}.bridge", bridge)
             inflow[id(left)].append(-f)
             inflow[id(right)].append(f)
 
@@ -848,21 +847,18 @@ def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None, solv
     problem = found
     if solver == "cpsat":
         # fewest pieces of Metal1, then the shortest Metal1 with those pieces
-        topology = cell.build(width_sites, *orders, objective="count")
-        status = topology.solve(work_limit, hook)
-        spent += topology.result.work
-        wall += topology.result.wall
-        if status != "optimal":
-            raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the fewest Metal1 pieces "
-                             f"at {width_sites} sites ({status})")
-        problem = cell.build(width_sites, *orders, objective="metal")
-        problem.fix_choices(topology)
-        status = problem.solve(work_limit, hook)
-        spent += problem.result.work
-        wall += problem.result.wall
-        if status != "optimal":
-            raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the shortest Metal1 "
-                             f"at {width_sites} sites ({status})")
+        topology = None
+        for objective, what in (("count", "fewest Metal1 pieces"), ("metal", "shortest Metal1")):
+            problem = cell.build(width_sites, *orders, objective=objective)
+            if topology is not None:
+                problem.fix_choices(topology)
+            status = problem.solve(work_limit, hook)
+            spent += problem.result.work
+            wall += problem.result.wall
+            if status != "optimal":
+                raise ModelError(f"{cell.name}: CP-SAT hit the work limit before proving the {what} "
+                                 f"at {width_sites} sites ({status})")
+            topology = problem
     values, segments, crossings, access = problem.read()
     below = tried.get(width_sites - 1)
     if sites is not None:

@@ -38,7 +38,6 @@ class Item:
     width: float = 0.0
     length: float = 0.0
     new_island: bool = False   # a diffusion node that starts an Activ piece
-    device: str = ""
 
     def key(self):
         return (self.kind, self.net, self.contacted, self.width, self.length, self.new_island)
@@ -92,8 +91,7 @@ def chain(sequence, counts, ports):
             node.contacted = not alone
         else:
             items.append(Item("diff", finger.left, True, finger.width, new_island=True))
-        items.append(Item("gate", finger.gate, width=finger.width, length=finger.length,
-                          device=finger.device))
+        items.append(Item("gate", finger.gate, width=finger.width, length=finger.length))
         items.append(Item("diff", finger.right, True, finger.width))
         previous = finger.right
     return items

@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from . import rules, spice
+from . import lef, rules, spice
 
 EUCLIDIAN = db.Region.Euclidian
 SUPPLIES = tuple(rules.NETS)
@@ -37,14 +37,10 @@ def limit(name):
 def read(path, name):
     if not os.path.isfile(path):
         raise SpacingError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise SpacingError(f"cannot read {path}: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise SpacingError(f"{path} has no cell {name}")
+        layout, cell = lef.read_gds(path, name)
+    except lef.LefError as error:
+        raise SpacingError(str(error)) from None
     if abs(layout.dbu - 0.001) > 1e-9:
         raise SpacingError(f"{path}: database unit {layout.dbu} um, not 0.001")
     return layout, cell
