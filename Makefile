@@ -4,7 +4,7 @@ SIGNOFF := signoff
 TESTS = $(PYTHON) -m pytest -q tests
 SIGNOFF_RUN = $(SIGNOFF) run signoff/odlet.toml
 
-.PHONY: all venv build extract char views resolve prove test check signoff clean bench-char budget
+.PHONY: all venv build extract char views resolve prove block test check signoff clean bench-char budget
 
 all: build extract char
 
@@ -37,6 +37,7 @@ resolve: venv
 	$(ODLET) gen inv --drive 1 --out build/cells
 	$(ODLET) gen tap --out build/cells
 	$(ODLET) gen fill --out build/cells
+	$(ODLET) gen tie --out build/cells
 	$(ODLET) gen nand --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen nor --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen aoi --groups 2,1 --drive 1 --out build/cells
@@ -45,13 +46,25 @@ resolve: venv
 prove: venv
 	$(ODLET) prove --solver z3
 
+# the detector fragment, placed and routed, merged with the cells' GDS
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+block: build
+	mkdir -p build/block
+	$(PYTHON) block/uses.py signoff/odlet.toml --netlist block/detector.v
+	ODLET_POWER_STRAP=$$($(PYTHON) -c "from odlet import rules; print(rules.POWER_STRAP_WIDTH)") \
+	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/detector.tcl > /dev/null
+	$(PYTHON) block/uses.py signoff/odlet.toml --def build/block/detector.def
+	$(PYTHON) block/merge.py build/block/detector.def build/block/detector.gds \
+	  --lef $(KIT_LEF) lef/odlet_site.lef cells/*/*.lef --gds build/gds/*.gds
+	$(ODLET) picture build/block/detector.gds build/block/detector.png
+
 test: venv
 	$(TESTS)
 
-signoff: all resolve
+signoff: all resolve block
 	$(SIGNOFF_RUN)
 
-check: all resolve prove
+check: all resolve prove block
 	$(TESTS)
 	$(SIGNOFF_RUN)
 
@@ -64,4 +77,4 @@ budget: venv
 	$(PYTHON) benches/budget.py --make "$(MAKE)"
 
 clean:
-	rm -rf build/gds build/lef build/site build/cells build/signoff build/extracted build/char
+	rm -rf build/gds build/lef build/site build/cells build/signoff build/extracted build/char build/block

@@ -16,8 +16,9 @@ STAGES = [
     ("char", ["extract"]),
     ("resolve", []),
     ("prove", []),
+    ("block", ["build"]),
     ("test", []),
-    ("signoff", ["all", "resolve"]),
+    ("signoff", ["all", "resolve", "block"]),
 ]
 
 

@@ -17,11 +17,11 @@ Review of the plan
    * - pdngen makes no via onto the VSUB and VNW Metal2 rails, so each row's VSUB and each NWell's VNW become separate nets in a routed block.
      - high
      - ``odlet_tap`` carries via stacks from both rails to Metal4 pads in its own columns (x = 0.24 and 0.72 um), and the block draws Metal4 straps over them. The Metal2 rails sit at 0.39 to 0.63 and 4.41 to 4.65 um, which leaves a 0.78 um gap for a supply landing between two rows.
-     - The stacks pass signoff's drc, abutment and lef in ``make check``. The straps and ``check_power_grid`` on all four nets wait for ``project:block:detector``.
+     - ``make block`` draws the straps on a block of four rows and runs ``check_power_grid`` on VDD, VSS, VNW and VSUB before routing, and a failure stops the flow. signoff's routed check passes DRC and LVS on that block in ``make check``, with every transistor's body compared.
    * - A one-site cell drawn with two half sides leaves 0.18 um of Activ space (Act.b) and a pSD slot under pSD.b.
      - high
-     - A cell of one or two sites draws solid tie Activ across its width at both ring heights. ``odlet_tap`` does so now.
-     - signoff's drc and abutment on ``odlet_tap`` and ``odlet_fill_1`` in ``make check`` (every pair of row cells in every flip), and ``tests/test_spacing.py``, where ``odlet spacing`` passes three abutted fills and a row of odlet_inv_1, odlet_tap and odlet_nand4_1.
+     - A one-site cell draws solid tie Activ across its width at both ring heights. ``odlet_tap`` (two sites) draws no half sides, and its ties stop Act.b and NW.e inside its edges.
+     - signoff's drc and abutment on ``odlet_tap`` and ``odlet_fill_1`` in ``make check`` (every pair of row cells in every flip), and ``tests/test_spacing.py``, where ``odlet spacing`` passes three abutted fills, a row of odlet_inv_1, odlet_tap and odlet_nand4_1, and a row of odlet_tie, odlet_fill_1 and odlet_aoi21_1 between two taps.
    * - On two cores the solving, the kit's DRC, benches run twice and a fault that re-solves every cell pass 60 minutes.
      - high
      - Budgets are counted in core-minutes, benches run once through signoff, and the loose_constraint fault re-solves only the cell it binds.
@@ -37,7 +37,7 @@ Review of the plan
    * - The first block needs ``odlet_tie`` for its constant inputs and ``odlet_fill_1`` for its gaps, which were planned later.
      - medium
      - Both cells are built before the first block.
-     - odlet_fill_1 is built and passes signoff's drc, abutment, lvs, lef and rebuilt. ``project:cell:odlet_tie`` and ``project:block:detector`` are still open.
+     - Both pass signoff's drc, abutment, lvs, lef and rebuilt, and odlet_tie also logic, in ``make check``. ``make block`` places odlet_tie for the NAND4's high inputs and fills every gap with odlet_fill_1, the flow's own check refuses a row with a site left open (``tests/test_block.py``), and signoff's routed check passes on the block.
    * - A finger below 0.30 um (Cnt.a plus two Cnt.c) cannot hold a contact, so the model is infeasible at every width.
      - medium
      - Folding never makes a finger below 0.30 um, and a smaller device is refused with a message that names the limit.
@@ -114,7 +114,7 @@ The review found the extraction of the routed block (two more core-minutes, 49 m
 Second review of the architecture
 ---------------------------------
 
-These are the findings 12, 13 and 17 of the second turn of Design review of the architecture, which the central cells answer.
+These are the findings of the second turn of Design review of the architecture: 12, 13 and 17, which the central cells answer, and 9, 10, 11, 14 and 15, which the first block answers.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,29 @@ These are the findings 12, 13 and 17 of the second turn of Design review of the 
      - high
      - The finger orders are split into subproblems, pruned by a forward pass that gives each row's least span, by the mirror image and by the input order. Inside a subproblem the inputs and the nets between them are paths across the middle whose left-to-right order is fixed, so planarity is linear. A first version that kept a free choice of net for every segment and crossing of every level was still unknown at 60 units for odlet_nor4_1 at 8 and at 7 sites. Each proof now takes under 0.1 unit.
      - ``tests/test_model.py`` and ``make resolve``. The deterministic time of each cell is in the README (Constraint model). On the z3 side, ``odlet prove`` in ``make check`` proves every committed width again within z3's resource limit (the whole proof of a cell counted 0.1 to 30 million units, and each run may use 40 million, README), and ``tests/test_model.py`` and ``tests/test_description.py`` check that z3 refutes a width with no solution and that a hit limit fails with a message.
+   * - tapcell put right-hand endcaps in MY, which exchanges the tap's VSUB and VNW pad columns, so a strap would short VSUB to VNW.
+     - high
+     - The tap's LEF allows only the flip of the row (SYMMETRY X). The block places taps with odb in the orientation of their row, R0 or MX, and the flow checks every tap's orientation.
+     - ``tests/test_block.py``: a tap of the routed block turned to MY or to R180 is refused. signoff's routed LVS on the block.
+   * - VDD and VSS straps narrower than 0.70 um get one cut in each via stack, whose Metal2 and Metal3 landings (0.20 by 0.29 um) are under Mn.d.
+     - high
+     - The straps are 0.80 um wide (``POWER_STRAP_WIDTH`` in the rule table, which ``make block`` hands to the flow), which gives two cuts and landings of 0.61 by 0.29 um. The template budget has an Mn.d row for the landing.
+     - ``tests/test_rules.py``: the landing at 0.69 um fails Mn.d and at 0.70 and 0.80 um passes. signoff's routed DRC on the block.
+   * - pdngen removes Metal4 straps of VSUB and VNW as floating shapes, and check_power_grid then finds no terminal.
+     - high
+     - The flow draws both straps as special wires with odb after pdngen, over the pads of every tap column, and gives each net a block pin on its strap.
+     - ``check_power_grid`` on all four nets in ``make block``, which stops the flow on failure. ``tests/test_block.py``: the routed block passes the flow's strap check, and a tap moved one site off its column, or one column over so that its VSUB pad lies under the VNW strap, is refused.
+   * - tapcell staggers interior taps from row to row, so a strap over an interior column misses the pads of every other row.
+     - medium
+     - Taps are placed with odb before placement, at both row ends and at one interior column at the same x in every row, and tapcell is not used.
+     - The strap check of ``make block`` and its cases in ``tests/test_block.py``, and ``check_power_grid``.
+   * - The VSUB and VNW Metal2 rails of every cell block vertical Metal2 across a row.
+     - medium
+     - Signals route on Metal2 to Metal5, and the fragment is placed at 33% utilisation of its four rows (42% with the taps), so Metal3 and Metal4 have room to change rows.
+     - signoff's routed check on the block in ``make check``: DRC and LVS pass with every net routed.
+
+Review of the changed constraint model
+--------------------------------------
 
 Review of the changed constraint model
 --------------------------------------
@@ -184,7 +207,7 @@ Mutation draw of the second review
      - Covered by
    * - Shapes past the cell's boundary pass every check of the kit, because the abutted neighbour draws the same layer there (the inner n+ band of odlet_inv_1 drawn 20 nm past the right edge, and the outer p+ band's pSD moved 10 nm left).
      - medium
-     - ``odlet spacing`` checks that every shape lies inside the cell's boundary, and signoff holds every cell to zero violations. It found that odlet_tap's pSD runs 0.03 um past both side edges, which is left open in ``signoff/pending`` until the row ends get end caps of their own.
+     - ``odlet spacing`` checks that every shape lies inside the cell's boundary, and signoff holds every cell to zero violations. It found that odlet_tap's pSD ran 0.03 um past both side edges (next table).
      - ``tests/test_spacing.py`` (the band 20 nm past the right edge fails with the boundary rule) and the ``spacing_CELL`` rows of ``signoff/odlet.toml``.
 
 Found while building
@@ -200,8 +223,8 @@ Found while building
      - Covered by
    * - odlet_tap encloses its tie Activ, which runs to both side edges, with pSD 0.03 um past the edges. At a row end this pSD reaches past the row, where the block may place other shapes.
      - medium
-     - None yet. An end cap whose outer Activ stops inside its edge needs a cell for each end, because a tap is never mirrored in x.
-     - ``odlet:spec:spacing_odlet_tap`` in ``signoff/pending``, and a listed miss in ``tests/test_spacing.py``.
+     - The tap's p+ tie stops Act.b inside both edges, as its n+ tie already stopped NW.e inside them, and its pSD ends at its edges. The neighbour's half sides close its own rings, and the tap gives them the pSD and NWell beyond the edge. One cell still serves both row ends, because it is never mirrored in x. The change went to a fresh review (Review of the row-end tap and the tie).
+     - The row ``spacing_odlet_tap`` of ``signoff/odlet.toml`` (zero violations), signoff's drc of every row cell between two taps and its abutment, and ``tests/test_spacing.py``, where a tie 10 nm nearer either edge and the old tie with its pSD past the edges fail.
    * - The access crossing was 0.21 um wide and the Metal2 track stood 0.10 um from its left edge, so the Via1 had 5 nm of Metal1 on that side against V1.c.
      - medium
      - Access crossings are 0.22 um wide, centred on the track.
@@ -210,3 +233,33 @@ Found while building
      - medium
      - The landings are 0.20 by 0.72 um, 0.14 um from the cell edges, and keep Mn.d.
      - signoff's abutment in ``make check``.
+
+Review of the row-end tap and the tie
+-------------------------------------
+
+Two changes went to one more reviewer, who saw only the specification, the plan and the list of changes: the tap's ties stop inside its edges so that one tap ends rows on both sides, and the model admits nets that drive gates and join diffusion, with pads that pair up by position, for odlet_tie. The reviewer's own drawings passed the kit's deck with its extra rules in three flipped rows with taps at both ends, tap beside tap and tap beside fill, and the tie's operating point and its recovery from the wrong state held at typ and slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5``: the inner net drives six PMOS fingers and one NMOS gate, so its pads cannot pair up by position and the cell cannot be solved.
+     - high
+     - None yet. The model refuses a net with several gates in one row, and rows with unequal gate counts, before it solves, with a message that names the limit (it used to search every width up to 32 sites and end with no solution).
+     - ``tests/test_model.py``: the case at the example sizes is refused at once, and its solve is a listed miss. ``project:cell:odlet_psc`` in ``signoff/pending``.
+   * - A ring of 16 sites between two taps fails LU.d1 when its nearest outer-band contact is 1.5 um from each edge, because the tap's tie no longer joins the ring's Activ. It passed with the tie drawn to the tap's edges.
+     - medium
+     - No change for the built cells, which are 8 sites wide at most. signoff's drc runs the kit's maximal deck, with LU.d and LU.d1, on every row cell placed between two taps, so a wider cell whose ring reaches too far from its contacts fails there. The contact rule for wide cells is settled with odlet_psc.
+     - signoff's drc in ``make check`` (LU.d and LU.d1 report no error for the seven cells), and one run of the kit's maximal deck on the routed block, which found nothing. ``project:cell:odlet_psc``.
+   * - The list of changes made a pad of a net that joins diffusion a node of the flow but did not say that it must be reached, so HI and LO, each with one contact, could leave their gate pads open.
+     - low
+     - No change to the code. Every such pad is a node that must receive one unit of its net's flow, as every segment does, and the README says so.
+     - signoff's lvs and logic on odlet_tie in ``make check``, and ``tests/test_model.py`` (both solvers route the tie at 4 sites).
+   * - odlet_tap and odlet_fill_1 have no gates, and the model refuses a cell without gates, while the plan's budget counts twelve solved cells.
+     - low
+     - No change. Both are drawn by fixed writers, which ``make resolve`` runs again for the rebuilt check without a solver. The README's budget gives the measured stage times.
+     - signoff's rebuilt check on both layout sources.

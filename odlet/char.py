@@ -194,13 +194,13 @@ def ramp_key(slew_ns):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse(log, copies, states, slews):
-    """Read the echoed figures; a missing or unreadable one fails the run."""
+def parse(log, copies, states, slews, decks=1):
+    """Read the echoed figures of every deck; a missing or unreadable one fails the run."""
     complaint = re.search(r"^\s*(Error.*|.*failed!)$", log, re.MULTILINE | re.IGNORECASE)
     if complaint:
         raise CharError(f"ngspice reported: {complaint.group(0).strip()}")
-    if "odlet: done" not in log:
-        raise CharError("ngspice stopped before the last table point")
+    if len(re.findall(r"^odlet: done$", log, re.MULTILINE)) != decks:
+        raise CharError("ngspice stopped before the end of a deck")
     leakage = {}
     points = {}
     for line in log.splitlines():
@@ -252,14 +252,16 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     if not os.path.exists(netlist):
         raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
     family = families.describe(cell)
-    if not family.inputs:
+    if not family.functions:
         return Result(cell, corner, [], {}, [], time.monotonic() - start)
     ports = netlist_ports(netlist, cell)
     arcs = arcs_of(family.inputs, family.functions)
     decks, copies, states = deck(cell, corner, os.path.abspath(netlist), ports, family.inputs,
                                  list(family.functions), arcs, slews, loads)
+    if not copies:
+        del decks["char.sp"]
     log = "".join(run_deck(folder, text, name) for name, text in decks.items())
-    leakage, points = parse(log, copies, states, slews)
+    leakage, points = parse(log, copies, states, slews, len(decks))
 
     tables = []
     for arc_index, arc in enumerate(arcs):
@@ -313,7 +315,8 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     for state in states:
         values = state["values"]
         outputs = [(name, int(evaluate(fn, dict(values)))) for name, fn in family.functions.items()]
-        leaks.append((when_of(values + outputs), leakage[state["index"]][0] * corner.vdd * 1e12))
+        when = when_of(values + outputs) if family.inputs else ""
+        leaks.append((when, leakage[state["index"]][0] * corner.vdd * 1e12))
     arcs_out = pick_slowest(tables)
     return Result(cell, corner, arcs_out, capacitance, leaks, time.monotonic() - start)
 

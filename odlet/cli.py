@@ -22,6 +22,8 @@ def family_of(args):
         return families.inv(args.drive)
     if args.family == "tap":
         return families.tap()
+    if args.family == "tie":
+        return families.tie()
     if args.family == "fill":
         return families.fill(args.drive)
     if args.family in ("nand", "nor"):
@@ -45,6 +47,8 @@ def family_of_name(name):
     drive = int(name.rsplit("_", 1)[1]) if name.rsplit("_", 1)[-1].isdigit() else 1
     if description.family == "inv":
         return families.inv(drive)
+    if description.family == "tie":
+        return families.tie()
     if description.family in ("nand", "nor"):
         return getattr(families, description.family)(len(description.inputs), drive)
     if description.family == "aoi":
@@ -180,7 +184,7 @@ def committed_sites(folder, name):
 def command_prove(args):
     names = args.names or sorted(os.path.basename(os.path.dirname(p))
                                  for p in glob.glob(os.path.join(args.cells, "*", "*.py")))
-    logic = [name for name in names if families.describe(name).inputs]
+    logic = [name for name in names if families.describe(name).functions]
     if not logic:
         return fail(f"no logic cells under {args.cells}")
     failures = 0

@@ -37,6 +37,12 @@ def tap():
     return "odlet_tap", "tap", {}, []
 
 
+def tie():
+    sizes = single_finger(1)
+    inputs, functions = FUNCTIONS["tie"]
+    return "odlet_tie", "tie", sizes, inputs + list(functions)
+
+
 def fill(sites=1):
     if sites != 1:
         raise FamilyError(f"only odlet_fill_1 is built, not {sites} sites")
@@ -124,6 +130,7 @@ class Description:
 
 FUNCTIONS = {
     "inv": (["A"], {"Y": "!A"}),
+    "tie": ([], {"HI": "1", "LO": "0"}),
     "tap": ([], {}),
     "fill": ([], {}),
 }

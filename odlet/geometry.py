@@ -234,23 +234,44 @@ def supply_pins(cell):
 
 
 def tap_cell(name="odlet_tap"):
-    """The ring closure: solid tie Activ at both ring heights, islands and via stacks to Metal4."""
+    """Tie Activ for VSUB and VNW and via stacks to Metal4, with nothing across its side edges.
+
+    The ties stop Act.b and NW.e inside both edges, because one cell ends rows on
+    both sides and is never mirrored in x.  The neighbour's half sides close its own
+    rings, and the tap gives them the pSD and NWell that they need past the edge.
+    """
     cell = Cell(name, rules.TAP_SITES * nm(rules.SITE_WIDTH))
     template(cell, sides=False)
     w = cell.width
-    enclose = nm(rules.rule("pSD.c1"))
-    cell.add("Activ", 0, nm(rules.OUTER_P_ACTIV[0]), w, nm(rules.INNER_P_ACTIV[1]))
-    cell.add("pSD", -enclose, nm(rules.OUTER_P_PSD[0]), w + enclose, nm(rules.INNER_P_PSD[1]))
-    inset = nm(rules.rule("NW.e"))
-    cell.add("Activ", inset, nm(rules.INNER_N_ACTIV[0]), w - inset, nm(rules.OUTER_N_ACTIV[1]))
+    p_inset = nm(rules.rule("Act.b"))
+    n_inset = nm(rules.rule("NW.e"))
+    cell.add("Activ", p_inset, nm(rules.OUTER_P_ACTIV[0]), w - p_inset, nm(rules.INNER_P_ACTIV[1]))
+    cell.add("pSD", 0, nm(rules.OUTER_P_PSD[0]), w, nm(rules.INNER_P_PSD[1]))
+    cell.add("Activ", n_inset, nm(rules.INNER_N_ACTIV[0]), w - n_inset, nm(rules.OUTER_N_ACTIV[1]))
 
+    # islands over the outer bands, with Via1 to the rails
     edge = nm(rules.EDGE_METAL_MARGIN)
     cell.add("Metal1", edge, nm(rules.OUTER_P_ISLAND[0]), w - edge, nm(rules.OUTER_P_ISLAND[1]), "VSUB")
-    contacts(cell, edge, w - edge, rules.OUTER_P_ACTIV, nm(rules.rule("M1.c1")))
     vias(cell, edge, w - edge, rules.VSUB_RAIL, rules.OUTER_P_ISLAND)
     cell.add("Metal1", edge, nm(rules.OUTER_N_ISLAND[0]), w - edge, nm(rules.OUTER_N_ISLAND[1]), "VNW")
-    contacts(cell, inset, w - inset, rules.OUTER_N_ACTIV, nm(rules.rule("Cnt.c")))
     vias(cell, edge, w - edge, rules.VNW_RAIL, rules.OUTER_N_ISLAND)
+
+    # one contact column up each tie, from the outer band inwards
+    size = nm(rules.rule("Cnt.a"))
+    pitch = size + nm(rules.rule("Cnt.b"))
+    enclose = nm(rules.rule("Cnt.c"))
+    x0 = (w - size) // 2
+    strip = (x0 - nm(rules.rule("M1.c1")), x0 + size + nm(rules.rule("M1.c1")))
+    first = (nm(rules.OUTER_P_ACTIV[0]) + nm(rules.OUTER_P_ACTIV[1]) - size) // 2
+    ys = range(first, nm(rules.INNER_P_ACTIV[1]) - enclose - size + 1, pitch)
+    for y in ys:
+        cell.add("Cont", x0, y, x0 + size, y + size)
+    cell.add("Metal1", strip[0], nm(rules.OUTER_P_ISLAND[0]), strip[1], ys[-1] + size + nm(rules.rule("M1.c1")), "VSUB")
+    first = (nm(rules.OUTER_N_ACTIV[0]) + nm(rules.OUTER_N_ACTIV[1]) - size) // 2
+    ys = range(first, nm(rules.INNER_N_ACTIV[0]) + enclose - 1, -pitch)
+    for y in ys:
+        cell.add("Cont", x0, y, x0 + size, y + size)
+    cell.add("Metal1", strip[0], ys[-1] - nm(rules.rule("M1.c1")), strip[1], nm(rules.OUTER_N_ISLAND[1]), "VNW")
 
     for net, column, rail in (("VSUB", rules.TAP_VSUB_COLUMN, rules.VSUB_RAIL),
                               ("VNW", rules.TAP_VNW_COLUMN, rules.VNW_RAIL)):

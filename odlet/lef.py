@@ -87,15 +87,18 @@ def macro(path, name):
 
     lines = [f"MACRO {name}"]
     tap = not any(net not in SUPPLY_USE for net in pins)
+    symmetry = "X Y"
     if not tap:
         lines.append("  CLASS CORE ;")
     elif region(layout, cell, "Via2").is_empty():
         lines.append("  CLASS CORE SPACER ;")
     else:
+        # mirrored in y, the tap's VSUB and VNW pads would exchange strap columns
         lines.append("  CLASS CORE WELLTAP ;")
+        symmetry = "X"
     lines += ["  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
               f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
-              "  SYMMETRY X Y ;", "  SITE odlet_site ;"]
+              f"  SYMMETRY {symmetry} ;", "  SITE odlet_site ;"]
     order = sorted((n for n in pins if n not in SUPPLY_USE)) + [n for n in ("VDD", "VNW", "VSS", "VSUB") if n in pins]
     for net in order:
         if net in SUPPLY_USE:

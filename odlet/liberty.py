@@ -51,7 +51,7 @@ def library(result, area, netlist):
                                     for name in ("cell_rise", "cell_fall", "rise_transition",
                                                  "fall_transition", "rise_power", "fall_power")}})
         outputs.append({"name": output, "function": function, "arcs": arcs})
-    leakage = [(when, number(value)) for when, value in result.leakage]
+    leakage = [(when, number(value)) for when, value in result.leakage if when]
     worst = number(char.worst_leakage(result.leakage)[1]) if result.leakage else None
     return ENVIRONMENT.get_template("liberty.lib.j2").render(
         library=f"{result.cell}_{result.corner.name}", cell=result.cell, corner=result.corner,

@@ -4,10 +4,10 @@ Lengths are integers in steps of 10 nm.  The order of the fingers in both
 rows is split into subproblems, one for each pair of row orders up to the
 mirror image, so that each run places fixed sequences.  Metal1 in the
 contact and pad levels of both rows is a left-to-right sequence of
-segments; every input, and any other net in a gap between inputs, crosses
+segments; every input, and any other net in a gap between pads, crosses
 the middle of the cell as a path whose order is the same at every height,
-so planarity is linear.  Connectivity of the other nets is a flow from
-their first contact.
+so planarity is linear.  Connectivity of the nets that join diffusion is a
+flow from their first contact.
 """
 
 from dataclasses import dataclass, field
@@ -273,13 +273,18 @@ class CellModel:
         self.counts = counts
         self.ports = set(ports)
         gates = {f.gate for kind in fingers for f in fingers[kind]}
-        drains = {net for kind in fingers for f in fingers[kind] for net in (f.left, f.right)}
-        both = sorted((gates & drains) - set(rules.NETS))
-        if both:
-            raise ModelError(f"{name}: {', '.join(both)} both drives gates and joins diffusion, "
-                             "which the model does not handle yet")
-        if not gates - set(rules.NETS) or gates & set(rules.NETS):
-            raise ModelError(f"{name}: every gate must be an input pin, which the model needs")
+        if not gates or gates & set(rules.NETS):
+            raise ModelError(f"{name}: the model needs gates, and none on a supply net")
+        for kind, row in fingers.items():
+            nets = [f.gate for f in row]
+            doubled = sorted({net for net in nets if nets.count(net) > 1})
+            if doubled:
+                raise ModelError(f"{name}: {', '.join(doubled)} has several gates in the {kind} row, "
+                                 "which the model does not handle yet")
+        if len(fingers["nmos"]) != len(fingers["pmos"]):
+            raise ModelError(f"{name}: the rows hold {len(fingers['nmos'])} and {len(fingers['pmos'])} gates, "
+                             "and the model pairs the pads of both rows by position")
+        self.through = {f.gate for f in fingers["nmos"]} & {f.gate for f in fingers["pmos"]}
 
     def row_orders(self, kind, sites):
         limit = sites * SITE
@@ -299,7 +304,7 @@ class CellModel:
             n_back = rows.signature(rows.chain(rows.mirrored(n_sequence), self.counts, self.ports))
             n_gates = [item.net for item in n_items if item.kind == "gate"]
             for p_sequence, p_items in pmos:
-                if [item.net for item in p_items if item.kind == "gate"] != n_gates:
+                if not self.pads_pair(n_gates, [item.net for item in p_items if item.kind == "gate"]):
                     continue
                 p_back = rows.signature(rows.chain(rows.mirrored(p_sequence), self.counts, self.ports))
                 key = (rows.signature(n_items), rows.signature(p_items))
@@ -310,6 +315,13 @@ class CellModel:
                 chosen.append((rank, n_items, p_items))
         chosen.sort(key=lambda entry: entry[0])
         return [(n_items, p_items) for _, n_items, p_items in chosen]
+
+    def pads_pair(self, n_gates, p_gates):
+        """Pads of both rows pair up by position: one net in both rows, or two nets of one row each."""
+        if len(n_gates) != len(p_gates):
+            return False
+        return all(n == p if n in self.through or p in self.through else True
+                   for n, p in zip(n_gates, p_gates))
 
     def lower_bound_sites(self):
         sites = 1
@@ -329,7 +341,8 @@ class Subproblem:
     Metal1 in the rows and pad strips is a sequence of segments in each
     level.  Every input crosses the middle as a path from its NMOS pad to
     its PMOS pad, and any other net may cross in the gap between two
-    inputs as a path of the same kind.  A path runs straight up through
+    pads as a path of the same kind.  A net with a gate in one row only
+    reaches its pad through a free segment that touches it.  A path runs straight up through
     the three middle levels and may jog sideways on each, so the order of
     the paths is the same at every height and planarity is linear.
     """
@@ -346,9 +359,10 @@ class Subproblem:
         self.level_y = {name: (y0, y1) for name, y0, y1 in self.levels}
         self.tracks = access_tracks(self.levels)
 
-        self.inputs = [item.net for item in items["nmos"] if item.kind == "gate"]
-        if len(set(self.inputs)) != len(self.inputs):
-            raise ModelError(f"{cell.name}: an input with two gates in one row is not handled yet")
+        gates = {kind: [item.net for item in row if item.kind == "gate"] for kind, row in items.items()}
+        if not cell.pads_pair(gates["nmos"], gates["pmos"]):
+            raise ModelError(f"{cell.name}: the pads of the two rows do not pair up")
+        self.inputs = [net for net in gates["nmos"] if net in cell.through]
         self.rank = {net: position for position, net in enumerate(self.inputs)}
         others = set()
         for row in items.values():
@@ -410,6 +424,7 @@ class Subproblem:
         self.level_slots = {}
         self.slot_list = []
         self.bridges = []
+        self.touches = []
         self.metal = []
         for name, kind, layout in (("nrow", "nmos", "row"), ("npad", "nmos", "pad"),
                                    ("ppad", "pmos", "pad"), ("prow", "pmos", "row")):
@@ -435,7 +450,10 @@ class Subproblem:
                 v["right"] = self.var(f"{tag}.r", 0, width)
                 if slot.kind == "free":
                     v["active"] = self.bool(f"{tag}.on")
+                    # a free segment of a pad level may carry the net of a pad beside it, touching it
                     neighbours = {plan[j].net for j in (position - 1, position + 1) if 0 <= j < len(plan)}
+                    if layout == "pad":
+                        neighbours -= set(self.others)
                     v["net"] = {net: self.bool(f"{tag}.{net}") if net not in neighbours else 0
                                 for net in self.others}
                     model.Add(sum(v["net"].values()) == v["active"])
@@ -476,11 +494,18 @@ class Subproblem:
                         model.Add(before["active"] == 0).OnlyEnforceIf(bridge)
                         model.Add(v["left"] <= pair["right"]).OnlyEnforceIf(bridge)
                         model.Add(v["left"] >= pair["left"]).OnlyEnforceIf(bridge)
+                touch = None
+                kinds = (before["slot"].kind, v["slot"].kind)
+                if kinds in (("pad", "free"), ("free", "pad")):
+                    pad, free = (before, v) if kinds[0] == "pad" else (v, before)
+                    literal = free["net"].get(pad["slot"].net, 0)
+                    if not isinstance(literal, int):
+                        touch = literal
+                        self.touches.append((free, pad, touch))
+                        model.Add(v["left"] == before["right"]).OnlyEnforceIf(touch)
                 gap = v["left"] >= before["right"] + HALF * before["active"] + HALF * v["active"]
-                if bridge is None:
-                    model.Add(gap)
-                else:
-                    model.Add(gap).OnlyEnforceIf(bridge.Not())
+                exceptions = [literal.Not() for literal in (bridge, touch) if literal is not None]
+                model.Add(gap).OnlyEnforceIf(exceptions)
                 if v["slot"].kind == "free":
                     model.Add(v["left"] == before["right"] + HALF).OnlyEnforceIf(v["active"].Not())
             if made[0]["slot"].kind == "free":
@@ -564,7 +589,7 @@ class Subproblem:
         self.path_list = []
         for position in range(len(n_gaps)):
             self.path_list.append(self.path(f"gap{position}", n_gaps[position], p_gaps[position], boundaries))
-            if position < len(n_pads):
+            if position < len(n_pads) and n_pads[position]["slot"].net == p_pads[position]["slot"].net:
                 self.path_list.append(self.path(f"input{position}", n_pads[position], p_pads[position], boundaries))
 
         # order at every boundary and on every middle level, between neighbours
@@ -658,7 +683,8 @@ class Subproblem:
     # connectivity of the other nets: each segment takes one unit from its net's first contact
     def flow(self):
         model = self.model
-        nodes = [v for v in self.slot_list if v["slot"].kind != "pad" and v["slot"].net not in rules.NETS]
+        nodes = [v for v in self.slot_list
+                 if v["slot"].net not in rules.NETS and (v["slot"].kind != "pad" or v["slot"].net in self.others)]
         total = len(nodes)
         inflow = {id(v): [] for v in nodes}
 
@@ -677,14 +703,21 @@ class Subproblem:
                 inflow[id(v)].append(part)
         for p in self.path_list:
             if isinstance(p["present"], int):
-                continue
-            f = edge(p["tag"], p["present"])
+                if p["net"] not in self.others:
+                    continue
+                f = self.var(f"{p['tag']}.flow", -total, total)
+            else:
+                f = edge(p["tag"], p["present"])
             inflow[id(p["below"])].append(-f)
             inflow[id(p["above"])].append(f)
         for left, right, bridge in self.bridges:
             f = edge(f"{left['tag']}.bridge", bridge)
             inflow[id(left)].append(-f)
             inflow[id(right)].append(f)
+        for free, pad, touch in self.touches:
+            f = edge(f"{free['tag']}.touch", touch)
+            inflow[id(free)].append(-f)
+            inflow[id(pad)].append(f)
 
         roots = set()
         seen = set()

@@ -114,6 +114,9 @@ TAP_VSUB_COLUMN = 0.24                # via stack x centres, one Metal2 track ea
 TAP_VNW_COLUMN = 0.72
 STACK_LANDING = (0.20, 0.72)          # Metal3 and Metal4 pads, x by y, clear of the cell edges by half of Mn.b
 
+# block: VDD and VSS Metal4 straps wide enough for two cuts in each via stack (Mn.d)
+POWER_STRAP_WIDTH = 0.80
+
 # supplies seen by the rings
 NETS = {"VDD": "power", "VSS": "ground", "VNW": "nwell", "VSUB": "substrate"}
 
@@ -194,8 +197,20 @@ def vertical_budget(table=None):
         # a 0.30 um Metal2 landing on a shared rail between two rows' VSUB or VNW rails
         ("Mn.b", rule("Mn.b"), (2 * t["VSUB_RAIL"][0] - 0.30) / 2),
         ("Mn.b", rule("Mn.b"), (2 * (t["HEIGHT"] - t["VNW_RAIL"][1]) - 0.30) / 2),
+        # Metal2 and Metal3 landing of a via stack from a power strap down to a rail
+        ("Mn.d", rule("Mn.d"), strap_landing(t["POWER_STRAP_WIDTH"])),
     ]
     return rows
+
+
+def strap_landing(width):
+    """Area of the Metal2 or Metal3 landing under a strap: its cuts keep Mn.c1 from the strap's edges."""
+    pitch = rule("Vn.a") + rule("Vn.b")
+    cuts = int((width - 2 * rule("Mn.c1") + rule("Vn.b")) / pitch + 1e-9)
+    if cuts < 1:
+        return 0.0
+    across = cuts * rule("Vn.a") + (cuts - 1) * rule("Vn.b") + 2 * rule("Mn.c")
+    return round(across * (rule("Vn.a") + 2 * rule("Mn.c1")), 6)
 
 
 def budget_faults(table=None):

@@ -200,7 +200,8 @@ def template_rules(shapes, outline):
     width, height = outline.width(), outline.height()
     activ, psd, nwell = shapes["Activ"], shapes["pSD"], shapes["NWell"]
     metal2 = shapes["Metal2"]
-    tap = shapes["GatPoly"].is_empty()
+    logic = not shapes["GatPoly"].is_empty()
+    tap = not logic and not shapes["Via2"].is_empty()
 
     def band(span, left=0, right=width):
         return db.Box(left, nm(span[0]), right, nm(span[1]))
@@ -211,23 +212,30 @@ def template_rules(shapes, outline):
     found += covered(shapes["Metal1"], band(rules.VDD_RAIL), "VDD_RAIL")
     found += covered(metal2, band(rules.VSUB_RAIL), "VSUB_RAIL")
     found += covered(metal2, band(rules.VNW_RAIL), "VNW_RAIL")
-    found += covered(activ, band(rules.OUTER_P_ACTIV), "OUTER_P_ACTIV")
-    found += covered(activ, band(rules.INNER_P_ACTIV), "INNER_P_ACTIV")
     found += covered(psd, band(rules.OUTER_P_PSD), "OUTER_P_PSD")
     found += covered(psd, band(rules.INNER_P_PSD), "INNER_P_PSD")
     half = nm(rules.SIDE_WIDTH) // 2
-    found += covered(activ, band(rules.P_SIDE, 0, half), "P_SIDE")
-    found += covered(activ, band(rules.P_SIDE, width - half, width), "P_SIDE")
     if tap:
-        # the tap's n+ tie stops NW.e inside its edges, because at a row end its NWell ends there.
+        # the tap's ties stop inside its edges, because it ends rows on both sides
+        inset = limit("Act.b")
+        found += covered(activ, band(rules.OUTER_P_ACTIV, inset, width - inset), "OUTER_P_ACTIV")
+        found += covered(activ, band(rules.INNER_P_ACTIV, inset, width - inset), "INNER_P_ACTIV")
+        tie = (rules.OUTER_P_ACTIV[0], rules.INNER_P_ACTIV[1])
+        for left, right in ((0, inset), (width - inset, width)):
+            found += [("TAP_P_TIE", box) for box in boxes_of(activ & db.Region(band(tie, left, right)))]
         inset = limit("NW.e")
         found += covered(activ, band(rules.INNER_N_ACTIV, inset, width - inset), "INNER_N_ACTIV")
         found += covered(activ, band(rules.OUTER_N_ACTIV, inset, width - inset), "OUTER_N_ACTIV")
     else:
+        found += covered(activ, band(rules.OUTER_P_ACTIV), "OUTER_P_ACTIV")
+        found += covered(activ, band(rules.INNER_P_ACTIV), "INNER_P_ACTIV")
+        found += covered(activ, band(rules.P_SIDE, 0, half), "P_SIDE")
+        found += covered(activ, band(rules.P_SIDE, width - half, width), "P_SIDE")
         found += covered(activ, band(rules.INNER_N_ACTIV), "INNER_N_ACTIV")
         found += covered(activ, band(rules.OUTER_N_ACTIV), "OUTER_N_ACTIV")
         found += covered(activ, band(rules.N_SIDE, 0, half), "N_SIDE")
         found += covered(activ, band(rules.N_SIDE, width - half, width), "N_SIDE")
+    if logic:
         inset = half + limit("pSD.d1")
         found += covered(psd, band(rules.PMOS_PSD, inset, width - inset), "PMOS_PSD")
 

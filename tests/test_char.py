@@ -125,4 +125,11 @@ def test_leakage_and_transients_in_separate_decks():
     assert sorted(decks) == ["char.sp", "leak.sp"]
     assert "xleak" not in decks["char.sp"] and "tran " in decks["char.sp"]
     assert "xleak" in decks["leak.sp"] and "tran " not in decks["leak.sp"]
-    assert "odlet: done" in decks["char.sp"] and "odlet: done" not in decks["leak.sp"]
+    assert "odlet: done" in decks["char.sp"] and "odlet: done" in decks["leak.sp"]
+
+
+def test_parse_needs_the_end_of_every_deck():
+    log, copies, states = good_log()
+    char.parse(log + "\nodlet: done", copies, states, [0.0186], decks=2)
+    with pytest.raises(char.CharError, match="end of a deck"):
+        char.parse(log, copies, states, [0.0186], decks=2)

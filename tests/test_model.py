@@ -150,14 +150,75 @@ def model_of(text, pins):
     return model.CellModel(subckt.name, fingers, pins, rows.terminal_counts(subckt), subckt.ports)
 
 
-def test_net_on_gates_and_diffusion_refused():
-    with pytest.raises(model.ModelError, match="X both drives gates and joins diffusion"):
-        model_of(BUFFER, ["A", "Y"])
+GATE_ON_RAIL = """.subckt odlet_tie HI LO VDD VNW VSS VSUB
+MN0 LO VDD VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 HI VSS VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+.ends
+"""
 
 
-def test_tie_refused():
-    with pytest.raises(model.ModelError, match="both drives gates and joins diffusion|input pin"):
-        model_of(TIE, ["HI", "LO"])
+def test_buffer_joins_its_inner_net_to_both_pads():
+    solution = model.solve(model_of(BUFFER, ["A", "Y"]))
+    assert solution.sites == 5
+    assert solution.extra["tried"][4][0] == "infeasible"
+    inner = {level for level, net, *_ in solution.segments if net == "X"}
+    assert {"nrow", "npad", "ppad", "prow"} <= inner
+
+
+def test_tie_solves_with_both_solvers():
+    cpsat = model.solve(model_of(TIE, ["HI", "LO"]))
+    z3 = model.solve(model_of(TIE, ["HI", "LO"]), solver="z3")
+    assert cpsat.sites == z3.sites == 4
+    assert set(cpsat.access) == {"HI", "LO"}
+    # each output reaches the other row's pad through a gap path, not a path of its own
+    paths = {role for _, _, _, _, role in cpsat.segments if role.startswith("path.")}
+    assert paths == {"path.gap0", "path.gap1"}
+
+
+# odlet_psc at the sizes of the specification's example (--wp-off 4 --wn-on 0.5 --l-on 0.5):
+# the inner net X drives six PMOS fingers and one NMOS gate
+PSC = """.subckt odlet_psc A Y VDD VNW VSS VSUB
+MN0 X A VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 X A VDD VNW sg13_lv_pmos w=0.72u l=0.50u ng=1 m=1
+MN1 Y X VSS VSUB sg13_lv_nmos w=0.50u l=0.50u ng=1 m=1
+MP1 Y X VDD VNW sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_several_gates_of_one_net_refused_at_once():
+    with pytest.raises(model.ModelError, match="X has several gates in the pmos row"):
+        model_of(PSC, ["A", "Y"])
+
+
+def test_unequal_gate_counts_refused():
+    text = TIE.replace("MP0 HI LO VDD", "MP1 HI HI VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1\nMP0 HI LO VDD")
+    with pytest.raises(model.ModelError, match="the rows hold 1 and 2 gates"):
+        model_of(text, ["HI", "LO"])
+
+
+# a listed miss, with its row in signoff/pending (project:cell:odlet_psc)
+@pytest.mark.xfail(reason="several gates of one net in a row are not handled yet", strict=True, raises=model.ModelError)
+def test_psc_at_the_example_sizes_solves():
+    assert model.solve(model_of(PSC, ["A", "Y"])).sites > 0
+
+
+def test_gate_on_a_rail_refused():
+    with pytest.raises(model.ModelError, match="none on a supply net"):
+        model_of(GATE_ON_RAIL, ["HI", "LO"])
+
+
+@pytest.mark.parametrize("n_gates, p_gates, pairs", [
+    (["A", "HI"], ["A", "LO"], True),       # one input, then one single-row net in each row
+    (["HI", "A"], ["A", "LO"], False),      # the input at two positions
+    (["A", "LO"], ["HI", "A"], False),      # the same, rows exchanged
+    (["A"], ["A", "LO"], False),            # one pad more in the PMOS row
+    (["A", "LO"], ["A"], False),            # one pad more in the NMOS row
+])
+def test_pads_pair_by_position(n_gates, p_gates, pairs):
+    cell = model_of(TIE, ["HI", "LO"])
+    cell.through = {"A"}
+    assert cell.pads_pair(n_gates, p_gates) is pairs
 
 
 @pytest.mark.parametrize("name", ["odlet_nand4_1", "odlet_nor4_1"])

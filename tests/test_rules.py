@@ -38,3 +38,12 @@ def test_wrong_kit_refused():
 def test_access_tracks_exclude_2_and_10():
     assert 2 not in rules.ACCESS_TRACKS and 10 not in rules.ACCESS_TRACKS
     assert min(rules.ACCESS_TRACKS) == 3 and max(rules.ACCESS_TRACKS) == 9
+
+
+# one cut below 0.70 um, whose 0.20 by 0.29 um landing is under Mn.d
+@pytest.mark.parametrize("width, cuts_area, fails", [(0.69, 0.058, True), (0.70, 0.1769, False), (0.80, 0.1769, False)])
+def test_power_strap_landing(width, cuts_area, fails):
+    assert rules.strap_landing(width) == pytest.approx(cuts_area, abs=1e-4)
+    table = dict(vars(rules))
+    table["POWER_STRAP_WIDTH"] = width
+    assert ("Mn.d" in {name for name, _, _ in rules.budget_faults(table)}) == fails

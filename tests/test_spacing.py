@@ -56,23 +56,15 @@ def island_gap(island, gap):
 
 # built cells and a row
 
-# a listed miss, with its row in signoff/pending: the tap's pSD runs past both side edges
-TAP_PSD = pytest.mark.xfail(reason="odlet_tap draws pSD 0.03 um past both side edges", strict=True)
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=TAP_PSD) if name == "odlet_tap" else name
-                                  for name in CELLS])
+@pytest.mark.parametrize("name", CELLS)
 def test_built_cell_passes(cells, name):
     assert spacing.check(str(cells[name]), name) == []
 
 
-def test_row_of_three_passes(cells):
+def row_of(cells, names):
     layout = db.Layout()
     layout.dbu = 0.001
-
-    # the tap stands inside the row, because its pSD crosses its own edges (test_built_cell_passes)
-    names = ["odlet_inv_1", "odlet_tap", "odlet_nand4_1"]
-    for name in names:
+    for name in set(names):
         layout.read(str(cells[name]))
     row = layout.create_cell("row")
     x = 0
@@ -80,8 +72,33 @@ def test_row_of_three_passes(cells):
         cell = layout.cell(name)
         row.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
         x += cell.bbox_per_layer(layout.find_layer(*rules.LAYERS["prBoundary"])).width()
-    assert x == 1920 + 960 + 3840
+    return layout, row, x
+
+
+def test_row_of_three_passes(cells):
+    layout, row, width = row_of(cells, ["odlet_inv_1", "odlet_tap", "odlet_nand4_1"])
+    assert width == 1920 + 960 + 3840
     assert spacing.check_row(layout, row) == []
+
+
+def test_row_between_taps_passes(cells):
+    layout, row, width = row_of(cells, ["odlet_tap", "odlet_tie", "odlet_fill_1", "odlet_aoi21_1", "odlet_tap"])
+    assert width == 960 + 1920 + 480 + 3360 + 960
+    assert spacing.check_row(layout, row) == []
+
+
+TAP_P_TIE = ("Activ", 210, 300, 750, 2170)
+TAP_PSD = ("pSD", 0, 270, 960, 2200)
+
+
+@pytest.mark.parametrize("tie, psd, rule", [
+    ((TAP_P_TIE[0], 200, *TAP_P_TIE[2:]), TAP_PSD, "TAP_P_TIE"),                 # 10 nm nearer the left edge
+    ((*TAP_P_TIE[:3], 760, TAP_P_TIE[4]), TAP_PSD, "TAP_P_TIE"),                 # and the right edge
+    (("Activ", 0, 300, 960, 2170), ("pSD", -30, 270, 990, 2200), "BOUNDARY"),    # tie to the edges, pSD past them
+])
+def test_tap_tie_inside_its_edges(tmp_path, tie, psd, rule):
+    path = built(tmp_path, replaced((TAP_P_TIE, tie), (TAP_PSD, psd)), name="odlet_tap")
+    assert rule in rules_of(spacing.check(str(path), "odlet_tap"))
 
 
 def test_three_abutted_fills_pass(cells):

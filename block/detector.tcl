@@ -1,0 +1,84 @@
+# run from the project's root: openroad -exit -threads 1 block/detector.tcl
+
+set out build/block
+if {![info exists ::env(ODLET_POWER_STRAP)]} {
+  error "ODLET_POWER_STRAP is not set; make block sets it from the rule table"
+}
+set strap $::env(ODLET_POWER_STRAP)
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+source block/rows.tcl
+source block/straps.tcl
+file mkdir $out
+
+# libraries
+read_lef $kit/lef/sg13g2_tech.lef
+read_lef lef/odlet_site.lef
+foreach lef [lsort [glob cells/*/*.lef]] {
+  read_lef $lef
+}
+foreach lib [lsort [glob cells/*/*_typ.lib]] {
+  read_liberty $lib
+}
+read_verilog block/detector.v
+link_design detector
+
+# floorplan: 64 sites by 4 rows, with a margin for the pins
+set site 0.48
+set row_height 5.04
+set core_x [expr {10 * $site}]
+set core_y [expr {2 * $row_height}]
+set core_w [expr {64 * $site}]
+set core_h [expr {4 * $row_height}]
+initialize_floorplan -site odlet_site \
+  -die_area [list 0 0 [expr {$core_w + 2 * $core_x}] [expr {$core_h + 2 * $core_y}]] \
+  -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
+
+# tracks: Metal1 and Metal3 across at 0.42, Metal2 and Metal4 up at 0.48 from 0.24
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+}
+
+# taps at both row ends and in one column at the middle, the same in every row
+set columns [tap_columns [list [ord::microns_to_dbu [expr {32 * $site}]]]]
+puts "odlet: [place_taps $columns] taps"
+check_tap_orientation
+
+# signal pins on the die edge, outside the rows
+place_pins -hor_layers Metal3 -ver_layers Metal4
+
+# placement, then one-site fill in every gap
+global_placement -density 0.45 -skip_io
+detailed_placement
+check_placement -verbose
+report_design_area
+filler_placement odlet_fill_1
+check_placement -verbose
+check_rows_filled
+
+# supplies: VDD and VSS by pdngen, VSUB and VNW straps over the taps' pads
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+add_global_connection -net VNW -pin_pattern {^VNW$} -power
+add_global_connection -net VSUB -pin_pattern {^VSUB$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width $strap -spacing 1.12 -pitch [expr {32 * $site}] \
+  -offset [expr {16 * $site - $strap / 2}]
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+draw_well_straps $columns
+check_well_straps
+foreach net {VDD VSS VNW VSUB} {
+  check_power_grid -net $net
+}
+
+# routing on Metal2 to Metal5
+set_routing_layers -signal Metal2-Metal5
+global_route
+detailed_route -droute_end_iter 64 -or_seed 1 -verbose 1 -output_drc $out/route_drc.rpt
+
+write_db $out/detector.odb
+write_def $out/detector.def
+write_verilog $out/detector.v

@@ -1,0 +1,94 @@
+# row procedures of the detector block, on the loaded odb
+
+proc site_width {} {
+  set row [lindex [[ord::get_db_block] getRows] 0]
+  return [[$row getSite] getWidth]
+}
+
+proc tap_master {} {
+  set master [[ord::get_db] findMaster odlet_tap]
+  if {$master == "NULL"} {
+    error "no odlet_tap in the libraries"
+  }
+  return $master
+}
+
+# x of every tap column from the left end of the rows: both ends and the interior columns
+proc tap_columns {interior} {
+  set row [lindex [[ord::get_db_block] getRows] 0]
+  set box [$row getBBox]
+  set last [expr {[$box xMax] - [$box xMin] - [[tap_master] getWidth]}]
+  foreach column $interior {
+    if {$column <= 0 || $column >= $last || $column % [site_width]} {
+      error "tap column at [ord::dbu_to_microns $column] um is not an inner site of the row"
+    }
+  }
+  return [concat 0 $interior $last]
+}
+
+# odlet_tap at the same x in every row
+proc place_taps {columns} {
+  set block [ord::get_db_block]
+  set master [tap_master]
+  set count 0
+  foreach row [$block getRows] {
+    set box [$row getBBox]
+    foreach column $columns {
+      set inst [odb::dbInst_create $block $master "tap_$count"]
+      $inst setOrient [$row getOrient]
+      $inst setLocation [expr {[$box xMin] + $column}] [$box yMin]
+      $inst setPlacementStatus FIRM
+      incr count
+    }
+  }
+  return $count
+}
+
+# every tap stands in R0 or MX, because mirrored in y its VSUB and VNW pads exchange columns
+proc check_tap_orientation {} {
+  set wrong {}
+  foreach inst [[ord::get_db_block] getInsts] {
+    if {[[$inst getMaster] getName] != "odlet_tap"} {
+      continue
+    }
+    set orient [$inst getOrient]
+    if {$orient != "R0" && $orient != "MX"} {
+      lappend wrong "[$inst getName] $orient"
+    }
+  }
+  if {[llength $wrong]} {
+    error "taps mirrored in y: [join $wrong {, }]"
+  }
+}
+
+# every site of every row is covered by exactly one cell
+proc check_rows_filled {} {
+  set block [ord::get_db_block]
+  set faults {}
+  foreach row [$block getRows] {
+    set box [$row getBBox]
+    set spans {}
+    foreach inst [$block getInsts] {
+      set ibox [$inst getBBox]
+      if {[$ibox yMin] == [$box yMin] && [$ibox xMin] < [$box xMax] && [$ibox xMax] > [$box xMin]} {
+        lappend spans [list [$ibox xMin] [$ibox xMax] [$inst getName]]
+      }
+    }
+    set x [$box xMin]
+    foreach span [lsort -integer -index 0 $spans] {
+      lassign $span left right name
+      if {$left > $x} {
+        lappend faults "[$row getName]: [expr {($left - $x) / [site_width]}] sites open at x [ord::dbu_to_microns $x]"
+      } elseif {$left < $x} {
+        lappend faults "[$row getName]: $name overlaps its neighbour at x [ord::dbu_to_microns $left]"
+      }
+      set x [expr {max($x, $right)}]
+    }
+    if {$x < [$box xMax]} {
+      lappend faults "[$row getName]: [expr {([$box xMax] - $x) / [site_width]}] sites open at x [ord::dbu_to_microns $x]"
+    }
+  }
+  if {[llength $faults]} {
+    error "rows not filled: [join $faults {; }]"
+  }
+}

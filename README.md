@@ -27,13 +27,13 @@ Cells sit on `odlet_site`, 0.48 um wide and 5.04 um tall (12 Metal1 tracks of 0.
 
 The rails are 0.30 um wide and centred on the cell edges. The NWell starts at 2.41 um, which gives NW.f to the inner p+ band and NW.e to the inner n+ band, and runs to the VDD edge. The pSD of the p+ ring encloses its Activ by 0.03 um (pSD.c1), and the PMOS pSD runs from 2.98 to 4.41 um, 0.03 um clear of both n+ bands (pSD.d1). Device Activ starts 0.36 um inside each cell edge (Act.b and pSD.d from the ring side).
 
-A ring side is half drawn in each neighbour, so the rings close only when cells abut, and a cell alone is not DRC clean at its edges. The tap policy follows from this. Every row ends in `odlet_tap`, which closes both rings with solid tie Activ, and `odlet_tap` also stands in columns across the rows. Every cell carries its own ties as well: each outer band is contacted through Metal1 islands with Via1 to its Metal2 rail in every gap that no source strap needs. Tapless cells are not made, because multiple-cell upsets are tied to missing well contacts (Effects of Neutron-Induced Well Potential Perturbation for Multiple Cell Upset of Flip-Flops in 65 nm, Sections IV and V).
+A ring side is half drawn in each neighbour. The bands and the two half sides of a cell form closed Activ rings inside the cell, but a half side at the cell's edge needs pSD (pSD.c1) and NWell (NW.e) beyond that edge, so a cell alone is not DRC clean at its edges. The tap policy follows from this. Every row ends in `odlet_tap`, which gives the last cell's half sides the pSD and NWell that they need, and `odlet_tap` also stands in columns across the rows. Every cell carries its own ties as well: each outer band is contacted through Metal1 islands with Via1 to its Metal2 rail in every gap that no source strap needs. Tapless cells are not made, because multiple-cell upsets are tied to missing well contacts (Effects of Neutron-Induced Well Potential Perturbation for Multiple Cell Upset of Flip-Flops in 65 nm, Sections IV and V).
 
 Gate poly never crosses a band, so every input has separate NMOS and PMOS gates, each ending in a contacted pad in its row's pad strip, and the input's Metal1 joins the two pads across the middle of the cell. Every signal pin covers at least one access point, where a Metal2 track (x = 0.24 + 0.48 k um) crosses a Metal1 track 3 to 9 (y = 0.42 k um) with room for a Via1 and its enclosures. Tracks 2 and 10 are never access points, because a Via1 landing there is closer than Mn.b to the VSUB or VNW rail and closer than M1.b to the islands. Metal2 inside a cell carries only the VSUB and VNW rails. Signal Metal1 keeps 0.09 um from the left and right cell edges.
 
 `odlet_fill_1` fills one site. Two half sides would leave 0.18 um of Activ between them (Act.b) and a pSD slot, so it draws solid tie Activ across the site at both ring heights, with pSD over the p+ part up to its edges, and one contacted island with Via1 on each outer band, 0.30 um wide (M1.d) and 0.09 um clear of each edge.
 
-`odlet_tap` is two sites wide. It carries via stacks from its VSUB and VNW rails to Metal4 pads 0.20 by 0.72 um, centred at x = 0.24 um (VSUB) and x = 0.72 um (VNW), so that block-level Metal4 straps can join the rails of every row.
+`odlet_tap` is two sites wide. It carries via stacks from its VSUB and VNW rails to Metal4 pads 0.20 by 0.72 um, centred at x = 0.24 um (VSUB) and x = 0.72 um (VNW), so that block-level Metal4 straps can join the rails of every row. Its p+ tie Activ (0.21 to 0.75 um across, 0.30 to 2.17 um up) stops Act.b inside both side edges and its n+ tie Activ (0.24 to 0.72 um, 2.65 to 4.74 um) stops NW.e inside them, while its pSD (0.27 to 2.20 um) and NWell run from edge to edge. One tap therefore serves both row ends and the interior columns, and no shape of it lies past the end of a row. Each tie is contacted by a column of Cont under a Metal1 strip that joins its island. Mirrored in y, the tap's VSUB and VNW pads would exchange columns, so its LEF allows only the flip of the row (SYMMETRY X).
 
 ## Nets and pins
 
@@ -45,6 +45,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 | VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
 | A, B, C, D, A1, A2, B1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
 | Y | output | Metal1 | logic output |
+| HI, LO | output | Metal1 | constant 1 and 0 of odlet_tie |
 
 Every PMOS bulk is VNW and every NMOS bulk is VSUB. VSUB and VNW are never joined to VSS and VDD inside the library.
 
@@ -58,10 +59,13 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_nand4_1 | Y = !(A & B & C & D) | 3.84 by 5.04 | 19.35 | sg13g2_nand4_1 | 10.89 |
 | odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.84 by 5.04 | 19.35 | sg13g2_nor4_1 | 10.89 |
 | odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 3.36 by 5.04 | 16.93 | sg13g2_a21oi_1 | 9.07 |
-| odlet_tap | ring closure and tap column | 0.96 by 5.04 | 4.84 | none | |
+| odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
+| odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.78 to 1.87 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. The width in sites of each logic cell is the least that the model allows, and CP-SAT and z3 each prove that one site less has no solution (Constraint model).
+
+odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. The remaining cells of the first release are listed in `signoff/pending`.
 
@@ -69,7 +73,7 @@ Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the fami
 
 The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
-The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each pad as far left as it may sit and still cover its gate, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre, and a pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each pad as far left as it may sit and still cover its gate, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
 
 Inside a subproblem the row positions are variables: contacts may stand off their gates by more than Cnt.f, and a pad may sit off its gate's centre as long as it still covers the gate. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
 
@@ -81,7 +85,7 @@ Inside a subproblem the row positions are variables: contacts may stand off thei
 | PMOS pad | 3.09 to 3.25 | as the NMOS pad level, with pad Metal1 at least 0.26 um wide |
 | PMOS contact | 3.45 to 3.75 (contacts to 4.05) | as the NMOS contact level |
 
-Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad, and each gap between two inputs, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net other than the inputs is a flow from its first contact through ties, gap paths and joined contacts. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
+Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad, and each gap between two pads, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net that joins diffusion is a flow from its first contact through ties, gap paths, joined contacts and touched pads. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
 
 Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
 
@@ -92,9 +96,9 @@ The proof of one site less holds within these limits of the model:
 - one free segment between two contacts or two pads, and at most two ties from each pad gap;
 - one path of a net other than an input in each gap between inputs, and paths that never turn back downwards;
 - inputs only on their pads and paths, never on a contact level;
-- one gate of each input in a row, and fingers of one width in an Activ piece.
+- one gate of each net in a row, pads that pair up by position, and fingers of one width in an Activ piece.
 
-The solve of each central cell, from one run of `odlet solve` pinned to one core (taskset) of the eight-core development machine, in the session that built the cells:
+The solve of each logic cell, from one run of `odlet solve` pinned to one core (taskset) of the eight-core development machine, in the session that built the cell:
 
 | Cell | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
 | --- | --- | --- | --- | --- | --- |
@@ -102,6 +106,7 @@ The solve of each central cell, from one run of `odlet solve` pinned to one core
 | odlet_nand4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.042 | 1.67 | 4.5 |
 | odlet_nor4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.078 | 2.42 | 5.3 |
 | odlet_aoi21_1 | 7 | 6 sites infeasible in 4 order pairs | 0.030 | 0.79 | 2.6 |
+| odlet_tie | 4 | no order pair fits 3 sites | 0.006 | 0.09 | 1.6 |
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models.
 
@@ -113,6 +118,7 @@ The model is built once as a solver-neutral description (`odlet/description.py`)
 | odlet_nand4_1 | 8 | 29,405,521 | 42.0 |
 | odlet_nor4_1 | 8 | 27,589,476 | 43.4 |
 | odlet_aoi21_1 | 7 | 6,003,216 | 8.2 |
+| odlet_tie | 4 | 134,507 | 0.4 |
 
 The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, pinned to one core of the development machine, after the cells were built. The resource count covers every run of the solve, the refutations at one site less included, and the default limit of each run is 40 million (`--timeout 20`).
 
@@ -120,9 +126,9 @@ The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell
 
 ## Spacing check
 
-`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b.
+`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b.
 
-It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the five cells in 1.6 s (one run on the development machine). The four logic cells pass. odlet_tap fails, because its pSD runs 0.03 um past both side edges to enclose its tie Activ (pSD.c1), which the row's end leaves open, and the row `spacing_odlet_tap` stands in `signoff/pending`.
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the seven built cells in 2.0 s, and every cell passes (one run on the development machine, in the session that built odlet_tie).
 
 ## Characterisation
 
@@ -141,7 +147,7 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 | rise_transition, fall_transition | output from 20% to 80% |
 | rise_power, fall_power | VDD charge over 19.5 ns after the input edge, times VDD, less leakage and, for a rising output, the load's C VDD^2 (pJ) |
 | capacitance | input charge over the swing at the fastest slew, the mean over the seven loads |
-| leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state |
+| leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state, and a cell without inputs has only the cell figure |
 
 A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
@@ -154,16 +160,40 @@ Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF loa
 | odlet_nor4_1 | sg13g2_nor4_1 | 531.3 / 382.6 (1.39) | 107.8 / 84.2 (1.28) | 659.4 / 441.7 (1.49) | 128.8 / 91.0 (1.42) | 2.8 / 3.0 (0.93) |
 | odlet_aoi21_1 | sg13g2_a21oi_1 | 260.4 / 186.5 (1.40) | 189.4 / 138.2 (1.37) | 323.6 / 217.5 (1.49) | 222.5 / 149.8 (1.49) | 3.1 / 3.0 (1.02) |
 
-The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1 and 91.1 pW for odlet_aoi21_1 (`cell_leakage_power` of the same files).
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1 and 91.1 pW for odlet_aoi21_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
 The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths).
+
+## Block
+
+`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_inv_1 drives the output. A low test pulse (`tp_n`) or a low seed (`seed_n[i]`) starts a high pulse in every chain or in one, and `kill` holds the chains low. Until odlet_psc is built, each chain is a pair of odlet_inv_1, and the cells of the test-pulse path and the output buffer that are not built yet are left out (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
+
+| Item | Value |
+| --- | --- |
+| rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
+| logic cells | 16: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie |
+| taps | 12 odlet_tap, at both row ends and in one column at x = 15.36 um of every row |
+| fill | 148 odlet_fill_1, one in every open site |
+| utilisation | 33% of the core by the logic cells, 42% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 330 um of signal wire, no violation left by the detailed router |
+
+The flow (`block/detector.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
+
+| Net | Cell rail | Joined by |
+| --- | --- | --- |
+| VDD | Metal1, top edge of each cell | pdngen: Metal1 followpins and Metal4 straps 0.80 um wide (`POWER_STRAP_WIDTH`), with two cuts in each via stack, and a block pin on the straps |
+| VSS | Metal1, bottom edge | the same |
+| VNW | Metal2, 4.41 to 4.65 um | the taps' via stacks to Metal4 pads, and a Metal4 strap 0.20 um wide over the VNW pads of each tap column, drawn with odb after pdngen, with a block pin |
+| VSUB | Metal2, 0.39 to 0.63 um | the same over the VSUB pads |
+
+`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow checks that every tap's VSUB and VNW pads lie under a strap of their own net and under none of the other. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes `build/block/detector.gds`. It fails on a missing DEF and on a cell with no GDS. `make block` also draws the block into `build/block/detector.png`, and takes 3.8 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS, and one run of the kit's deck with its extra rules (the maximal runset, with the latch-up rules) on it found nothing.
 
 ## Use
 
 On a fresh machine of this project's kind, from a clone:
 
     make          # builds, extracts and characterises every committed cell into build/
-    make check    # also solves every cell again with CP-SAT and z3, runs the tests and signoff run
+    make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
 One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
@@ -173,20 +203,21 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 5.0 |
-| extract | 3.7 |
-| char (two corners, one worker each) | 574.7 |
-| resolve (CP-SAT) | 19.1 |
-| prove (z3) | 132.9 |
-| test | 72.7 |
-| signoff | 95.8 |
-| all | 903.9 |
+| build (GDS and LEF) | 4.7 |
+| extract | 3.6 |
+| char (two corners, one worker each) | 664.9 |
+| resolve (CP-SAT) | 20.8 |
+| prove (z3) | 99.8 |
+| block (placement to GDS and picture) | 3.8 |
+| test | 67.2 |
+| signoff | 107.5 |
+| all | 972.3 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_fill_1, with six cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 948 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. z3's proofs run one cell after another on one core, so they take the second place.
+The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_tie and the block, with seven cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1011 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. z3's proofs run one cell after another on one core, so they take the second place.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2 and pytest) are pinned in `requirements.txt` and installed into `build/venv` by `make`. Python 3.11 must be on PATH as `python3.11`.
+The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2 and pytest) are pinned in `requirements.txt` and installed into `build/venv` by `make`. Python 3.11 must be on PATH as `python3.11`.
 
 ## Repository
 
@@ -196,9 +227,10 @@ The project needs the sign-off command `signoff`, KLayout, Magic, netgen and ngs
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
+| block/ | the detector netlist, the OpenROAD flow and its procedures, the cell-use check and the GDS merge |
 | signoff/ | odlet.toml, odlet.limits.toml (a locked copy) and pending |
 | benches/ | the vnw_lag deck, the characterisation speed bench and the stage timer of `make budget` |
-| tests/ | pytest tests, tests/cases/ for inputs written here, tests/faults/ for planted faults |
+| tests/ | pytest tests, tests/cases/ for inputs written here (decks among them), tests/faults/ for planted faults |
 | doc/ | design_review.rst |
 
-GDS, extracted netlists and signoff's reports stay in `build/` and are never committed.
+GDS, extracted netlists, the routed block and signoff's reports stay in `build/` and are never committed.
