@@ -80,7 +80,6 @@ proc draw_well_straps {columns} {
     set top [expr {max($top, [[$row getBBox] yMax])}]
   }
 
-  set drawn {}
   foreach name {VSUB VNW} type {GROUND POWER} {
     set net [well_net $name $type]
     set wire [odb::dbSWire_create $net ROUTED]
@@ -95,13 +94,12 @@ proc draw_well_straps {columns} {
         set x0 [expr {$left + $column + $x0}]
         set x1 [expr {$left + $column + $x1}]
         odb::dbSBox_create $wire $layer $x0 $bottom $x1 $top STRIPE
-        lappend drawn [list $name $x0 $x1]
       }
     }
-    lassign [lindex $drawn end] - x0 x1
+
+    # the block pin is the top end of the last strap
     odb::dbBox_create $pin $layer $x0 [expr {$top - ($x1 - $x0)}] $x1 $top
   }
-  return $drawn
 }
 
 # every tap's pads lie under a strap of their own net and under none of the other net

@@ -1,10 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from odlet import char
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "tie_start.sp"
@@ -15,20 +14,12 @@ CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125)}
 def run_deck(folder, corner):
     netlist = ROOT / NETLIST
     assert netlist.is_file(), f"{NETLIST} is missing, run make first"
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     section, vdd, temp = CORNERS[corner]
 
     text = DECK.read_text().replace(NETLIST, str(netlist))
     text = text.replace("SECTION", section).replace("VDD", f"{vdd:g}").replace("TEMP", f"{temp:g}")
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=300)
-    log = run.stdout + run.stderr
+    log = char.run_deck(str(folder), text, "deck.sp")
 
-    assert run.returncode == 0, log[-2000:]
     assert "failed" not in log, log[-2000:]
     found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     assert {"hi_up", "lo_down", "hi_end", "lo_end", "supply_end"} <= set(found), log[-2000:]
