@@ -23,8 +23,7 @@ read_verilog block/detector.v
 link_design detector
 
 # floorplan: 64 sites by 4 rows, with a margin for the pins
-set site 0.48
-set row_height 5.04
+lassign [site_size] site row_height
 set core_x [expr {10 * $site}]
 set core_y [expr {2 * $row_height}]
 set core_w [expr {64 * $site}]

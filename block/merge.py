@@ -1,7 +1,6 @@
 """Merge a routed DEF with the cells' GDS into one GDS, with KLayout."""
 
 import argparse
-import glob
 import os
 import sys
 

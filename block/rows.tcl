@@ -1,5 +1,16 @@
 # row procedures of the detector block, on the loaded odb
 
+# width and height of odlet_site in um, from the LEF that was read
+proc site_size {} {
+  foreach lib [[ord::get_db] getLibs] {
+    set site [$lib findSite odlet_site]
+    if {$site != "NULL"} {
+      return [list [ord::dbu_to_microns [$site getWidth]] [ord::dbu_to_microns [$site getHeight]]]
+    }
+  }
+  error "no odlet_site in the libraries"
+}
+
 proc site_width {} {
   set row [lindex [[ord::get_db_block] getRows] 0]
   return [[$row getSite] getWidth]

@@ -60,6 +60,8 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--def", dest="def_path")
     args = parser.parse_args(argv)
+    if not args.netlist and not args.def_path:
+        parser.error("give --netlist, --def or both")
     try:
         missing = []
         if args.netlist:

@@ -258,26 +258,35 @@ def tap_cell(name="odlet_tap"):
 
     # one contact column up each tie, from the outer band inwards
     size = nm(rules.rule("Cnt.a"))
-    pitch = size + nm(rules.rule("Cnt.b"))
-    enclose = nm(rules.rule("Cnt.c"))
     x0 = (w - size) // 2
-    strip = (x0 - nm(rules.rule("M1.c1")), x0 + size + nm(rules.rule("M1.c1")))
-    first = (nm(rules.OUTER_P_ACTIV[0]) + nm(rules.OUTER_P_ACTIV[1]) - size) // 2
-    ys = range(first, nm(rules.INNER_P_ACTIV[1]) - enclose - size + 1, pitch)
-    for y in ys:
-        cell.add("Cont", x0, y, x0 + size, y + size)
-    cell.add("Metal1", strip[0], nm(rules.OUTER_P_ISLAND[0]), strip[1], ys[-1] + size + nm(rules.rule("M1.c1")), "VSUB")
-    first = (nm(rules.OUTER_N_ACTIV[0]) + nm(rules.OUTER_N_ACTIV[1]) - size) // 2
-    ys = range(first, nm(rules.INNER_N_ACTIV[0]) + enclose - 1, -pitch)
-    for y in ys:
-        cell.add("Cont", x0, y, x0 + size, y + size)
-    cell.add("Metal1", strip[0], ys[-1] - nm(rules.rule("M1.c1")), strip[1], nm(rules.OUTER_N_ISLAND[1]), "VNW")
+    for net, band, island, inner_edge in (("VSUB", rules.OUTER_P_ACTIV, rules.OUTER_P_ISLAND, rules.INNER_P_ACTIV[1]),
+                                          ("VNW", rules.OUTER_N_ACTIV, rules.OUTER_N_ISLAND, rules.INNER_N_ACTIV[0])):
+        ys = contact_column(band, inner_edge)
+        for y in ys:
+            cell.add("Cont", x0, y, x0 + size, y + size)
+        end = nm(rules.rule("M1.c1"))
+        if nm(inner_edge) > nm(island[1]):
+            y0, y1 = nm(island[0]), max(ys) + size + end
+        else:
+            y0, y1 = min(ys) - end, nm(island[1])
+        cell.add("Metal1", x0 - end, y0, x0 + size + end, y1, net)
 
     for net, column, rail in (("VSUB", rules.TAP_VSUB_COLUMN, rules.VSUB_RAIL),
                               ("VNW", rules.TAP_VNW_COLUMN, rules.VNW_RAIL)):
         stack(cell, net, nm(column), rail)
     supply_pins(cell)
     return cell
+
+
+def contact_column(band, inner_edge):
+    """Cont y positions from the middle of an outer band towards the tie's inner edge, at Cnt.b."""
+    size = nm(rules.rule("Cnt.a"))
+    pitch = size + nm(rules.rule("Cnt.b"))
+    enclose = nm(rules.rule("Cnt.c"))
+    first = (nm(band[0]) + nm(band[1]) - size) // 2
+    if nm(inner_edge) > first:
+        return list(range(first, nm(inner_edge) - enclose - size + 1, pitch))
+    return list(range(first, nm(inner_edge) + enclose - 1, -pitch))
 
 
 def fill_cell(name="odlet_fill_1"):

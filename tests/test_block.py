@@ -48,6 +48,12 @@ def test_garbled_def_fails():
         uses.def_cells("COMPONENTS 3 ;\n - a odlet_tap + FIXED ( 0 0 ) N ;\nEND COMPONENTS\n")
 
 
+def test_use_check_with_nothing_to_read_fails():
+    with pytest.raises(SystemExit) as exit_code:
+        uses.main([str(ROOT / "signoff" / "odlet.toml")])
+    assert exit_code.value.code != 0
+
+
 def test_routed_block_uses_every_cell():
     assert DEF.is_file(), "build/block/detector.def is missing, run make block first"
     assert uses.missing_from_block(ROOT / "signoff" / "odlet.toml", DEF) == []
