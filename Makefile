@@ -1,18 +1,22 @@
+# python -m runs the package of the tree it is started in, which signoff's fault
+# copies need, because the installed odlet command reaches the original tree
 PYTHON := build/venv/bin/python
 ODLET := $(PYTHON) -m odlet
 SIGNOFF := signoff
 TESTS = $(PYTHON) -m pytest -q tests
 SIGNOFF_RUN = $(SIGNOFF) run signoff/odlet.toml
 
-.PHONY: all venv build extract char views resolve prove block test check signoff clean bench-char budget
+.PHONY: all venv build extract char views resolve prove place block test check signoff clean bench-char budget
 
 all: build extract char
 
 venv: build/venv/installed
 
-build/venv/installed: requirements.txt
+# the pinned packages, then odlet itself as an editable install with its command
+build/venv/installed: requirements.txt pyproject.toml
 	python3.11 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	build/venv/bin/pip install --quiet --disable-pip-version-check --no-deps --no-build-isolation -e .
 	touch $@
 
 # gds and lef of every committed cell
@@ -46,17 +50,35 @@ resolve: venv
 prove: venv
 	$(ODLET) prove --solver z3
 
-# the detector fragment, placed and routed, merged with the cells' GDS
+# the flow's netlist, rows and tap pitch, by default those of the detector fragment
+BLOCK_NETLIST := block/detector.v
+BLOCK_TOP := detector
+BLOCK_ROWS := 4
+BLOCK_ROW_SITES := 64
+BLOCK_TAP_PITCH := 32
+BLOCK_OUT := build/block
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
+# any netlist of odlet cells, placed and routed, merged with the cells' GDS
+define place_block
+	mkdir -p $(BLOCK_OUT)
+	BLOCK_NETLIST=$(BLOCK_NETLIST) BLOCK_TOP=$(BLOCK_TOP) BLOCK_ROWS=$(BLOCK_ROWS) \
+	  BLOCK_ROW_SITES=$(BLOCK_ROW_SITES) BLOCK_TAP_PITCH=$(BLOCK_TAP_PITCH) BLOCK_OUT=$(BLOCK_OUT) \
+	  ODLET_POWER_STRAP=$$($(PYTHON) -c "from odlet import rules; print(rules.POWER_STRAP_WIDTH)") \
+	  openroad -exit -no_init -threads 1 -log $(BLOCK_OUT)/flow.log block/flow.tcl > /dev/null
+	$(PYTHON) block/merge.py $(BLOCK_OUT)/$(BLOCK_TOP).def $(BLOCK_OUT)/$(BLOCK_TOP).gds \
+	  --top $(BLOCK_TOP) --lef $(KIT_LEF) lef/odlet_site.lef cells/*/*.lef --gds build/gds/*.gds
+	$(ODLET) picture $(BLOCK_OUT)/$(BLOCK_TOP).gds $(BLOCK_OUT)/$(BLOCK_TOP).png
+endef
+
+place: build
+	$(place_block)
+
+# the detector fragment, which must use every row cell
 block: build
-	mkdir -p build/block
-	$(PYTHON) block/uses.py signoff/odlet.toml --netlist block/detector.v
-	ODLET_POWER_STRAP=$$($(PYTHON) -c "from odlet import rules; print(rules.POWER_STRAP_WIDTH)") \
-	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/detector.tcl > /dev/null
-	$(PYTHON) block/uses.py signoff/odlet.toml --def build/block/detector.def
-	$(PYTHON) block/merge.py build/block/detector.def build/block/detector.gds \
-	  --lef $(KIT_LEF) lef/odlet_site.lef cells/*/*.lef --gds build/gds/*.gds
-	$(ODLET) picture build/block/detector.gds build/block/detector.png
+	$(PYTHON) block/uses.py signoff/odlet.toml --netlist $(BLOCK_NETLIST)
+	$(place_block)
+	$(PYTHON) block/uses.py signoff/odlet.toml --def $(BLOCK_OUT)/$(BLOCK_TOP).def
 
 test: venv
 	$(TESTS)

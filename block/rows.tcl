@@ -24,17 +24,45 @@ proc tap_master {} {
   return $master
 }
 
-# x of every tap column from the left end of the rows: both ends and the interior columns
-proc tap_columns {interior} {
+# x of every tap column from the left end of the rows: the left end, every pitch
+# sites after it while a whole tap fits before the right end, and the right end
+proc tap_columns {pitch} {
   set row [lindex [[ord::get_db_block] getRows] 0]
   set box [$row getBBox]
-  set last [expr {[$box xMax] - [$box xMin] - [[tap_master] getWidth]}]
-  foreach column $interior {
-    if {$column <= 0 || $column >= $last || $column % [site_width]} {
-      error "tap column at [ord::dbu_to_microns $column] um is not an inner site of the row"
+  set width [[tap_master] getWidth]
+  set last [expr {[$box xMax] - [$box xMin] - $width}]
+  set step [expr {$pitch * [site_width]}]
+  if {$last < $width} {
+    error "a row of [ord::dbu_to_microns [expr {$last + $width}]] um cannot hold a tap at each end"
+  }
+  if {$step < $width} {
+    error "a tap pitch of $pitch sites is narrower than odlet_tap"
+  }
+  set columns 0
+  for {set column $step} {$column + $width <= $last} {incr column $step} {
+    lappend columns $column
+  }
+  return [lappend columns $last]
+}
+
+# left edge of a VDD and VSS strap pair centred in every gap between two tap
+# columns that holds the pair with clearance to both taps, from the row's start
+proc strap_pairs {columns pair clearance} {
+  set width [[tap_master] getWidth]
+  set grid [expr {max(1, [[ord::get_db_tech] getManufacturingGrid])}]
+  set pairs {}
+  foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+    set room [expr {$right - $left - $width}]
+    if {$room >= $pair + 2 * $clearance} {
+      set offset [expr {$left + $width + ($room - $pair) / 2}]
+      lappend pairs [expr {$offset - $offset % $grid}]
     }
   }
-  return [concat 0 $interior $last]
+  if {![llength $pairs]} {
+    error "no gap between tap columns holds a VDD and VSS strap pair of [ord::dbu_to_microns $pair] um\
+      with [ord::dbu_to_microns $clearance] um to each tap; raise the tap pitch"
+  }
+  return $pairs
 }
 
 # odlet_tap at the same x in every row

@@ -102,23 +102,34 @@ proc draw_well_straps {columns} {
   }
 }
 
-# every tap's pads lie under a strap of their own net and under none of the other net
-proc check_well_straps {} {
-  set block [ord::get_db_block]
+# Metal4 shapes of every supply net, as net x0 y0 x1 y1
+proc metal4_straps {} {
   set straps {}
-  foreach name {VSUB VNW} {
-    set net [$block findNet $name]
-    if {$net == "NULL"} {
-      error "no net $name"
+  foreach net [[ord::get_db_block] getNets] {
+    if {![$net isSpecial]} {
+      continue
     }
     foreach wire [$net getSWires] {
       foreach box [$wire getWires] {
-        if {[[$box getTechLayer] getName] == "Metal4"} {
-          lappend straps [list $name [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+        if {![$box isVia] && [[$box getTechLayer] getName] == "Metal4"} {
+          lappend straps [list [$net getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
         }
       }
     }
   }
+  return $straps
+}
+
+proc strap_name {strap} {
+  lassign $strap net x0 y0 x1 y1
+  return "the $net strap at x [ord::dbu_to_microns $x0] to [ord::dbu_to_microns $x1] um"
+}
+
+# every tap's VSUB and VNW pads lie under a strap of their own net, and no strap
+# of another net overlaps a pad or comes closer than the Metal4 space
+proc check_tap_straps {} {
+  set space [[[ord::get_db_tech] findLayer Metal4] getSpacing]
+  set straps [metal4_straps]
   set faults {}
   foreach inst [taps] {
     foreach name {VSUB VNW} {
@@ -128,20 +139,20 @@ proc check_well_straps {} {
         foreach strap $straps {
           lassign $strap net sx0 sy0 sx1 sy1
           set inside [expr {$sx0 <= $x0 && $x1 <= $sx1 && $sy0 <= $y0 && $y1 <= $sy1}]
-          set touch [expr {$sx0 < $x1 && $x0 < $sx1 && $sy0 < $y1 && $y0 < $sy1}]
+          set near [expr {$sx0 < $x1 + $space && $x0 - $space < $sx1 && $sy0 < $y1 + $space && $y0 - $space < $sy1}]
           if {$net == $name && $inside} {
             set under 1
-          } elseif {$net != $name && $touch} {
-            lappend faults "[$inst getName]: its $name pad lies under a $net strap"
+          } elseif {$net != $name && $near} {
+            lappend faults "[$inst getName]: its $name pad at x [ord::dbu_to_microns $x0] um lies under or beside [strap_name $strap]"
           }
         }
         if {!$under} {
-          lappend faults "[$inst getName]: its $name pad at x [ord::dbu_to_microns $x0] has no $name strap"
+          lappend faults "[$inst getName]: its $name pad at x [ord::dbu_to_microns $x0] um has no $name strap"
         }
       }
     }
   }
   if {[llength $faults]} {
-    error "well straps: [join $faults {; }]"
+    error "tap straps: [join $faults {; }]"
   }
 }

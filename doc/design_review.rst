@@ -160,9 +160,6 @@ These are the findings of the second turn of Design review of the architecture: 
 Review of the changed constraint model
 --------------------------------------
 
-Review of the changed constraint model
---------------------------------------
-
 The level model went to one more reviewer, who saw only the specification and the plan with its new Constraint model section.
 
 .. list-table::
@@ -263,3 +260,19 @@ Two changes went to one more reviewer, who saw only the specification, the plan 
      - low
      - No change. Both are drawn by fixed writers, which ``make resolve`` runs again for the rebuilt check without a solver. The README's budget gives the measured stage times.
      - signoff's rebuilt check on both layout sources.
+
+Later probes of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A held-out netlist of 337 logic cells in 23 rows of 240 sites, with a tap column every 32 sites, placed by a copy of the block flow: pdngen's strap pitch put the last VSS Metal4 strap over the row-end taps' VSUB and VNW pads, whose via stacks joined VSS, VNW and VSUB. Routed lvs failed and the kit's deck found 46 M3.b errors, while ``check_power_grid`` and the strap check, which compared only VSUB with VNW, passed.
+     - high
+     - The tap columns and the VDD and VSS straps follow one rule: taps stand at the row's left end, at every tap pitch after it and at the right end, and one VDD and VSS strap pair stands centred in every gap between two tap columns that holds it with one site clear of both taps. The strap check refuses a tap pad under or closer than the Metal4 space to a strap of any other net, VDD and VSS included, and names the tap and the strap. Rows, row length, tap pitch, netlist and top cell are variables of the flow.
+     - ``tests/test_block.py``: the flow on ``tests/cases/wide_rows.v`` in two rows of 240 sites with a tap column every 32 sites places, routes and passes the strap check, a copy of its result with one VSS strap moved over an end tap's pads is refused, and the detector's strap check runs in ``make block``.

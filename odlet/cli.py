@@ -2,6 +2,7 @@
 
 import argparse
 import glob
+import math
 import os
 import shutil
 import subprocess
@@ -286,6 +287,16 @@ def command_site(args):
     return 0
 
 
+def work_limit(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive work limit")
+    return value
+
+
 # commands with their own argument parsers
 PASSED_ON = {"compare": command_compare, "spacing": command_spacing}
 
@@ -304,13 +315,13 @@ def main(argv=None):
     gen.add_argument("--groups")
     gen.add_argument("--kit", default=rules.KIT)
     gen.add_argument("--out", default="cells")
-    gen.add_argument("--timeout", "--work-limit", dest="work_limit", type=float, default=model.WORK_LIMIT,
+    gen.add_argument("--timeout", "--work-limit", dest="work_limit", type=work_limit, default=model.WORK_LIMIT,
                      help="CP-SAT deterministic time of each run")
     gen.set_defaults(handler=command_gen)
 
     solve = sub.add_parser("solve", help="solve one cell and print its rows and Metal1")
     solve.add_argument("name")
-    solve.add_argument("--timeout", type=float, default=model.WORK_LIMIT,
+    solve.add_argument("--timeout", type=work_limit, default=model.WORK_LIMIT,
                        help="CP-SAT deterministic time of each run")
     solve.add_argument("--sites", type=int, help="solve at this width only")
     solve.add_argument("--solver", choices=sorted(model.SOLVERS), default="cpsat")
@@ -319,7 +330,7 @@ def main(argv=None):
     prove = sub.add_parser("prove", help="solve every committed cell again and compare its width")
     prove.add_argument("names", nargs="*")
     prove.add_argument("--solver", choices=sorted(model.SOLVERS), default="z3")
-    prove.add_argument("--timeout", type=float, default=model.WORK_LIMIT,
+    prove.add_argument("--timeout", type=work_limit, default=model.WORK_LIMIT,
                        help="CP-SAT deterministic time of each run; z3's rlimit is scaled from it")
     prove.add_argument("--cells", default="cells")
     prove.set_defaults(handler=command_prove)

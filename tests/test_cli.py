@@ -67,3 +67,18 @@ def test_prove_fails_on_a_width_that_disagrees(tmp_path, capsys):
     (folder / "odlet_inv_1.py").write_text(source.replace("WIDTH = 1920", "WIDTH = 2400"))
     assert cli.main(["prove", "odlet_inv_1", "--cells", str(tmp_path), "--solver", "cpsat"]) != 0
     assert "committed layout has 5" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", [["solve", "odlet_inv_1"], ["prove", "odlet_inv_1"], ["gen", "inv"]])
+@pytest.mark.parametrize("limit", ["-1", "0", "nan", "inf", "ten"])
+def test_work_limit_that_is_not_positive_refused(tmp_path, capsys, command, limit):
+    with pytest.raises(SystemExit) as exit_code:
+        cli.main([*command, "--timeout", limit, *(["--out", str(tmp_path)] if command[0] == "gen" else [])])
+    assert exit_code.value.code == 2
+    assert "--timeout" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_work_limit_just_above_zero_reaches_the_solver(capsys):
+    assert cli.main(["solve", "odlet_inv_1", "--timeout", "1e-9"]) != 0
+    assert "CP-SAT gave unknown" in capsys.readouterr().err

@@ -172,21 +172,42 @@ The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower de
 | --- | --- |
 | rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
 | logic cells | 16: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie |
-| taps | 12 odlet_tap, at both row ends and in one column at x = 15.36 um of every row |
+| taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
+| VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
 | fill | 148 odlet_fill_1, one in every open site |
 | utilisation | 33% of the core by the logic cells, 42% with the taps (`report_design_area` before fill) |
 | routing | Metal2 to Metal5, 330 um of signal wire, no violation left by the detailed router |
 
-The flow (`block/detector.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
+The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
 | Net | Cell rail | Joined by |
 | --- | --- | --- |
 | VDD | Metal1, top edge of each cell | pdngen: Metal1 followpins and Metal4 straps 0.80 um wide (`POWER_STRAP_WIDTH`), with two cuts in each via stack, and a block pin on the straps |
-| VSS | Metal1, bottom edge | the same |
+| VSS | Metal1, bottom edge | the same, 1.12 um right of each VDD strap |
 | VNW | Metal2, 4.41 to 4.65 um | the taps' via stacks to Metal4 pads, and a Metal4 strap 0.20 um wide over the VNW pads of each tap column, drawn with odb after pdngen, with a block pin |
 | VSUB | Metal2, 0.39 to 0.63 um | the same over the VSUB pads |
 
-`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow checks that every tap's VSUB and VNW pads lie under a strap of their own net and under none of the other. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes `build/block/detector.gds`. It fails on a missing DEF and on a cell with no GDS. `make block` also draws the block into `build/block/detector.png`, and takes 3.8 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS, and one run of the kit's deck with its extra rules (the maximal runset, with the latch-up rules) on it found nothing.
+The tap columns and the VDD and VSS straps are placed by one rule, so that no VDD or VSS strap lies over a tap's pads at any row length. A strap over a VSUB or VNW pad would join its net to that pad's net through the tap's via stack, which `check_power_grid` does not see.
+
+- Tap columns stand at the left end of every row, every tap pitch (`BLOCK_TAP_PITCH` sites) after it while a whole tap fits before the right end, and at the right end.
+- One VDD and VSS strap pair (2.72 um across) is centred in every gap between two neighbouring tap columns that holds it with one site (0.48 um) clear of both taps. A narrower gap gets no pair, and the flow stops if no gap holds one.
+
+`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow's strap check requires every tap's VSUB and VNW pads to lie under a strap of their own net, and refuses a strap of any other net, VDD and VSS included, that overlaps a pad or comes closer than the Metal4 space. It stops the flow with a message that names the tap, the pad and the strap. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes the block's GDS. It fails on a missing DEF and on a cell with no GDS. The flow also draws the block into a PNG beside its GDS. `make block` takes 3.8 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS.
+
+### Another netlist
+
+`make place` runs the same flow on any netlist of odlet cells. Its variables default to the detector's values.
+
+| Variable | Default | Meaning |
+| --- | --- | --- |
+| BLOCK_NETLIST | block/detector.v | structural Verilog of odlet cells |
+| BLOCK_TOP | detector | top module |
+| BLOCK_ROWS | 4 | number of rows |
+| BLOCK_ROW_SITES | 64 | row length in sites of 0.48 um |
+| BLOCK_TAP_PITCH | 32 | sites from one tap column to the next |
+| BLOCK_OUT | build/block | folder of the results |
+
+For example, `make place BLOCK_NETLIST=tests/cases/wide_rows.v BLOCK_TOP=wide_rows BLOCK_ROWS=2 BLOCK_ROW_SITES=240 BLOCK_OUT=build/wide` writes `build/wide/wide_rows.odb`, `.def`, `.gds` and `.png`. The die leaves ten sites and two rows of margin around the rows for the pins, and the placement density is 0.45. `make block` is `make place` with the defaults and the two use checks of `block/uses.py`.
 
 ## Use
 
@@ -195,7 +216,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
-One cell is generated with `odlet gen`, for example `build/venv/bin/python -m odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
@@ -217,7 +238,7 @@ The times come from one run of `taskset -c 2,3 make budget` on a clone of the co
 
 ## Tools
 
-The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2 and pytest) are pinned in `requirements.txt` and installed into `build/venv` by `make`. Python 3.11 must be on PATH as `python3.11`.
+The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netgen and ngspice on PATH and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/odlet.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The Python packages (klayout, z3-solver, ortools, numpy, jinja2, pytest, and setuptools, which builds odlet's own command from `pyproject.toml`) are pinned in `requirements.txt` and installed into `build/venv` by `make`, followed by odlet itself as an editable install. Python 3.11 must be on PATH as `python3.11`.
 
 ## Repository
 
@@ -228,7 +249,7 @@ The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netg
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
 | block/ | the detector netlist, the OpenROAD flow and its procedures, the cell-use check and the GDS merge |
-| signoff/ | odlet.toml, odlet.limits.toml (a locked copy) and pending |
+| signoff/ | odlet.toml, pending, and the locked copies odlet.limits.toml and detector.limits.toml (the corners of the extracted block, which its benches will use) |
 | benches/ | the vnw_lag deck, the characterisation speed bench and the stage timer of `make budget` |
 | tests/ | pytest tests, tests/cases/ for inputs written here (decks among them), tests/faults/ for planted faults |
 | doc/ | design_review.rst |
