@@ -126,12 +126,12 @@ These are the findings of the second turn of Design review of the architecture: 
      - Covered by
    * - odlet_nand4_1 and odlet_nor4_1 need 8 sites by hand count, because a drain that rises between two pads needs 0.52 um between their pad metal.
      - medium
-     - The model chooses the pad metal (at least 0.16 um wide in the NMOS pad strip and 0.26 um in the PMOS one) and the pad offsets, and proves the least width. Both cells come out at 8 sites, and 7 sites are infeasible in all 20 order pairs that fit the rows.
-     - ``tests/test_model.py`` (least widths with the proof of one site less, and every odlet_nor4_1 subproblem at 7 sites infeasible), and ``make resolve`` in ``make check``, which proves them again.
+     - The model chooses the pad metal (at least 0.16 um wide in the NMOS pad strip and 0.26 um in the PMOS one) and the pad offsets, and proves the least width. Both cells came out at 8 sites, and 7 sites were infeasible in all 20 order pairs that fit the rows. With the second height and the GatPoly bars of finding 26 both are 7 sites.
+     - ``tests/test_model.py`` (least widths with the proof of one site less, and every odlet_nor4_1 subproblem at 7 sites infeasible with one height and pads over their gates), and ``make resolve`` in ``make check``, which solves them again.
    * - odlet_aoi21_1 routes only with contacts standing off their gates, because its PMOS node p1 has two diffusion regions in every order.
      - medium
-     - Contacts may stand off their gates by more than Cnt.f, and a free segment of the PMOS pad strip joins p1's two contacts under the VDD contact through two ties. The cell is 7 sites, and 6 are infeasible in all 4 order pairs.
-     - ``tests/test_model.py``: odlet_aoi21_1 solves at 7 sites, and with every contact held at Cnt.f from its gate it has no solution up to 8 sites.
+     - Contacts may stand off their gates by more than Cnt.f, and a free segment of the PMOS pad strip joins p1's two contacts under the VDD contact through two ties. The cell was 7 sites, and 6 were infeasible in all 4 order pairs. With the second height of finding 26 it is 6 sites.
+     - ``tests/test_model.py``: with every contact held at Cnt.f from its gate, one height and pads over their gates, odlet_aoi21_1 has no solution up to 8 sites.
    * - The proof of one site less stayed unknown after 150 units of deterministic time in a grid model, and an unknown is a failure.
      - high
      - The finger orders are split into subproblems, pruned by a forward pass that gives each row's least span, by the mirror image and by the input order. Inside a subproblem the inputs and the nets between them are paths across the middle whose left-to-right order is fixed, so planarity is linear. A first version that kept a free choice of net for every segment and crossing of every level was still unknown at 60 units for odlet_nor4_1 at 8 and at 7 sites. Each proof now takes under 0.1 unit.
@@ -154,7 +154,7 @@ These are the findings of the second turn of Design review of the architecture: 
      - The strap check of ``make block`` and its cases in ``tests/test_block.py``, and ``check_power_grid``.
    * - The VSUB and VNW Metal2 rails of every cell block vertical Metal2 across a row.
      - medium
-     - Signals route on Metal2 to Metal5, and the fragment is placed at 33% utilisation of its four rows (42% with the taps), so Metal3 and Metal4 have room to change rows.
+     - Signals route on Metal2 to Metal5, and the fragment is placed at 30% utilisation of its four rows (40% with the taps), so Metal3 and Metal4 have room to change rows.
      - signoff's routed check on the block in ``make check``: DRC and LVS pass with every net routed.
 
 Review of the changed constraint model
@@ -250,7 +250,7 @@ Two changes went to one more reviewer, who saw only the specification, the plan 
      - ``tests/test_model.py``: the case at the example sizes is refused at once, and its solve is a listed miss. ``project:cell:odlet_psc`` in ``signoff/pending``.
    * - A ring of 16 sites between two taps fails LU.d1 when its nearest outer-band contact is 1.5 um from each edge, because the tap's tie no longer joins the ring's Activ. It passed with the tie drawn to the tap's edges.
      - medium
-     - No change for the built cells, which are 8 sites wide at most. signoff's drc runs the kit's maximal deck, with LU.d and LU.d1, on every row cell placed between two taps, so a wider cell whose ring reaches too far from its contacts fails there. The contact rule for wide cells is settled with odlet_psc.
+     - No change for the built cells, which are 7 sites wide at most. signoff's drc runs the kit's maximal deck, with LU.d and LU.d1, on every row cell placed between two taps, so a wider cell whose ring reaches too far from its contacts fails there. The contact rule for wide cells is settled with odlet_psc.
      - signoff's drc in ``make check`` (LU.d and LU.d1 report no error for the seven cells), and one run of the kit's maximal deck on the routed block, which found nothing. ``project:cell:odlet_psc``.
    * - The list of changes made a pad of a net that joins diffusion a node of the flow but did not say that it must be reached, so HI and LO, each with one contact, could leave their gate pads open.
      - low
@@ -276,3 +276,7 @@ Later probes of the plan
      - high
      - The tap columns and the VDD and VSS straps follow one rule: taps stand at the row's left end, at every tap pitch after it and at the right end, and one VDD and VSS strap pair stands centred in every gap between two tap columns that holds it with one site clear of both taps. The strap check refuses a tap pad under or closer than the Metal4 space to a strap of any other net, VDD and VSS included, and names the tap and the strap. Rows, row length, tap pitch, netlist and top cell are variables of the flow.
      - ``tests/test_block.py``: the flow on ``tests/cases/wide_rows.v`` in two rows of 240 sites with a tap column every 32 sites places, routes and passes the strap check, a copy of its result with one VSS strap moved over an end tap's pads is refused, and the detector's strap check runs in ``make block``.
+   * - A held-out drawing outside the model fitted odlet_aoi21_1 in 6 sites and odlet_nand4_1 in 7, each clean in the kit's DRC, LVS and abutment, against the model's proved 7 and 8. The PMOS row is tall enough for two Metal1 heights, so a line can pass a VDD contact placed at the top of the Activ, and a pad can sit off its gate on a GatPoly bar. The model's PMOS contact level was one sequence at one height and its pads covered their gates, so its proof of one site less held only within limits that the README did not name.
+     - high
+     - A VDD contact of the PMOS row may stand at the top of its Activ with one Cont, where a bridge of another net's two contacts passes under it on the contact level (now 3.45 to 3.61 um); the NMOS row has no room for two heights and is not offered them. Every pad sits on a GatPoly bar from its gate, and neighbouring bars keep Gat.b; the forward pass lets each bar start as far left as it may. Both back ends share the description. Every logic cell was solved again: odlet_aoi21_1 6 sites, odlet_nand4_1 and odlet_nor4_1 7, odlet_inv_1 and odlet_tie 4. The README lists every limit of the model, the level structure included.
+     - ``tests/test_model.py``: the widths with their proofs, a Y line under a VDD contact at the top, a pad off its gate, Gat.b between bars at the limit, the room for two heights at 0.68 and 0.67 um and none in the NMOS row, and the old widths back with one height and pads over their gates. ``tests/test_spacing.py``: a top contact 10 nm too low fails M1.b, a bar 10 nm too long fails Gat.b, a bar short of its Cont fails Cnt.d. signoff's drc, lvs and abutment on every re-solved cell, and ``odlet prove`` in ``make check``.

@@ -138,6 +138,19 @@ def describe_solution(solution):
     lines = ["diffusion order, left to right ([gate], (node without contact), | break):"]
     for kind in ("pmos", "nmos"):
         lines.append(f"  {kind.upper()}  {row_text(solution.orders[kind])}")
+    tops, bars = [], []
+    for kind in ("pmos", "nmos"):
+        for index, item in enumerate(solution.orders[kind]):
+            x = solution.values[f"{kind}.{index}.x"]
+            if solution.values.get(f"{kind}.{index}.top"):
+                tops.append(f"{item.net} at {x / 100:.2f}")
+            if item.kind == "gate" and solution.values.get(f"{kind}.{index}.off"):
+                pad = solution.values[f"{kind}.{index}.pad"]
+                bars.append(f"{item.net} {kind.upper()} gate at {x / 100:.2f}, pad at {pad / 100:.2f}")
+    if tops:
+        lines.append(f"contacts at the top of the PMOS Activ (x in um): {', '.join(tops)}")
+    if bars:
+        lines.append(f"pads off their gates on GatPoly bars (centres in um): {'; '.join(bars)}")
     lines.append("Metal1 by level, top to bottom (x in um):")
     for name, y0, y1 in reversed(solution.levels):
         pieces = sorted((left, right, net) for level, net, left, right, _ in solution.segments if level == name)

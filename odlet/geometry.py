@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import rules
-from .model import CONT, PAD_HALF, R, Y, activ_y, contact_metal_y, contact_rows, g, node_width
+from .levels import CONT, PAD_HALF, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, node_width
 
 
 def nm(value_um):
@@ -154,6 +154,13 @@ def logic_cell(solution):
                     cell.add("Activ", start * step, ay0 * step, end * step, ay1 * step)
                 if not item.contacted:
                     continue
+                if values.get(f"{kind}.{index}.top"):
+                    # one Cont at the far end of the Activ, so that a line passes between it and the pads
+                    (c0, c1), edge = far_contact(kind, wide)
+                    cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
+                    m0, m1 = (edge, Y["vdd"][1]) if kind == "pmos" else (Y["vss"][0], edge)
+                    metal1(x, m0, x + CONT, m1, item.net)
+                    continue
                 for c0, c1 in contact_rows(*activ_y(kind, wide)):
                     cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
                 m0, m1 = contact_metal_y(kind, wide)
@@ -173,8 +180,8 @@ def logic_cell(solution):
                     strip = Y["pmos_pad"]
                     line = (strip[1], ay1 + R["Gat.c"])
                 cell.add("GatPoly", x * step, line[0] * step, (x + length) * step, line[1] * step, item.net)
-                cell.add("GatPoly", (pad - PAD_HALF) * step, strip[0] * step, (pad + PAD_HALF) * step,
-                         strip[1] * step, item.net)
+                bar = (min(x, pad - PAD_HALF), max(x + length, pad + PAD_HALF))
+                cell.add("GatPoly", bar[0] * step, strip[0] * step, bar[1] * step, strip[1] * step, item.net)
                 centre = (strip[0] + strip[1]) // 2
                 cell.add("Cont", (pad - CONT // 2) * step, (centre - CONT // 2) * step,
                          (pad + CONT // 2) * step, (centre + CONT // 2) * step)

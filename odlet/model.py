@@ -4,217 +4,24 @@ Lengths are integers in steps of 10 nm.  The order of the fingers in both
 rows is split into subproblems, one for each pair of row orders up to the
 mirror image, so that each run places fixed sequences.  Metal1 in the
 contact and pad levels of both rows is a left-to-right sequence of
-segments; every input, and any other net in a gap between pads, crosses
-the middle of the cell as a path whose order is the same at every height,
-so planarity is linear.  Connectivity of the nets that join diffusion is a
-flow from their first contact.
+segments; a VDD contact may stand at the top of the PMOS Activ, where a
+line of another net passes under it.  Every input, and any other net in a
+gap between pads, crosses the middle of the cell as a path whose order is
+the same at every height, so planarity is linear.  Connectivity of the nets
+that join diffusion is a flow from their first contact.
 """
 
 from dataclasses import dataclass, field
 
 from . import description, rows, rules
 from .description import Description
-from .rules import grid
+from .levels import (CONT, EDGE, HALF, ISLAND, MARGIN, OFFSET, PAD_METAL_HALF, PITCH, SITE, SPACE, WIDE, WIRE,
+                     ModelError, access_tracks, g, levels, node_width, two_heights)
+from .placement import place_rows, row_length
 
 SEED = 1
 WORK_LIMIT = 20.0   # CP-SAT deterministic time of each run
 RLIMIT_PER_UNIT = 2_000_000     # z3 resource count granted for one unit of CP-SAT deterministic time
-
-
-class ModelError(RuntimeError):
-    pass
-
-
-def g(value):
-    return grid(value)
-
-
-R = {name: g(value) for name, value in rules.KIT_RULES.items() if not name.startswith("LU")}
-WIRE = R["M1.a"]                       # 16
-SPACE = R["M1.b"]                      # 18
-HALF = SPACE // 2
-WIDE = 2 * g(rules.rule("V1.a") / 2 + rules.rule("V1.c"))     # 0.22 um, so the Via1 centres on the grid
-LANDING_HALF = 15                      # half of V1.a plus V1.c1, on the grid
-EDGE = g(rules.EDGE_METAL_MARGIN)      # 9
-MARGIN = g(rules.DEVICE_MARGIN)        # 36
-SITE = g(rules.SITE_WIDTH)             # 48
-PITCH = g(rules.M2_PITCH)
-OFFSET = g(rules.M2_OFFSET)
-PAD = g(rules.PAD_SIZE)                # 30
-PAD_HALF = PAD // 2
-CONT = R["Cnt.a"]
-PAD_METAL_HALF = {"nmos": CONT // 2, "pmos": CONT // 2 + R["M1.c1"]}
-ISLAND = max(-(-round(rules.rule("M1.d") / rules.GRID_UM ** 2) // (g(rules.OUTER_P_ISLAND[1]) - g(rules.OUTER_P_ISLAND[0]))),
-             R["V1.a"] + 2 * R["V1.c1"])
-
-Y = {
-    "vss": (g(rules.VSS_RAIL[0]), g(rules.VSS_RAIL[1])),
-    "vdd": (g(rules.VDD_RAIL[0]), g(rules.VDD_RAIL[1])),
-    "nmos_top": g(rules.NMOS_ACTIV[1]),
-    "pmos_bottom": g(rules.PMOS_ACTIV[0]),
-    "nmos_pad": (g(rules.NMOS_PAD[0]), g(rules.NMOS_PAD[1])),
-    "pmos_pad": (g(rules.PMOS_PAD[0]), g(rules.PMOS_PAD[1])),
-}
-
-
-def contact_rows(y0, y1):
-    """Cont positions across a diffusion finger of height y1 - y0, centred."""
-    cont, space, enclosure = R["Cnt.a"], R["Cnt.b"], R["Cnt.c"]
-    count = max(1, (y1 - y0 - 2 * enclosure + space) // (cont + space))
-    span = count * cont + (count - 1) * space
-    start = y0 + (y1 - y0 - span) // 2
-    return [(start + i * (cont + space), start + i * (cont + space) + cont) for i in range(count)]
-
-
-def activ_y(kind, wide):
-    if kind == "nmos":
-        return Y["nmos_top"] - wide, Y["nmos_top"]
-    return Y["pmos_bottom"], Y["pmos_bottom"] + wide
-
-
-def contact_metal_y(kind, wide):
-    conts = contact_rows(*activ_y(kind, wide))
-    return conts[0][0] - R["M1.c1"], conts[-1][1] + R["M1.c1"]
-
-
-def node_width(items, index):
-    """Finger width under a diffusion node: the narrower gate beside it."""
-    widths = [items[j].width for j in (index - 1, index + 1)
-              if 0 <= j < len(items) and items[j].kind == "gate"]
-    return g(min(widths)) if widths else g(items[index].width)
-
-
-def levels(nmos_items, pmos_items):
-    """Metal1 levels as (name, y0, y1), bottom to top."""
-    n_metal = [contact_metal_y("nmos", node_width(nmos_items, i))
-               for i, item in enumerate(nmos_items) if item.kind == "diff" and item.contacted]
-    p_metal = [contact_metal_y("pmos", node_width(pmos_items, i))
-               for i, item in enumerate(pmos_items) if item.kind == "diff" and item.contacted]
-    nrow = (min(y0 for y0, _ in n_metal), max(y1 for _, y1 in n_metal))
-    prow_bottom = min(y0 for y0, _ in p_metal)
-    prow = (prow_bottom, min(max(y1 for _, y1 in p_metal), prow_bottom + g(rules.rule("M1.e.width"))))
-    n_centre = sum(Y["nmos_pad"]) // 2
-    p_centre = sum(Y["pmos_pad"]) // 2
-    npad = (n_centre - CONT // 2 - R["M1.c1"], n_centre + CONT // 2 + R["M1.c1"])
-    ppad = (p_centre - CONT // 2, p_centre + CONT // 2)
-    table = [("nrow",) + nrow, ("npad",) + npad]
-    bottom = npad[1] + SPACE
-    for name in ("mid1", "mid2", "mid3"):
-        table.append((name, bottom, bottom + WIRE))
-        bottom += WIRE + SPACE
-    table += [("ppad",) + ppad, ("prow",) + prow]
-    for (low, _, top), (high, bottom_above, _) in zip(table, table[1:]):
-        if bottom_above - top < SPACE:
-            raise ModelError(f"Metal1 levels {low} and {high} are {bottom_above - top} apart, under M1.b")
-    p_top = max(y1 for _, y1 in p_metal)
-    if g(rules.OUTER_N_ISLAND[0]) - p_top < SPACE or nrow[0] - g(rules.OUTER_P_ISLAND[1]) < SPACE:
-        raise ModelError("device contacts come closer than M1.b to the band islands")
-    return table
-
-
-def access_tracks(table):
-    """The access track that a crossing between two levels covers with its Via1 landing, if any."""
-    tracks = {}
-    for (lower, y0, _), (upper, _, y1) in zip(table, table[1:]):
-        for k in rules.ACCESS_TRACKS:
-            y = g(rules.track_y(k))
-            if y0 <= y - LANDING_HALF and y + LANDING_HALF <= y1:
-                tracks[lower, upper] = k
-                break
-    return tracks
-
-
-def row_length(items):
-    """Least Activ span of a row from its first island start, by a forward pass.
-
-    Every constraint of a row points forward except the pair of a gate and its
-    pad, so the least positions are found left to right, each pad as far
-    left as it may sit and still cover its gate.
-    """
-    x = 0
-    previous = None          # (kind, x) of the last item
-    last_gate = None         # (x, length, pad)
-    end = 0
-    for index, item in enumerate(items):
-        if item.kind == "diff":
-            if item.new_island:
-                start = 0 if previous is None else end + R["Act.b"]
-                x = start + R["Cnt.c"]
-            elif item.contacted:
-                x = previous[1] + g(items[index - 1].length) + R["Cnt.f"]
-            else:
-                x = previous[1] + g(items[index - 1].length)
-            if item.contacted:
-                end = x + CONT + R["Cnt.c"]
-            previous = ("contact" if item.contacted else "node", x)
-        else:
-            length = g(item.length)
-            if previous[0] == "contact":
-                x = previous[1] + CONT + R["Cnt.f"]
-            else:
-                x = previous[1] + R["Gat.b"]
-            pad = -10 ** 6
-            if last_gate is not None:
-                gx, glength, gpad = last_gate
-                x = max(x, gpad + PAD_HALF + R["Gat.b"])
-                pad = max(gpad + PAD + R["Gat.b"], gx + glength + R["Gat.b"] + PAD_HALF)
-            x = max(x, pad - PAD_HALF)
-            pad = max(pad, x + length - PAD_HALF)
-            last_gate = (x, length, pad)
-            previous = ("gate", x)
-            end = x + length
-    return end
-
-
-def row_sites(items):
-    return -(-(row_length(items) + 2 * MARGIN) // SITE)
-
-
-def place_rows(model, var, items, width):
-    """Contacts, gates and pads of both rows in their fixed order, under the row rules."""
-    xs = {}
-    pads = {}
-    for kind, row in items.items():
-        previous = None
-        previous_contacted = True
-        last_gate = None
-        end = None
-        for index, item in enumerate(row):
-            x = var(f"{kind}.{index}.x", 0, width)
-            xs[kind, index] = x
-            if item.kind == "diff":
-                if item.new_island:
-                    start = var(f"{kind}.{index}.act", MARGIN, width - MARGIN)
-                    if end is not None:
-                        model.Add(start >= end + R["Act.b"])
-                    model.Add(x == start + R["Cnt.c"])
-                elif item.contacted:
-                    model.Add(x >= previous + g(row[index - 1].length) + R["Cnt.f"])
-                else:
-                    model.Add(x >= previous + g(row[index - 1].length))
-                if index + 1 == len(row) or row[index + 1].new_island:
-                    end = var(f"{kind}.{index}.act_end", MARGIN, width - MARGIN)
-                    model.Add(end == x + CONT + R["Cnt.c"])
-                previous = x
-                previous_contacted = item.contacted
-            else:
-                length = g(item.length)
-                if previous_contacted:
-                    model.Add(x >= previous + CONT + R["Cnt.f"])
-                else:
-                    model.Add(x >= previous + R["Gat.b"])
-                pad = var(f"{kind}.{index}.pad", MARGIN + PAD_HALF, width - MARGIN - PAD_HALF)
-                pads[kind, index] = pad
-                model.Add(pad - PAD_HALF <= x)
-                model.Add(pad + PAD_HALF >= x + length)
-                if last_gate is not None:
-                    gx, glength, gpad = last_gate
-                    model.Add(pad >= gpad + PAD + R["Gat.b"])
-                    model.Add(pad - PAD_HALF >= gx + glength + R["Gat.b"])
-                    model.Add(x >= gpad + PAD_HALF + R["Gat.b"])
-                last_gate = (x, length, pad)
-                previous = x
-    return xs, pads
 
 
 def least_row(kind, items, work_limit=WORK_LIMIT):
@@ -381,11 +188,14 @@ class Subproblem:
         if objective == "count":
             self.model.Minimize(self.pieces())
         elif objective == "metal":
-            self.model.Minimize(sum(self.metal))
+            self.model.Minimize(sum(self.metal) + sum(right - left for left, right, _ in self.bars))
 
     def pieces(self):
-        """Free segments, stretched contacts and pads, ties, gap paths and wide landings."""
-        count = [v["active"] for v in self.slot_list if not isinstance(v["active"], int)]
+        """Free segments, stretched contacts and pads, ties, gap paths, wide landings, VDD contacts at the
+        top and pads off their gates."""
+        count = [v["active"] for v in self.slot_list if v["slot"].kind == "free"]
+        count += [v["top"] for v in self.slot_list if "top" in v]
+        count += [off for _, _, off in self.bars]
         count += [side for v in self.slot_list for side in v.get("stretch", [])]
         for t in self.tie_list:
             count += [t["active"], t["wide"]]
@@ -415,7 +225,9 @@ class Subproblem:
 
     # rows
     def rows(self):
-        self.x, self.pad = place_rows(self.model, self.var, self.items, self.width)
+        self.x, self.pad, self.bars = place_rows(self.model, self.var, self.items, self.width)
+        for _, _, off in self.bars:
+            self.booleans[off.name] = off
 
     # segments of the row and pad levels
     def slots(self):
@@ -472,28 +284,57 @@ class Subproblem:
                     else:
                         pad = self.pad[kind, slot.index]
                         anchor = (pad - PAD_METAL_HALF[kind], pad + PAD_METAL_HALF[kind])
-                    model.Add(v["left"] <= anchor[0])
-                    model.Add(v["right"] >= anchor[1])
+                    held = []
+                    if slot.kind == "contact" and slot.net == rows.SUPPLY[kind] and \
+                            two_heights(kind, node_width(row, slot.index), self.levels):
+                        # one Cont at the far end of the Activ, and nothing of it on this level
+                        v["top"] = self.bool(f"{kind}.{slot.index}.top")
+                        v["active"] = self.bool(f"{tag}.on")
+                        model.Add(v["active"] + v["top"] == 1)
+                        model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["top"])
+                        held = [v["active"]]
+                    model.Add(v["left"] <= anchor[0]).OnlyEnforceIf(held)
+                    model.Add(v["right"] >= anchor[1]).OnlyEnforceIf(held)
                     v["stretch"] = [self.bool(f"{tag}.stretch_left"), self.bool(f"{tag}.stretch_right")]
-                    model.Add(v["left"] == anchor[0]).OnlyEnforceIf(v["stretch"][0].Not())
-                    model.Add(v["right"] == anchor[1]).OnlyEnforceIf(v["stretch"][1].Not())
+                    for side, end, edge in zip(v["stretch"], ("left", "right"), anchor):
+                        model.Add(v[end] == edge).OnlyEnforceIf(held + [side.Not()])
+                        for literal in held:
+                            model.AddImplication(side, literal)
                 made.append(v)
                 self.slot_list.append(v)
                 self.metal.append(v["right"] - v["left"])
+
+            # two contacts of one net joined on this level over the gates between them,
+            # and over supply contacts that stand at the far end of their Activ
+            spanning = {position: [] for position in range(len(made))}
+            for position, v in enumerate(made):
+                if v["slot"].kind != "contact" or v["slot"].net not in self.others:
+                    continue
+                earlier = position - 2
+                while earlier >= 0:
+                    pair = made[earlier]
+                    if pair["slot"].net == v["slot"].net:
+                        bridge = self.bool(f"{name}.{earlier}.{position}.bridge")
+                        self.bridges.append((pair, v, bridge))
+                        for inner in made[earlier + 1:position]:
+                            if inner["slot"].kind == "free":
+                                model.Add(inner["active"] == 0).OnlyEnforceIf(bridge)
+                            else:
+                                model.AddImplication(bridge, inner["top"])
+                        model.Add(v["left"] <= pair["right"]).OnlyEnforceIf(bridge)
+                        model.Add(v["left"] >= pair["left"]).OnlyEnforceIf(bridge)
+                        model.Add(pair["right"] <= v["right"]).OnlyEnforceIf(bridge)
+                        for inner in range(earlier + 1, position + 1):
+                            spanning[inner].append(bridge)
+                        break
+                    if "top" not in pair:
+                        break
+                    earlier -= 2
 
             # order, half a space on each side of an active segment
             for position in range(1, len(made)):
                 v = made[position]
                 before = made[position - 1]
-                bridge = None
-                if v["slot"].kind == "contact" and position >= 2:
-                    pair = made[position - 2]
-                    if pair["slot"].net == v["slot"].net and v["slot"].net in self.others:
-                        bridge = self.bool(f"{name}.{position}.bridge")
-                        self.bridges.append((pair, v, bridge))
-                        model.Add(before["active"] == 0).OnlyEnforceIf(bridge)
-                        model.Add(v["left"] <= pair["right"]).OnlyEnforceIf(bridge)
-                        model.Add(v["left"] >= pair["left"]).OnlyEnforceIf(bridge)
                 touch = None
                 kinds = (before["slot"].kind, v["slot"].kind)
                 if kinds in (("pad", "free"), ("free", "pad")):
@@ -504,7 +345,7 @@ class Subproblem:
                         self.touches.append((free, pad, touch))
                         model.Add(v["left"] == before["right"]).OnlyEnforceIf(touch)
                 gap = v["left"] >= before["right"] + HALF * before["active"] + HALF * v["active"]
-                exceptions = [literal.Not() for literal in (bridge, touch) if literal is not None]
+                exceptions = [literal.Not() for literal in spanning[position] + [touch] if literal is not None]
                 model.Add(gap).OnlyEnforceIf(exceptions)
                 if v["slot"].kind == "free":
                     model.Add(v["left"] == before["right"] + HALF).OnlyEnforceIf(v["active"].Not())

@@ -45,7 +45,7 @@ def test_solve_prints_the_solution(capsys):
     assert "odlet_inv_1: 4 sites" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("options, message", [(["--sites", "7"], "no solution up to 7 sites"),
+@pytest.mark.parametrize("options, message", [(["--sites", "6"], "no solution up to 6 sites"),
                                               (["--timeout", "1e-9"], "CP-SAT gave unknown")])
 def test_solve_failure_prints_no_solution(capsys, options, message):
     assert cli.main(["solve", "odlet_nor4_1", *options]) != 0

@@ -1,6 +1,6 @@
 import pytest
 
-from odlet import cli, families, model, rows, spice
+from odlet import cli, description, families, levels, model, placement, rows, spice
 
 CELLS = ["odlet_inv_1", "odlet_nand4_1", "odlet_nor4_1", "odlet_aoi21_1"]
 CONTACT = 16            # Cnt.a in 10 nm steps
@@ -59,19 +59,38 @@ def contacts_at_cnt_f(sub):
             if index + 1 < len(items) and items[index + 1].kind == "gate":
                 sub.model.Add(sub.x[kind, index + 1] == sub.x[kind, index] + CONTACT + CONTACT_TO_GATE)
             if index > 0 and items[index - 1].kind == "gate":
-                length = model.g(items[index - 1].length)
+                length = levels.g(items[index - 1].length)
                 sub.model.Add(sub.x[kind, index] == sub.x[kind, index - 1] + length + CONTACT_TO_GATE)
 
 
-def test_aoi21_fails_with_every_contact_at_cnt_f(solutions):
-    assert solutions["odlet_aoi21_1"].sites == 7
+def pads_over_gates(sub):
+    for _, _, off in sub.bars:
+        sub.model.Add(off == 0)
+
+
+def no_top_contacts(sub):
+    for v in sub.slot_list:
+        if "top" in v:
+            sub.model.Add(v["top"] == 0)
+
+
+def one_height_and_pads_over_gates(sub):
+    pads_over_gates(sub)
+    no_top_contacts(sub)
+
+
+def test_aoi21_fails_with_every_contact_at_cnt_f_one_height_and_pads_over_gates():
+    def hook(sub):
+        contacts_at_cnt_f(sub)
+        one_height_and_pads_over_gates(sub)
+
     with pytest.raises(model.ModelError, match="no solution up to 8 sites"):
-        model.solve(cell_model("odlet_aoi21_1"), hook=contacts_at_cnt_f, max_sites=8)
+        model.solve(cell_model("odlet_aoi21_1"), hook=hook, max_sites=8)
 
 
 def test_nor4_routes_with_every_contact_at_cnt_f():
     solution = model.solve(cell_model("odlet_nor4_1"), hook=contacts_at_cnt_f, max_sites=8)
-    assert solution.sites == 8
+    assert solution.sites == 7
 
     # the hook held in the final run
     items = solution.orders["nmos"]
@@ -81,31 +100,115 @@ def test_nor4_routes_with_every_contact_at_cnt_f():
             assert x[index + 1] - x[index] == CONTACT + CONTACT_TO_GATE
 
 
-@pytest.mark.parametrize("offset, expected", [(15, {"optimal", "feasible"}), (16, {"infeasible"}),
-                                              (-2, {"optimal", "feasible"}), (-3, {"infeasible"})])
-def test_inv_pad_at_the_pad_rule_limit(offset, expected):
+# a pad over its gate may sit 15 steps right or 2 steps left of the gate's x; off it, on its GatPoly
+# bar, it may sit anywhere between the row margins
+@pytest.mark.parametrize("offset, over, expected", [(15, True, {"optimal", "feasible"}), (16, True, {"infeasible"}),
+                                                    (-2, True, {"optimal", "feasible"}), (-3, True, {"infeasible"}),
+                                                    (16, False, {"optimal", "feasible"}),
+                                                    (-3, False, {"optimal", "feasible"})])
+def test_inv_pad_at_the_pad_rule_limit(offset, over, expected):
     problem = cell_model("odlet_inv_1")
     n_items, p_items = problem.subproblems(4)[0]
     gate = next(index for index, item in enumerate(n_items) if item.kind == "gate")
-    assert model.g(n_items[gate].length) == 13 and model.PAD == 30
+    assert levels.g(n_items[gate].length) == 13 and levels.PAD == 30
+
+    def hook(sub):
+        sub.model.Add(sub.pad["nmos", gate] == sub.x["nmos", gate] + offset)
+        if over:
+            pads_over_gates(sub)
 
     sub = problem.build(4, n_items, p_items)
-    status = sub.solve(hook=lambda s: s.model.Add(s.pad["nmos", gate] == s.x["nmos", gate] + offset))
-    assert status in expected
+    assert sub.solve(hook=hook) in expected
 
 
-@pytest.mark.parametrize("name, sites", [("odlet_nand4_1", 8), ("odlet_nor4_1", 8),
-                                         ("odlet_aoi21_1", 7), ("odlet_inv_1", 4)])
+def bar_row(pads):
+    """Two series gates, each with its pad at the given offset from the gate's x."""
+    items = [rows.Item("diff", "VSS", width=0.5, new_island=True), rows.Item("gate", "A", width=0.5, length=0.13),
+             rows.Item("diff", "n1", contacted=False, width=0.5), rows.Item("gate", "B", width=0.5, length=0.13),
+             rows.Item("diff", "Y", width=0.5)]
+    row_model = description.Description()
+
+    def var(name, low, high):
+        return row_model.NewIntVar(low, high, name)
+
+    xs, pad, _ = placement.place_rows(row_model, var, {"nmos": items}, 10 * levels.SITE)
+    for index, offset in zip((1, 3), pads):
+        row_model.Add(pad["nmos", index] == xs["nmos", index] + offset)
+    return row_model, xs
+
+
+# the first pad 21 steps right of its gate's x makes a bar 36 steps long and the second pad sits
+# right of its gate, so the bars keep Gat.b (18) with 41 steps between the gates, where the gates
+# alone need 18
+@pytest.mark.parametrize("gap, status", [(41, "optimal"), (40, "infeasible")])
+def test_bars_of_series_gates_keep_gat_b(gap, status):
+    row_model, xs = bar_row((21, 15))
+    row_model.Add(xs["nmos", 3] == xs["nmos", 1] + 13 + gap)
+    row_model.Minimize(xs["nmos", 3])
+    assert description.solve_cpsat(row_model, 5, 1).status == status
+
+
+@pytest.mark.parametrize("name, sites", [("odlet_nand4_1", 7), ("odlet_nor4_1", 7),
+                                         ("odlet_aoi21_1", 6), ("odlet_inv_1", 4)])
 def test_least_width_with_proof(solutions, name, sites):
     solution = solutions[name]
     assert solution.sites == sites
     assert solution.extra["tried"][sites - 1][0] == "infeasible"
 
 
-def test_nor4_every_order_pair_infeasible_at_7_sites():
+def test_nor4_every_order_pair_infeasible_at_7_sites_with_one_height_and_pads_over_gates():
     problem = cell_model("odlet_nor4_1")
-    statuses = {problem.build(7, n_items, p_items).solve() for n_items, p_items in problem.subproblems(7)}
+    subproblems = problem.subproblems(7)
+    assert len(subproblems) == 20
+    statuses = {problem.build(7, n_items, p_items).solve(hook=one_height_and_pads_over_gates)
+                for n_items, p_items in subproblems}
     assert statuses == {"infeasible"}
+
+
+def test_nand4_needs_a_second_height_or_a_pad_off_its_gate():
+    problem = cell_model("odlet_nand4_1")
+    assert model.solve(problem, hook=one_height_and_pads_over_gates, max_sites=8).sites == 8
+
+
+def test_line_passes_under_a_vdd_contact_at_the_top():
+    solution = model.solve(cell_model("odlet_nand4_1"), hook=pads_over_gates)
+    assert solution.sites == 7
+    items = solution.orders["pmos"]
+    tops = [solution.values[f"pmos.{index}.x"] for index, item in enumerate(items)
+            if item.kind == "diff" and solution.values.get(f"pmos.{index}.top")]
+    assert tops and all(items[index].net == "VDD" for index, item in enumerate(items)
+                        if solution.values.get(f"pmos.{index}.top"))
+    lines = [(left, right) for level, net, left, right, _ in solution.segments if level == "prow" and net == "Y"]
+    assert any(left < x and x + CONTACT < right for x in tops for left, right in lines)
+
+
+def test_pad_sits_off_its_gate_on_a_bar():
+    solution = model.solve(cell_model("odlet_nand4_1"), hook=no_top_contacts)
+    assert solution.sites == 7
+    off = []
+    for kind, items in solution.orders.items():
+        for index, item in enumerate(items):
+            if item.kind == "gate":
+                x, pad = solution.values[f"{kind}.{index}.x"], solution.values[f"{kind}.{index}.pad"]
+                if pad - levels.PAD_HALF > x or pad + levels.PAD_HALF < x + levels.g(item.length):
+                    off.append((kind, item.net))
+    assert off
+
+
+@pytest.mark.parametrize("kind, width, fits", [("pmos", 0.72, True), ("pmos", 0.68, True), ("pmos", 0.67, False),
+                                               ("nmos", 0.50, False), ("nmos", 0.30, False)])
+def test_room_for_two_heights(kind, width, fits):
+    problem = cell_model("odlet_inv_1")
+    n_items, p_items = problem.subproblems(4)[0]
+    table = levels.levels(n_items, p_items)
+    assert levels.two_heights(kind, levels.g(width), table) is fits
+
+
+def test_no_vss_contact_is_offered_the_far_end():
+    problem = cell_model("odlet_nor4_1")
+    sub = problem.build(7, *problem.subproblems(7)[0])
+    tops = {v["slot"].row for v in sub.slot_list if "top" in v}
+    assert tops == {"pmos"}
 
 
 def test_solution_is_the_same_twice(solutions):
@@ -125,8 +228,8 @@ def inverter_row(length):
 @pytest.mark.parametrize("length, steps, sites", [(0.13, 81, 4), (0.52, 120, 4), (0.53, 121, 5)])
 def test_row_length_at_a_site_boundary(length, steps, sites):
     items = inverter_row(length)
-    assert model.row_length(items) == steps
-    assert model.row_sites(items) == sites
+    assert placement.row_length(items) == steps
+    assert placement.row_sites(items) == sites
 
 
 BUFFER = """.subckt odlet_buf_1 A Y VDD VNW VSS VSUB
@@ -227,7 +330,7 @@ def test_forward_pass_is_the_least_row_span(name):
     checked = 0
     for kind in ("nmos", "pmos"):
         for _, items in problem.row_orders(kind, 9):
-            assert model.row_length(items) == model.least_row(kind, items)
+            assert placement.row_length(items) == model.least_row(kind, items)
             checked += 1
     assert checked > 20
 
@@ -238,11 +341,13 @@ def test_z3_and_cpsat_agree_on_the_inverter(solutions):
 
 
 def test_z3_decides_the_nand4_widths():
-    # the first-ranked order pair: a layout at 8 sites and none at 7; odlet prove runs the whole proof
+    # the first-ranked order pair has a layout at 7 sites, and with one height and pads over their
+    # gates none; no order pair fits 6 sites
     problem = cell_model("odlet_nand4_1")
-    for sites, status in ((8, "feasible"), (7, "infeasible")):
-        n_items, p_items = problem.subproblems(sites)[0]
-        assert problem.build(sites, n_items, p_items).solve(solver="z3") == status
+    n_items, p_items = problem.subproblems(7)[0]
+    assert problem.build(7, n_items, p_items).solve(solver="z3") == "feasible"
+    assert problem.build(7, n_items, p_items).solve(hook=one_height_and_pads_over_gates, solver="z3") == "infeasible"
+    assert problem.subproblems(6) == []
 
 
 def test_z3_hit_limit_fails_with_a_message():

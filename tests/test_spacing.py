@@ -12,7 +12,7 @@ CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir()
 P_ISLAND = ("Metal1", 770, 330, 1830, 630)
 N_ISLAND = ("Metal1", 770, 4410, 1830, 4710)
 STRAP_RIGHT = 590
-NMOS_ACTIV = ("Activ", 360, 930, 1320, 1430)
+NMOS_ACTIV = ("Activ", 360, 930, 1380, 1430)
 INNER_N_BAND = ("Activ", 0, 2650, 1920, 2950)
 LABEL_A = (720, 2940)
 
@@ -77,13 +77,13 @@ def row_of(cells, names):
 
 def test_row_of_three_passes(cells):
     layout, row, width = row_of(cells, ["odlet_inv_1", "odlet_tap", "odlet_nand4_1"])
-    assert width == 1920 + 960 + 3840
+    assert width == 1920 + 960 + 3360
     assert spacing.check_row(layout, row) == []
 
 
 def test_row_between_taps_passes(cells):
     layout, row, width = row_of(cells, ["odlet_tap", "odlet_tie", "odlet_fill_1", "odlet_aoi21_1", "odlet_tap"])
-    assert width == 960 + 1920 + 480 + 3360 + 960
+    assert width == 960 + 1920 + 480 + 2880 + 960
     assert spacing.check_row(layout, row) == []
 
 
@@ -132,6 +132,32 @@ def test_two_unequal_spaces_in_either_order(tmp_path):
     other = (STRAP_RIGHT + short / 2) / 1000
     assert places[0] == {(0.48, least), (4.56, other)}
     assert places[1] == {(0.48, other), (4.56, least)}
+
+
+# odlet_nand4_1: a VDD contact at the far end of its Activ with the Y line passing under it, and
+# the NMOS A pad on a GatPoly bar right of its gate, Gat.b from the B bar and Cnt.d round its Cont
+TOP_VDD = ("Metal1", 1450, 3830, 1610, 5190)
+A_BAR = ("GatPoly", 1980, 1500, 2790, 1800)
+
+
+@pytest.mark.parametrize("bottom, fails", [(3790, False), (3780, True)])
+def test_line_under_a_top_contact_keeps_m1_b(tmp_path, bottom, fails):
+    moved = (*TOP_VDD[:2], bottom, *TOP_VDD[3:])
+    path = built(tmp_path, replaced((TOP_VDD, moved)), name="odlet_nand4_1")
+    assert ("M1.b" in rules_of(spacing.check(str(path), "odlet_nand4_1"))) == fails
+
+
+@pytest.mark.parametrize("left, fails", [(1980, False), (1970, True)])
+def test_pad_bar_keeps_gat_b(tmp_path, left, fails):
+    moved = (A_BAR[0], left, *A_BAR[2:])
+    path = built(tmp_path, replaced((A_BAR, moved)), name="odlet_nand4_1")
+    assert ("Gat.b" in rules_of(spacing.check(str(path), "odlet_nand4_1"))) == fails
+
+
+def test_pad_bar_short_of_its_contact_fails_cnt_d(tmp_path):
+    moved = (*A_BAR[:3], 2780, A_BAR[4])
+    path = built(tmp_path, replaced((A_BAR, moved)), name="odlet_nand4_1")
+    assert rules_of(spacing.check(str(path), "odlet_nand4_1")) == {"Cnt.d"}
 
 
 def test_contact_enclosure_under_cnt_c(tmp_path):

@@ -8,6 +8,6 @@ module odlet_inv_1 (A, Y, VDD, VNW, VSS, VSUB);
   not (Y, A);
 
   specify
-    (A => Y) = (0.120, 0.096);
+    (A => Y) = (0.120, 0.097);
   endspecify
 endmodule

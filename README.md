@@ -56,14 +56,14 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | Cell | Function | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
 | --- | --- | --- | --- | --- | --- |
 | odlet_inv_1 | Y = !A | 1.92 by 5.04 | 9.68 | sg13g2_inv_1 | 5.44 |
-| odlet_nand4_1 | Y = !(A & B & C & D) | 3.84 by 5.04 | 19.35 | sg13g2_nand4_1 | 10.89 |
-| odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.84 by 5.04 | 19.35 | sg13g2_nor4_1 | 10.89 |
-| odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 3.36 by 5.04 | 16.93 | sg13g2_a21oi_1 | 9.07 |
+| odlet_nand4_1 | Y = !(A & B & C & D) | 3.36 by 5.04 | 16.93 | sg13g2_nand4_1 | 10.89 |
+| odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.36 by 5.04 | 16.93 | sg13g2_nor4_1 | 10.89 |
+| odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 2.88 by 5.04 | 14.52 | sg13g2_a21oi_1 | 9.07 |
 | odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
 | odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.78 to 1.87 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. The width in sites of each logic cell is the least that the model allows, and CP-SAT and z3 each prove that one site less has no solution (Constraint model).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model).
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
@@ -71,11 +71,11 @@ Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the fami
 
 ## Constraint model
 
-The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
+The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py` and the row placement in `odlet/placement.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
-The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each pad as far left as it may sit and still cover its gate, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
 
-Inside a subproblem the row positions are variables: contacts may stand off their gates by more than Cnt.f, and a pad may sit off its gate's centre as long as it still covers the gate. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
+Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges). A pad off its gate lets a tie or a path of another net come down over the gate. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
 
 | Level | y (um) | Segments |
 | --- | --- | --- |
@@ -83,46 +83,55 @@ Inside a subproblem the row positions are variables: contacts may stand off thei
 | NMOS pad | 1.52 to 1.78 | each gate pad (Metal1 at least 0.16 um wide), and one free segment in each gap between pads or beyond the end pads |
 | middle 1, 2, 3 | 1.96 to 2.12, 2.30 to 2.46, 2.64 to 2.80 | the paths below |
 | PMOS pad | 3.09 to 3.25 | as the NMOS pad level, with pad Metal1 at least 0.26 um wide |
-| PMOS contact | 3.45 to 3.75 (contacts to 4.05) | as the NMOS contact level |
+| PMOS contact | 3.45 to 3.61 (contacts to 4.05) | as the NMOS contact level, and a VDD contact may stand at the top of its Activ |
+
+The PMOS row is 0.72 um tall, so its contact level holds two heights. A VDD contact may stand at the top of its Activ with one Cont (3.88 to 4.04 um) and its strap rising from 3.83 um, and then it takes no room on the contact level, whose line at 3.45 to 3.61 um passes under it 0.22 um clear. Two contacts of one net are joined on the contact level over the gates between them and over every VDD contact at the top between them (a bridge), as in odlet_nand4_1, whose PMOS row Y [A] VDD [B] Y holds Y's line under the middle VDD contact. Every other contact keeps its full column of Cont. A finger must be at least 0.68 um wide for the top contact to clear the line by M1.b, and the NMOS row (0.50 um, its VSS contact at the bottom and its pads above) has no room for a line between them, so no VSS contact is offered the far end.
 
 Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad, and each gap between two pads, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net that joins diffusion is a flow from its first contact through ties, gap paths, joined contacts and touched pads. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
 
 Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
 
-At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces of Metal1 (free segments, stretched contacts and pads, ties, gap paths and wide landings) and proves that number least, and with those choices fixed it finds the shortest Metal1 and proves it shortest. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
+At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces (free segments, stretched contacts and pads, ties, gap paths, wide landings, VDD contacts at the top and pads off their gates) and proves that number least, and with those choices fixed it finds the shortest Metal1 and GatPoly bars and proves them shortest. A contact with one Cont and a pad off its gate are therefore used only where they save a piece or a site. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
 
-The proof of one site less holds within these limits of the model:
+The proof of one site less holds within these limits of the model, and a layout outside them may be narrower:
 
-- one free segment between two contacts or two pads, and at most two ties from each pad gap;
-- one path of a net other than an input in each gap between inputs, and paths that never turn back downwards;
+- Metal1 inside the cell lies on the seven levels of the table at their fixed heights, with vertical crossings between neighbouring levels, and Metal2 carries only the VSUB and VNW rails;
+- each level is one left-to-right sequence of segments, with one free segment between two contacts or two pads and at most two ties from each pad gap;
+- the contact levels hold one line height; only a VDD contact may stand at the top of the PMOS row's Activ, a line passes it only as a bridge between two contacts of one net, no line runs at the top height, and the NMOS row has one height;
+- one path of a net other than an input in each gap between inputs, and paths that cross each level boundary once and never turn back downwards;
 - inputs only on their pads and paths, never on a contact level;
-- one gate of each net in a row, pads that pair up by position, and fingers of one width in an Activ piece.
+- each gate has one pad, in its row's pad strip, on a GatPoly bar that carries no other gate;
+- VSS and VDD contacts run straight to their rails, and band islands sit on the outer bands only;
+- one gate of each net in a row, pads that pair up by position, and fingers of one width in an Activ piece;
+- access points only on the crossings and ties named above.
 
-The solve of each logic cell, from one run of `odlet solve` pinned to one core (taskset) of the eight-core development machine, in the session that built the cell:
+At the least width the first feasible order pair in the rank is kept, so the shortest Metal1 is proved for that pair and its topology, not across all pairs.
 
-| Cell | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
-| --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | no order pair fits 3 sites | 0.003 | 0.11 | 1.8 |
-| odlet_nand4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.042 | 1.67 | 4.5 |
-| odlet_nor4_1 | 8 | 7 sites infeasible in 20 order pairs | 0.078 | 2.42 | 5.3 |
-| odlet_aoi21_1 | 7 | 6 sites infeasible in 4 order pairs | 0.030 | 0.79 | 2.6 |
-| odlet_tie | 4 | no order pair fits 3 sites | 0.006 | 0.09 | 1.6 |
+The solve of each logic cell, from one run of `odlet solve` for each cell, each pinned to a core of its own (taskset) of the eight-core development machine, in the session that added the two heights and the GatPoly bars. The width before is that of the one-height model with pads over their gates.
 
-The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models.
+| Cell | Sites before | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| odlet_inv_1 | 4 | 4 | no order pair fits 3 sites | 0.004 | 0.14 | 1.7 |
+| odlet_nand4_1 | 8 | 7 | no order pair fits 6 sites | 0.180 | 2.30 | 4.3 |
+| odlet_nor4_1 | 8 | 7 | no order pair fits 6 sites | 0.013 | 0.35 | 2.3 |
+| odlet_aoi21_1 | 7 | 6 | no order pair fits 5 sites | 0.030 | 0.54 | 2.4 |
+| odlet_tie | 4 | 4 | no order pair fits 3 sites | 0.008 | 0.16 | 1.7 |
 
-The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives an independent proof of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources.
+The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models. At every width in the table, one site less is refused by the forward pass before any solver runs (no row order of one of the rows fits), so both back ends share that part of the proof and differ in the layout they find at the width. `tests/test_model.py` keeps cases where the solvers themselves refute every order pair: odlet_nor4_1 at 7 sites with one height and pads over their gates is infeasible in all 20 pairs, and odlet_aoi21_1 with every contact at Cnt.f as well finds no layout up to 8 sites.
 
-| Cell | Sites | z3 resource count | z3 wall time (s) |
-| --- | --- | --- | --- |
-| odlet_inv_1 | 4 | 131,103 | 0.3 |
-| odlet_nand4_1 | 8 | 29,405,521 | 42.0 |
-| odlet_nor4_1 | 8 | 27,589,476 | 43.4 |
-| odlet_aoi21_1 | 7 | 6,003,216 | 8.2 |
-| odlet_tie | 4 | 134,507 | 0.4 |
+The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources.
 
-The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, pinned to one core of the development machine, after the cells were built. The resource count covers every run of the solve, the refutations at one site less included, and the default limit of each run is 40 million (`--timeout 20`).
+| Cell | Sites | z3 resource count | z3 wall time (s) | Command wall time (s) |
+| --- | --- | --- | --- | --- |
+| odlet_inv_1 | 4 | 161,947 | 0.45 | 1.9 |
+| odlet_nand4_1 | 7 | 952,721 | 2.43 | 4.2 |
+| odlet_nor4_1 | 7 | 1,567,153 | 2.87 | 4.3 |
+| odlet_aoi21_1 | 6 | 1,559,654 | 3.65 | 5.4 |
+| odlet_tie | 4 | 172,670 | 0.77 | 2.3 |
 
-`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
+The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, in the same session and on the same pinned cores as the CP-SAT runs. The resource count covers every run of the solve, and the default limit of each run is 40 million (`--timeout 20`). The one-height model needed 27 to 29 million for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
+
+`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the VDD contacts at the top and the pads off their gates, the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
 
 ## Spacing check
 
@@ -151,18 +160,18 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 
 A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
-Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the layouts of the general model) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's.
+Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the layouts of the two-height model) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's.
 
 | Cell | Kit cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | sg13g2_inv_1 | 120.1 / 84.9 (1.42) | 96.5 / 72.1 (1.34) | 153.6 / 100.9 (1.52) | 113.5 / 75.1 (1.51) | 2.5 / 2.9 (0.87) |
-| odlet_nand4_1 | sg13g2_nand4_1 | 135.5 / 100.1 (1.35) | 362.3 / 260.9 (1.39) | 173.8 / 119.3 (1.46) | 426.3 / 283.6 (1.50) | 2.8 / 3.0 (0.93) |
-| odlet_nor4_1 | sg13g2_nor4_1 | 531.3 / 382.6 (1.39) | 107.8 / 84.2 (1.28) | 659.4 / 441.7 (1.49) | 128.8 / 91.0 (1.42) | 2.8 / 3.0 (0.93) |
-| odlet_aoi21_1 | sg13g2_a21oi_1 | 260.4 / 186.5 (1.40) | 189.4 / 138.2 (1.37) | 323.6 / 217.5 (1.49) | 222.5 / 149.8 (1.49) | 3.1 / 3.0 (1.02) |
+| odlet_inv_1 | sg13g2_inv_1 | 120.3 / 84.9 (1.42) | 96.6 / 72.1 (1.34) | 153.9 / 100.9 (1.53) | 113.7 / 75.1 (1.51) | 2.5 / 2.9 (0.88) |
+| odlet_nand4_1 | sg13g2_nand4_1 | 133.5 / 100.1 (1.33) | 356.9 / 260.9 (1.37) | 171.7 / 119.3 (1.44) | 423.8 / 283.6 (1.49) | 2.8 / 3.0 (0.92) |
+| odlet_nor4_1 | sg13g2_nor4_1 | 547.8 / 382.6 (1.43) | 111.3 / 84.2 (1.32) | 674.8 / 441.7 (1.53) | 131.1 / 91.0 (1.44) | 3.1 / 3.0 (1.02) |
+| odlet_aoi21_1 | sg13g2_a21oi_1 | 256.6 / 186.5 (1.38) | 186.3 / 138.2 (1.35) | 321.8 / 217.5 (1.48) | 221.1 / 149.8 (1.48) | 3.0 / 3.0 (0.98) |
 
 The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1 and 91.1 pW for odlet_aoi21_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
-The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths).
+The delays and slews are 1.32 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). Against the layouts of the one-height model (8, 8 and 7 sites), odlet_nand4_1 became 1.5% faster and odlet_aoi21_1 1.4% faster, while odlet_nor4_1 became 3.1% slower on its rising output and its largest input capacitance rose from 2.8 to 3.1 fF. Its new layout has three pads off their gates on GatPoly bars and other input paths, and the share of each in that change was not measured.
 
 ## Block
 
@@ -174,9 +183,9 @@ The delays and slews are 1.28 to 1.52 times the kit's and follow the narrower de
 | logic cells | 16: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie |
 | taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
 | VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
-| fill | 148 odlet_fill_1, one in every open site |
-| utilisation | 33% of the core by the logic cells, 42% with the taps (`report_design_area` before fill) |
-| routing | Metal2 to Metal5, 330 um of signal wire, no violation left by the detailed router |
+| fill | 154 odlet_fill_1, one in every open site |
+| utilisation | 30% of the core by the logic cells, 40% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 320 um of signal wire, no violation left by the detailed router |
 
 The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
@@ -244,7 +253,7 @@ The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netg
 
 | Path | Contents |
 | --- | --- |
-| odlet/ | the Python package: rule table, families, folding, row orders, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
+| odlet/ | the Python package: rule table, families, folding, row orders, Metal1 levels, row placement, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
