@@ -45,6 +45,8 @@ resolve: venv
 	$(ODLET) gen nand --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen nor --inputs 4 --drive 1 --out build/cells
 	$(ODLET) gen aoi --groups 2,1 --drive 1 --out build/cells
+	$(ODLET) gen inv --drive 4 --out build/cells
+	$(ODLET) gen buf --drive 2 --out build/cells
 
 # z3's proof of every committed width, beside CP-SAT's in resolve
 prove: venv

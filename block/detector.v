@@ -9,7 +9,7 @@ module detector (tp_n, seed_n, kill, hit_n);
   output hit_n;
 
   wire [3:0] head, middle, chain;
-  wire any_n, any, high;
+  wire any_n, any, any_buffered, high;
 
   // chain heads: a low test pulse or a low seed starts a high pulse, kill holds the chain low
   odlet_aoi21_1 head0 (.A1(tp_n), .A2(seed_n[0]), .B1(kill), .Y(head[0]));
@@ -33,5 +33,6 @@ module detector (tp_n, seed_n, kill, hit_n);
   odlet_nand4_1 tree (.A(any_n), .B(high), .C(high), .D(high), .Y(any));
 
   // output
-  odlet_inv_1 drive (.A(any), .Y(hit_n));
+  odlet_buf_2 buffer (.A(any), .X(any_buffered));
+  odlet_inv_4 drive (.A(any_buffered), .Y(hit_n));
 endmodule

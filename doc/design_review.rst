@@ -154,7 +154,7 @@ These are the findings of the second turn of Design review of the architecture: 
      - The strap check of ``make block`` and its cases in ``tests/test_block.py``, and ``check_power_grid``.
    * - The VSUB and VNW Metal2 rails of every cell block vertical Metal2 across a row.
      - medium
-     - Signals route on Metal2 to Metal5, and the fragment is placed at 30% utilisation of its four rows (40% with the taps), so Metal3 and Metal4 have room to change rows.
+     - Signals route on Metal2 to Metal5, and the fragment is placed at 34% utilisation of its four rows (43% with the taps), so Metal3 and Metal4 have room to change rows.
      - signoff's routed check on the block in ``make check``: DRC and LVS pass with every net routed.
 
 Review of the changed constraint model
@@ -280,3 +280,41 @@ Later probes of the plan
      - high
      - A VDD contact of the PMOS row may stand at the top of its Activ with one Cont, where a bridge of another net's two contacts passes under it on the contact level (now 3.45 to 3.61 um); the NMOS row has no room for two heights and is not offered them. Every pad sits on a GatPoly bar from its gate, and neighbouring bars keep Gat.b; the forward pass lets each bar start as far left as it may. Both back ends share the description. Every logic cell was solved again: odlet_aoi21_1 6 sites, odlet_nand4_1 and odlet_nor4_1 7, odlet_inv_1 and odlet_tie 4. The README lists every limit of the model, the level structure included.
      - ``tests/test_model.py``: the widths with their proofs, a Y line under a VDD contact at the top, a pad off its gate, Gat.b between bars at the limit, the room for two heights at 0.68 and 0.67 um and none in the NMOS row, and the old widths back with one height and pads over their gates. ``tests/test_spacing.py``: a top contact 10 nm too low fails M1.b, a bar 10 nm too long fails Gat.b, a bar short of its Cont fails Cnt.d. signoff's drc, lvs and abutment on every re-solved cell, and ``odlet prove`` in ``make check``.
+   * - A mutation draw turned one of the two Cont of the shared PMOS VDD source of odlet_aoi21_1 into Activ, and one of the five Cont of its outer p+ band island, and no check saw either: LVS sees the node still joined, and cell extraction gives no contact resistance (design review of the architecture, finding 23).
+     - medium
+     - ``odlet spacing`` checks that every contacted source or drain column and every band island holds as many Cont as fit it, where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts (rule CNT_COUNT). In the re-solved odlet_aoi21_1 that VDD source stands at the top with the one Cont that fits there, so the cases take a full two-Cont column and the four-Cont island.
+     - ``tests/test_spacing.py``: copies of odlet_aoi21_1 without one Cont of its middle p1 column, and without one Cont of its outer p+ island, fail CNT_COUNT; an island 1270 nm long holds three and 1280 nm four, a finger of 630 nm holds one and 640 nm two; a Cont without Metal1 fails. The ``spacing_CELL`` rows of ``signoff/odlet.toml`` hold all nine cells to zero.
+
+Review of the folded devices
+----------------------------
+
+The folded devices went to one more reviewer, who saw only the specification, the plan and the list of changes (folded fingers, merged GatPoly bars, optional pads and paths, the contact-count rule, odlet_inv_4 and odlet_buf_2), and checked its own drawings with the kit's maximal deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - odlet_aoi22_2 at drive 2 has no solution at any width. Each stack copy keeps its two gates side by side, so one input of each stack (A2 at positions 1 and 4 of A2 A1 A1 A2) has the other's gates between its own, and an input is joined only by merged bars and by its paths, which would have to cross the other input's path. A Metal1 lane under the NMOS row joined A2 in the reviewer's drawing and passed the kit's DRC, but no planar route of the whole cell was found.
+     - high
+     - None yet. The README lists the limit, and odlet_aoi22_2 waits on it in ``signoff/pending``, to be settled with that cell by a drawing checked in the kit's DRC and LVS before more model work.
+     - ``project:cell:odlet_aoi22_2`` in ``signoff/pending``. One solve of a two-copy NAND2 netlist, whose NMOS row always puts one input on both sides of the other, ended with CP-SAT unknown for an order pair at 7 sites after 151 s, so no test solves it.
+   * - The contact-count rule, read as the fit of the whole finger, would reject odlet_buf_2, whose VDD contact stands at the top of its Activ with one Cont above mid's line, where two fit the finger.
+     - medium
+     - No change. The rule counts only where the contact's own Metal1 polygon, less its endcap, covers the Activ less Cnt.c, so the top contact holds the one Cont that fits.
+     - ``tests/test_spacing.py``: one Cont under Metal1 from 3.83 um passes, under Metal1 over both heights fails. The ``spacing_odlet_buf_2`` row.
+   * - ``odlet gen psc --wp-off 4 --wn-off 3`` puts seven gates in each row (six A and one inner gate in NMOS, one A and six inner in PMOS), so the refusal of unequal rows did not catch it, and every order would be infeasible as a solver result.
+     - low
+     - The model refuses, before solving, any net with gates in both rows whose gate counts differ, with a message that names the net.
+     - ``tests/test_model.py``: that netlist is refused with "A has 6 NMOS and 1 PMOS gates".
+   * - Fingers of two copies of one stack differ in their inner node, so the identical-finger symmetry does not merge them, and odlet_aoi22_2 at drive 2 would get no pruning in its NMOS row.
+     - low
+     - None yet. The pruning stays sound and only time is lost. The symmetry between whole copies is settled with odlet_aoi22_2.
+     - ``project:cell:odlet_aoi22_2`` in ``signoff/pending``.
+   * - The plan names the buffer's output Y, while sg13g2_buf_2 names it X.
+     - low
+     - The pin is X, as the kit names it, in the schematic, the layout source, LEF, Liberty, Verilog and the block. The README's pin table lists X.
+     - signoff's lef, liberty, logic and routed checks on odlet_buf_2.

@@ -21,6 +21,8 @@ def fail(message):
 def family_of(args):
     if args.family == "inv":
         return families.inv(args.drive)
+    if args.family == "buf":
+        return families.buf(args.drive)
     if args.family == "tap":
         return families.tap()
     if args.family == "tie":
@@ -48,6 +50,8 @@ def family_of_name(name):
     drive = int(name.rsplit("_", 1)[1]) if name.rsplit("_", 1)[-1].isdigit() else 1
     if description.family == "inv":
         return families.inv(drive)
+    if description.family == "buf":
+        return families.buf(drive)
     if description.family == "tie":
         return families.tie()
     if description.family in ("nand", "nor"):

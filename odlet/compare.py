@@ -1,8 +1,10 @@
 """Delay, slew, input capacitance and area of odlet cells beside their nearest kit cells.
 
-Both sides are read from Liberty at the first input slew and the second load of
-the kit's grid (18.6 ps, 23.4 fF).  For a cell with several inputs the slowest
-arc of each figure is taken, on both sides.
+Both sides are read from Liberty at an input slew of 18.6 ps, the first of the
+kit's grid, and a load of 23.4 fF.  The kit scales its load grid with the drive
+(sg13g2_inv_4's second load is 93.6 fF), so each table is interpolated linearly
+in load between the two grid points around 23.4 fF.  For a cell with several
+inputs the slowest arc of each figure is taken, on both sides.
 """
 
 import argparse
@@ -15,9 +17,11 @@ KIT_CELLS = {
     "odlet_nand4_1": "sg13g2_nand4_1",
     "odlet_nor4_1": "sg13g2_nor4_1",
     "odlet_aoi21_1": "sg13g2_a21oi_1",
+    "odlet_inv_4": "sg13g2_inv_4",
+    "odlet_buf_2": "sg13g2_buf_2",
 }
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SLEW_INDEX, LOAD_INDEX = 0, 1
+SLEW_NS, LOAD_PF = 0.0186, 0.0234
 
 
 class CompareError(RuntimeError):
@@ -39,24 +43,54 @@ def cell_block(text, name):
     raise CompareError(f"cell {name} is not closed")
 
 
-def table_point(block, figure):
-    """The value at the chosen grid point of every table of this figure in the block, in ns."""
+def numbers(text):
+    return [float(value) for value in text.replace(" ", "").split(",") if value]
+
+
+def templates(text):
+    """The index_1 and index_2 of every lu_table_template of a library."""
+    found = {}
+    for match in re.finditer(r"\blu_table_template\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)\}", text, re.S):
+        indexes = dict(re.findall(r"\b(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", match.group(2)))
+        found[match.group(1)] = indexes
+    return found
+
+
+def table_point(block, figure, grids=None):
+    """The value at 18.6 ps and 23.4 fF of every table of this figure in the block, in ns."""
     values = []
-    for match in re.finditer(r"\b%s\s*\(\s*[\w\"]*\s*\)\s*\{(.*?)\}" % figure, block, re.S):
-        body = match.group(1)
+    for match in re.finditer(r"\b%s\s*\(\s*\"?(\w*)\"?\s*\)\s*\{(.*?)\}" % figure, block, re.S):
+        body = match.group(2)
+        indexes = dict((grids or {}).get(match.group(1), {}))
+        indexes.update(re.findall(r"\b(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", body))
         rows = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
         if not rows:
             raise CompareError(f"a {figure} table without values")
-        lines = re.findall(r"\"([^\"]*)\"", rows.group(1))
-        values.append(float(lines[SLEW_INDEX].split(",")[LOAD_INDEX]))
+        if "index_1" not in indexes or "index_2" not in indexes:
+            raise CompareError(f"a {figure} table without its index_1 and index_2")
+        slews, loads = numbers(indexes["index_1"]), numbers(indexes["index_2"])
+        if abs(slews[0] - SLEW_NS) > 1e-9:
+            raise CompareError(f"a {figure} table starts at {slews[0]} ns, not {SLEW_NS} ns")
+        row = numbers(re.findall(r"\"([^\"]*)\"", rows.group(1))[0])
+        if len(row) != len(loads):
+            raise CompareError(f"a {figure} table has {len(row)} values for {len(loads)} loads")
+        values.append(interpolated(loads, row, LOAD_PF, figure))
     if not values:
         raise CompareError(f"no {figure} table")
     return values
 
 
+def interpolated(points, values, at, figure):
+    for low, high, low_value, high_value in zip(points, points[1:], values, values[1:]):
+        if low <= at <= high:
+            return low_value + (high_value - low_value) * (at - low) / (high - low)
+    raise CompareError(f"{at} pF lies outside the loads of a {figure} table ({points[0]} to {points[-1]} pF)")
+
+
 def figures(text, name):
     block = cell_block(text, name)
-    result = {figure: max(table_point(block, figure)) * 1000 for figure in FIGURES}
+    grids = templates(text)
+    result = {figure: max(table_point(block, figure, grids)) * 1000 for figure in FIGURES}
     area = re.search(r"\barea\s*:\s*([\d.]+)", block)
     if not area:
         raise CompareError(f"{name} has no area")

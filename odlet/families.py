@@ -22,15 +22,36 @@ def size_text(value):
     return f"{value:.2f}"
 
 
+BUILT_DRIVES = {"inv": (1, 4), "buf": (2,)}
+
+
+def built_drive(family, drive):
+    if drive not in BUILT_DRIVES[family]:
+        built = " and ".join(str(value) for value in BUILT_DRIVES[family])
+        raise FamilyError(f"{family} drive {drive} is not built, only drive {built}")
+
+
 def inv(drive):
-    if drive < 1:
-        raise FamilyError("drive must be 1 or more")
+    built_drive("inv", drive)
     name = f"odlet_inv_{drive}"
     sizes = {"wn": size_text(rules.MAX_FINGER["nmos"] * drive),
              "wp": size_text(rules.MAX_FINGER["pmos"] * drive),
              "l": size_text(rules.GATE_LENGTH)}
     inputs, functions = FUNCTIONS["inv"]
     return name, "inv", sizes, inputs + list(functions)
+
+
+def buf(drive):
+    """A one-finger first stage and an output stage of `drive` fingers in each row."""
+    built_drive("buf", drive)
+    name = f"odlet_buf_{drive}"
+    sizes = {"wn": size_text(rules.MAX_FINGER["nmos"]),
+             "wp": size_text(rules.MAX_FINGER["pmos"]),
+             "wn_out": size_text(rules.MAX_FINGER["nmos"] * drive),
+             "wp_out": size_text(rules.MAX_FINGER["pmos"] * drive),
+             "l": size_text(rules.GATE_LENGTH)}
+    inputs, functions = FUNCTIONS["buf"]
+    return name, "buf", sizes, inputs + list(functions)
 
 
 def tap():
@@ -131,6 +152,7 @@ class Description:
 
 FUNCTIONS = {
     "inv": (["A"], {"Y": "!A"}),
+    "buf": (["A"], {"X": "A"}),
     "tie": ([], {"HI": "1", "LO": "0"}),
     "tap": ([], {}),
     "fill": ([], {}),

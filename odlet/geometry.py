@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import rules
-from .levels import CONT, PAD_HALF, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, node_width
+from .levels import CONT, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, node_width
 
 
 def nm(value_um):
@@ -180,11 +180,12 @@ def logic_cell(solution):
                     strip = Y["pmos_pad"]
                     line = (strip[1], ay1 + R["Gat.c"])
                 cell.add("GatPoly", x * step, line[0] * step, (x + length) * step, line[1] * step, item.net)
-                bar = (min(x, pad - PAD_HALF), max(x + length, pad + PAD_HALF))
+                bar = (values[f"{kind}.{index}.bar_l"], values[f"{kind}.{index}.bar_r"])
                 cell.add("GatPoly", bar[0] * step, strip[0] * step, bar[1] * step, strip[1] * step, item.net)
-                centre = (strip[0] + strip[1]) // 2
-                cell.add("Cont", (pad - CONT // 2) * step, (centre - CONT // 2) * step,
-                         (pad + CONT // 2) * step, (centre + CONT // 2) * step)
+                if values.get(f"{kind}.{index}.has_pad", 1):
+                    centre = (strip[0] + strip[1]) // 2
+                    cell.add("Cont", (pad - CONT // 2) * step, (centre - CONT // 2) * step,
+                             (pad + CONT // 2) * step, (centre + CONT // 2) * step)
         if kind == "pmos":
             inset = nm(rules.SIDE_WIDTH) // 2 + nm(rules.rule("pSD.d1"))
             cell.add("pSD", inset, nm(rules.PMOS_PSD[0]), w - inset, nm(rules.PMOS_PSD[1]))
@@ -213,7 +214,7 @@ def logic_cell(solution):
                 cell.add("Metal1.pin", *shape.box, net)
         x, y = solution.access[net]
         cell.labels.append(("Metal1.text", net, x * step, y * step))
-        cell.pins[net] = "output" if net in ("Y", "HI", "LO") else "input"
+        cell.pins[net] = "output" if net in ("X", "Y", "HI", "LO") else "input"
     supply_pins(cell)
     return cell
 

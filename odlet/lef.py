@@ -6,7 +6,7 @@ from . import rules
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 SUPPLY_USE = {"VDD": "POWER", "VNW": "POWER", "VSS": "GROUND", "VSUB": "GROUND"}
-OUTPUTS = ("Y", "HI", "LO")
+OUTPUTS = ("X", "Y", "HI", "LO")
 
 
 class LefError(ValueError):

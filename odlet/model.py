@@ -73,30 +73,32 @@ class Solution:
 class CellModel:
     """The fingers of a cell and its signal pins; builds one subproblem at a time."""
 
-    def __init__(self, name, fingers, pins, counts, ports):
+    def __init__(self, name, fingers, pins, counts, ports, symmetry=True):
         self.name = name
         self.fingers = fingers          # {"nmos": [Finger], "pmos": [Finger]}
         self.pins = pins                # signal pins that need an access point
         self.counts = counts
         self.ports = set(ports)
+        self.symmetry = symmetry        # identical fingers and mirror images solved once
         gates = {f.gate for kind in fingers for f in fingers[kind]}
         if not gates or gates & set(rules.NETS):
             raise ModelError(f"{name}: the model needs gates, and none on a supply net")
-        for kind, row in fingers.items():
-            nets = [f.gate for f in row]
-            doubled = sorted({net for net in nets if nets.count(net) > 1})
-            if doubled:
-                raise ModelError(f"{name}: {', '.join(doubled)} has several gates in the {kind} row, "
-                                 "which the model does not handle yet")
         if len(fingers["nmos"]) != len(fingers["pmos"]):
             raise ModelError(f"{name}: the rows hold {len(fingers['nmos'])} and {len(fingers['pmos'])} gates, "
                              "and the model pairs the pads of both rows by position")
         self.through = {f.gate for f in fingers["nmos"]} & {f.gate for f in fingers["pmos"]}
+        for net in sorted(self.through):
+            counts = [sum(f.gate == net for f in fingers[kind]) for kind in ("nmos", "pmos")]
+            if counts[0] != counts[1]:
+                raise ModelError(f"{name}: {net} has {counts[0]} NMOS and {counts[1]} PMOS gates, "
+                                 "and the model pairs the pads of both rows by position")
+        self.folded = {net for kind in fingers for net in gates
+                       if sum(f.gate == net for f in fingers[kind]) > 1}
 
     def row_orders(self, kind, sites):
         limit = sites * SITE
         return rows.orders(self.fingers[kind], self.counts, self.ports,
-                           lambda items: row_length(items) + 2 * MARGIN <= limit)
+                           lambda items: row_length(items) + 2 * MARGIN <= limit, self.symmetry)
 
     def subproblems(self, sites):
         """Order pairs whose rows fit, one of each mirror pair, best guesses first.
@@ -115,7 +117,7 @@ class CellModel:
                     continue
                 p_back = rows.signature(rows.chain(rows.mirrored(p_sequence), self.counts, self.ports))
                 key = (rows.signature(n_items), rows.signature(p_items))
-                if (n_back, p_back) < key:
+                if self.symmetry and (n_back, p_back) < key:
                     continue
                 rank = (rows.breaks(n_items) + rows.breaks(p_items),
                         max(row_length(n_items), row_length(p_items)), key)
@@ -169,8 +171,7 @@ class Subproblem:
         gates = {kind: [item.net for item in row if item.kind == "gate"] for kind, row in items.items()}
         if not cell.pads_pair(gates["nmos"], gates["pmos"]):
             raise ModelError(f"{cell.name}: the pads of the two rows do not pair up")
-        self.inputs = [net for net in gates["nmos"] if net in cell.through]
-        self.rank = {net: position for position, net in enumerate(self.inputs)}
+        self.input_nets = {net for net in gates["nmos"] if net in cell.through}
         others = set()
         for row in items.values():
             for item in row:
@@ -196,6 +197,7 @@ class Subproblem:
         count = [v["active"] for v in self.slot_list if v["slot"].kind == "free"]
         count += [v["top"] for v in self.slot_list if "top" in v]
         count += [off for _, _, off in self.bars]
+        count += [v for v in self.has_pad.values() if not isinstance(v, int)]
         count += [side for v in self.slot_list for side in v.get("stretch", [])]
         for t in self.tie_list:
             count += [t["active"], t["wide"]]
@@ -225,9 +227,13 @@ class Subproblem:
 
     # rows
     def rows(self):
-        self.x, self.pad, self.bars = place_rows(self.model, self.var, self.items, self.width)
-        for _, _, off in self.bars:
-            self.booleans[off.name] = off
+        placed = place_rows(self.model, self.var, self.items, self.width)
+        self.x, self.pad, self.has_pad, self.bars, self.joins = (
+            placed.x, placed.pad, placed.has_pad, placed.bars, placed.joins)
+        literals = [off for _, _, off in self.bars] + [joined for *_, joined in self.joins]
+        literals += [v for v in self.has_pad.values() if not isinstance(v, int)]
+        for literal in literals:
+            self.booleans[literal.name] = literal
 
     # segments of the row and pad levels
     def slots(self):
@@ -293,6 +299,11 @@ class Subproblem:
                         model.Add(v["active"] + v["top"] == 1)
                         model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["top"])
                         held = [v["active"]]
+                    elif slot.kind == "pad" and not isinstance(self.has_pad[kind, slot.index], int):
+                        # a gate whose bar merges with a neighbour's may go without a pad
+                        v["active"] = self.has_pad[kind, slot.index]
+                        model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["active"].Not())
+                        held = [v["active"]]
                     model.Add(v["left"] <= anchor[0]).OnlyEnforceIf(held)
                     model.Add(v["right"] >= anchor[1]).OnlyEnforceIf(held)
                     v["stretch"] = [self.bool(f"{tag}.stretch_left"), self.bool(f"{tag}.stretch_right")]
@@ -344,6 +355,8 @@ class Subproblem:
                         touch = literal
                         self.touches.append((free, pad, touch))
                         model.Add(v["left"] == before["right"]).OnlyEnforceIf(touch)
+                        if not isinstance(pad["active"], int):
+                            model.AddImplication(touch, pad["active"])
                 gap = v["left"] >= before["right"] + HALF * before["active"] + HALF * v["active"]
                 exceptions = [literal.Not() for literal in spanning[position] + [touch] if literal is not None]
                 model.Add(gap).OnlyEnforceIf(exceptions)
@@ -434,14 +447,14 @@ class Subproblem:
                 self.path_list.append(self.path(f"input{position}", n_pads[position], p_pads[position], boundaries))
 
         # order at every boundary and on every middle level, between neighbours
-        # and across one gap path that is absent
+        # and across paths that are absent
         pairs = ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2))
         for first in range(len(self.path_list)):
-            for later in range(first + 1, min(first + 3, len(self.path_list))):
+            for later in range(first + 1, len(self.path_list)):
                 left, right = self.path_list[first], self.path_list[later]
                 skipped = self.path_list[first + 1:later]
                 if any(isinstance(p["present"], int) for p in skipped):
-                    continue
+                    break
                 condition = [p["present"] for p in (left, right) if not isinstance(p["present"], int)]
                 condition += [p["present"].Not() for p in skipped]
                 for low, high in pairs:
@@ -457,8 +470,14 @@ class Subproblem:
         width = self.width
         p = {"tag": tag, "below": below, "above": above, "boundaries": boundaries}
         if below["slot"].kind == "pad":
-            p["present"] = 1
             p["net"] = below["slot"].net
+            p["present"] = 1
+            if p["net"] in self.cell.folded:
+                # one of several pad pairs of the net; it needs both pads
+                p["present"] = self.bool(f"{tag}.on")
+                for end in (below, above):
+                    if not isinstance(end["active"], int):
+                        model.AddImplication(p["present"], end["active"])
         else:
             present = self.bool(f"{tag}.on")
             p["present"] = present
@@ -524,8 +543,10 @@ class Subproblem:
     # connectivity of the other nets: each segment takes one unit from its net's first contact
     def flow(self):
         model = self.model
+        gate_nets = set(self.others) | self.cell.folded
         nodes = [v for v in self.slot_list
-                 if v["slot"].net not in rules.NETS and (v["slot"].kind != "pad" or v["slot"].net in self.others)]
+                 if v["slot"].net not in rules.NETS and (v["slot"].kind != "pad" or v["slot"].net in gate_nets)]
+        pad_slots = {(v["slot"].row, v["slot"].index): v for v in nodes if v["slot"].kind == "pad"}
         total = len(nodes)
         inflow = {id(v): [] for v in nodes}
 
@@ -559,16 +580,22 @@ class Subproblem:
             f = edge(f"{free['tag']}.touch", touch)
             inflow[id(free)].append(-f)
             inflow[id(pad)].append(f)
+        for kind, left, right, joined in self.joins:
+            f = edge(f"{kind}.{left}.{right}.bar", joined)
+            inflow[id(pad_slots[kind, left])].append(-f)
+            inflow[id(pad_slots[kind, right])].append(f)
 
+        # each net flows from its first contact, or from its first pad where it has no contact;
+        # every gate is reached, with a pad or without one
         roots = set()
         seen = set()
-        for v in nodes:
-            if v["slot"].kind == "contact" and v["slot"].net not in seen:
+        for v in sorted(nodes, key=lambda v: v["slot"].kind != "contact"):
+            if v["slot"].kind != "free" and v["slot"].net not in seen:
                 seen.add(v["slot"].net)
                 roots.add(id(v))
         for v in nodes:
             if id(v) not in roots:
-                model.Add(sum(inflow[id(v)]) == v["active"])
+                model.Add(sum(inflow[id(v)]) == (1 if v["slot"].kind == "pad" else v["active"]))
 
         # a free segment of a pad strip serves a path or a tie
         for level in ("npad", "ppad"):
@@ -584,9 +611,9 @@ class Subproblem:
         model = self.model
         for net in self.cell.pins:
             options = []
-            if net in self.rank:
-                p = next(p for p in self.path_list if p["net"] == net)
-                options = [a for a in p["access"] if not isinstance(a, int)]
+            if net in self.input_nets:
+                options = [a for p in self.path_list if p["net"] == net for a in p["access"]
+                           if not isinstance(a, int)]
             else:
                 for t in self.tie_list:
                     literal = t["gap"]["net"].get(net, 0)

@@ -105,11 +105,13 @@ def signature(items):
     return tuple(item.key() for item in items)
 
 
-def orders(fingers, counts, ports, fits):
+def orders(fingers, counts, ports, fits, identical=True):
     """Every distinct row of these fingers in any order and orientation that `fits` accepts.
 
     `fits(items)` is a lower bound test on a finished row.  Fingers of the same
-    shape are interchangeable, so only the first unused one of a shape is tried.
+    shape are interchangeable, so only the first unused one of a shape is tried
+    and rows are told apart by their items.  With `identical` false every
+    permutation is kept, which only the tests of that symmetry want.
     """
     found = {}
 
@@ -117,11 +119,12 @@ def orders(fingers, counts, ports, fits):
         if len(sequence) == len(fingers):
             items = chain(sequence, counts, ports)
             if fits(items):
-                found.setdefault(signature(items), (sequence, items))
+                key = signature(items) if identical else (signature(items), tuple(sequence))
+                found.setdefault(key, (sequence, items))
             return
         tried = set()
         for index, finger in enumerate(fingers):
-            if index in used or finger.shape() in tried:
+            if index in used or (identical and finger.shape() in tried):
                 continue
             tried.add(finger.shape())
             for oriented in (finger, finger.flipped()):
@@ -130,7 +133,8 @@ def orders(fingers, counts, ports, fits):
                 extend(sequence + [oriented], used | {index})
 
     extend([], frozenset())
-    return [found[key] for key in sorted(found)]
+    keys = sorted(found) if identical else sorted(found, key=repr)
+    return [found[key] for key in keys]
 
 
 def mirrored(sequence):

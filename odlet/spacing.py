@@ -320,12 +320,66 @@ def pin_rules(shapes, outline, labels):
     return found
 
 
+def piece_around(region, box):
+    """Bounding box of the piece of a region that holds the centre of a box, or None."""
+    centre = box.center()
+    for polygon in region.each():
+        if polygon.inside(centre):
+            return polygon.bbox()
+    return None
+
+
+def contact_counts(shapes):
+    """Every contact column of a source or drain, and every band island, holds as many Cont as fit.
+
+    A column runs up a finger and an island along an outer band.  The room is
+    where the Activ less Cnt.c and the Metal1 less its endcap both cover the
+    line of contacts, and a missing Cont leaves the node joined, so LVS does
+    not see it.
+    """
+    size, pitch = limit("Cnt.a"), limit("Cnt.a") + limit("Cnt.b")
+    enclose, cap = limit("Cnt.c"), limit("M1.c1")
+    conts = [polygon.bbox() for polygon in shapes["Cont"].not_interacting(shapes["GatPoly"]).each()]
+    activ, metal1 = shapes["Activ"].merged(), shapes["Metal1"].merged()
+    reach = (activ.bbox() + metal1.bbox()).enlarged(1000, 1000)
+    bands = [(nm(low), nm(high)) for low, high in (rules.OUTER_P_ACTIV, rules.OUTER_N_ACTIV)]
+    found, seen = [], set()
+    for cont in conts:
+        along = any(low <= cont.center().y <= high for low, high in bands)
+        if along:
+            line = db.Box(reach.left, cont.bottom, reach.right, cont.top)
+        else:
+            line = db.Box(cont.left, reach.bottom, cont.right, reach.top)
+        active = piece_around(activ & db.Region(line), cont)
+        metal = piece_around(metal1 & db.Region(line), cont)
+        if active is None or metal is None:
+            found.append(("CNT_COUNT", cont))
+            continue
+        if along:
+            low, high = max(active.left + enclose, metal.left + cap), min(active.right - enclose, metal.right - cap)
+            present = [c for c in conts if (c.bottom, c.top) == (cont.bottom, cont.top)
+                       and metal.left <= c.left and c.right <= metal.right]
+        else:
+            low, high = max(active.bottom + enclose, metal.bottom + cap), min(active.top - enclose, metal.top - cap)
+            present = [c for c in conts if (c.left, c.right) == (cont.left, cont.right)
+                       and metal.bottom <= c.bottom and c.top <= metal.top]
+        key = (along, metal.left, metal.bottom, metal.right, metal.top, cont.left if not along else cont.bottom)
+        if key in seen:
+            continue
+        seen.add(key)
+        fit = max(0, (high - low - size) // pitch + 1) if high - low >= size else 0
+        if len(present) < fit:
+            found.append(("CNT_COUNT", metal & active))
+    return found
+
+
 def judge(layout, cell, name, template):
     shapes = {key: layer_region(layout, cell, key) for key in rules.LAYERS}
     outline = outline_of(shapes["prBoundary"], name)
     found = template_rules(shapes, outline) if template else []
     found += layer_rules(shapes, outline)
     found += boundary_rule(layout, cell, outline)
+    found += contact_counts(shapes)
     found += pin_rules(shapes, outline, signal_labels(layout, cell))
     violations = [Violation(rule, name, (box.left + box.right) / 2000, (box.bottom + box.top) / 2000)
                   for rule, box in found]

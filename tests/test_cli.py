@@ -32,7 +32,9 @@ def test_aoi_without_groups_refused(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("arguments, name", [(["inv", "--drive", "1"], "odlet_inv_1"),
-                                             (["nand", "--inputs", "4"], "odlet_nand4_1")])
+                                             (["nand", "--inputs", "4"], "odlet_nand4_1"),
+                                             (["inv", "--drive", "4"], "odlet_inv_4"),
+                                             (["buf", "--drive", "2"], "odlet_buf_2")])
 def test_generated_views(tmp_path, arguments, name):
     assert cli.main(["gen", *arguments, "--out", str(tmp_path)]) == 0
     folder = tmp_path / name
@@ -82,3 +84,9 @@ def test_work_limit_that_is_not_positive_refused(tmp_path, capsys, command, limi
 def test_work_limit_just_above_zero_reaches_the_solver(capsys):
     assert cli.main(["solve", "odlet_inv_1", "--timeout", "1e-9"]) != 0
     assert "CP-SAT gave unknown" in capsys.readouterr().err
+
+
+def test_drive_not_built_refused(tmp_path, capsys):
+    assert cli.main(["gen", "inv", "--drive", "2", "--out", str(tmp_path)]) != 0
+    assert "inv drive 2 is not built, only drive 1 and 4" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from odlet import char, families, spice
+from odlet import char, families, rows, spice
 
 CELLS = [
     (families.nand, 4, "odlet_nand4_1", ["A", "B", "C", "D"], "!(A&B&C&D)", 8),
@@ -108,3 +108,37 @@ def test_verilog_renders_with_delays(builder, shape, name, inputs, function, cou
     for pin in inputs:
         assert f"({pin} => Y) = (0.021, 0.017);" in text
     assert "specify" not in families.render(name, family, {"delays": []}, "v")
+
+
+@pytest.mark.parametrize("build_call, message", [
+    (lambda: families.inv(2), "inv drive 2 is not built, only drive 1 and 4"),
+    (lambda: families.inv(0), "inv drive 0 is not built"),
+    (lambda: families.buf(1), "buf drive 1 is not built, only drive 2"),
+    (lambda: families.buf(4), "buf drive 4 is not built"),
+])
+def test_drives_not_built_refused(build_call, message):
+    with pytest.raises(families.FamilyError, match=message):
+        build_call()
+
+
+def test_inverter_of_drive_4_folds_into_four_fingers():
+    name, family, sizes, pins = families.inv(4)
+    _, subckt = families.schematic(name, family, sizes)
+    assert (name, pins) == ("odlet_inv_4", ["A", "Y"])
+    assert {device.name: device.params["w"] for device in subckt.devices} == {"MN0": "2.00u", "MP0": "2.88u"}
+    assert [len(rows.fingers_of(subckt, kind)) for kind in ("nmos", "pmos")] == [4, 4]
+
+
+def test_buffer_is_an_inverter_driving_a_two_finger_inverter():
+    name, family, sizes, pins = families.buf(2)
+    _, subckt = families.schematic(name, family, sizes)
+    assert (name, pins) == ("odlet_buf_2", ["A", "X"])
+    assert subckt.ports == ["A", "X"] + SUPPLIES
+    stages = {device.name: (device.gate, device.drain, device.params["w"]) for device in subckt.devices}
+    assert stages == {"MN0": ("A", "mid", "0.50u"), "MP0": ("A", "mid", "0.72u"),
+                      "MN1": ("mid", "X", "1.00u"), "MP1": ("mid", "X", "1.44u")}
+    for level, output in ((0, 0), (1, 1)):
+        nmos_on = conducts(subckt, "sg13_lv_nmos", {"A": level, "mid": 1 - level}, "X", "VSS")
+        pmos_on = conducts(subckt, "sg13_lv_pmos", {"A": level, "mid": 1 - level}, "X", "VDD")
+        assert (nmos_on, pmos_on) == (output == 0, output == 1)
+    assert "buf (X, A);" in families.render(name, family, {"delays": []}, "v")

@@ -131,10 +131,10 @@ def bar_row(pads):
     def var(name, low, high):
         return row_model.NewIntVar(low, high, name)
 
-    xs, pad, _ = placement.place_rows(row_model, var, {"nmos": items}, 10 * levels.SITE)
+    placed = placement.place_rows(row_model, var, {"nmos": items}, 10 * levels.SITE)
     for index, offset in zip((1, 3), pads):
-        row_model.Add(pad["nmos", index] == xs["nmos", index] + offset)
-    return row_model, xs
+        row_model.Add(placed.pad["nmos", index] == placed.x["nmos", index] + offset)
+    return row_model, placed.x
 
 
 # the first pad 21 steps right of its gate's x makes a bar 36 steps long and the second pad sits
@@ -289,9 +289,16 @@ MP1 Y X VDD VNW sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
 """
 
 
-def test_several_gates_of_one_net_refused_at_once():
-    with pytest.raises(model.ModelError, match="X has several gates in the pmos row"):
+def test_psc_refused_at_once_for_its_unequal_rows():
+    with pytest.raises(model.ModelError, match="the rows hold 2 and 7 gates"):
         model_of(PSC, ["A", "Y"])
+
+
+def test_unequal_gates_of_one_net_refused_with_equal_rows():
+    # --wn-off 3 puts six A fingers in the NMOS row and six X fingers in the PMOS row
+    text = PSC.replace("MN0 X A VSS VSUB sg13_lv_nmos w=0.50u", "MN0 X A VSS VSUB sg13_lv_nmos w=3.00u")
+    with pytest.raises(model.ModelError, match="A has 6 NMOS and 1 PMOS gates"):
+        model_of(text, ["A", "Y"])
 
 
 def test_unequal_gate_counts_refused():
@@ -301,7 +308,7 @@ def test_unequal_gate_counts_refused():
 
 
 # a listed miss, with its row in signoff/pending (project:cell:odlet_psc)
-@pytest.mark.xfail(reason="several gates of one net in a row are not handled yet", strict=True, raises=model.ModelError)
+@pytest.mark.xfail(reason="rows of unequal gate counts are not handled yet", strict=True, raises=model.ModelError)
 def test_psc_at_the_example_sizes_solves():
     assert model.solve(model_of(PSC, ["A", "Y"])).sites > 0
 
@@ -358,3 +365,87 @@ def test_z3_hit_limit_fails_with_a_message():
 def test_unknown_solver_refused():
     with pytest.raises(model.ModelError, match="no solver"):
         model.solve(cell_model("odlet_inv_1"), solver="nosolver")
+
+
+# folded devices
+
+INVERTER = """.subckt odlet_inv_{drive} A Y VDD VNW VSS VSUB
+MN0 Y A VSS VSUB sg13_lv_nmos w={wn:.2f}u l=0.13u ng=1 m=1
+MP0 Y A VDD VNW sg13_lv_pmos w={wp:.2f}u l=0.13u ng=1 m=1
+.ends odlet_inv_{drive}
+"""
+
+
+def inverter_model(drive, symmetry=True):
+    subckt = next(iter(spice.read_text(INVERTER.format(drive=drive, wn=0.5 * drive, wp=0.72 * drive)).values()))
+    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
+    return model.CellModel(subckt.name, fingers, ["A", "Y"], rows.terminal_counts(subckt), subckt.ports,
+                           symmetry=symmetry)
+
+
+@pytest.mark.parametrize("drive", [2, 3])
+def test_identical_fingers_solved_once(drive):
+    pruned, unpruned = inverter_model(drive), inverter_model(drive, symmetry=False)
+    sites = model.solve(pruned).sites
+    assert model.solve(unpruned).sites == sites
+    assert 0 < len(pruned.subproblems(sites)) < len(unpruned.subproblems(sites))
+
+
+def test_four_identical_fingers_give_sixteen_rows():
+    fingers = [rows.Finger(f"MN0.0.{index}", "A", "VSS", "Y", 0.5, 0.13) for index in range(4)]
+    counts, ports = {"A": 4, "VSS": 4, "Y": 4}, {"A", "Y", "VSS"}
+    assert len(rows.orders(fingers, counts, ports, lambda items: True)) == 2 ** 4
+    assert len(rows.orders(fingers, counts, ports, lambda items: True, identical=False)) == 24 * 2 ** 4
+
+
+def no_merged_bars(sub):
+    for *_, joined in sub.joins:
+        sub.model.Add(joined == 0)
+
+
+def test_inv_4_needs_merged_bars():
+    assert model.solve(cell_model("odlet_inv_4")).sites == 7
+    with pytest.raises(model.ModelError, match="no solution up to 8 sites"):
+        model.solve(cell_model("odlet_inv_4"), hook=no_merged_bars, max_sites=8)
+
+
+def test_another_net_crosses_a_bar():
+    solution = model.solve(cell_model("odlet_inv_4"))
+    items = solution.orders["nmos"]
+    gates = [index for index, item in enumerate(items) if item.kind == "gate"]
+    assert all(solution.values[f"nmos.{left}.{right}.joined"] for left, right in zip(gates, gates[1:]))
+    bar = (solution.values[f"nmos.{gates[0]}.bar_l"], solution.values[f"nmos.{gates[-1]}.bar_r"])
+    pads = [solution.values[f"nmos.{index}.pad"] for index in gates if solution.values[f"nmos.{index}.has_pad"]]
+    crossing = [(left, right) for level, net, left, right, _ in solution.segments
+                if level == "npad" and net == "Y" and bar[0] < left and right < bar[1]]
+    assert crossing
+    assert all(not (left - model.HALF < pad < right + model.HALF) for left, right in crossing for pad in pads)
+
+
+def test_buffer_output_stage_shares_its_bar():
+    solution = model.solve(cell_model("odlet_buf_2"))
+    assert solution.sites == 6
+    joined = [name for name, value in solution.values.items() if name.endswith(".joined") and value]
+    assert {name.split(".")[0] for name in joined} == {"nmos", "pmos"}
+
+
+@pytest.mark.parametrize("name, sites", [("odlet_inv_4", 7), ("odlet_buf_2", 6)])
+def test_z3_agrees_on_the_folded_cells(name, sites):
+    assert model.solve(cell_model(name), solver="z3").sites == sites
+
+
+def test_garbled_netlist_refused():
+    with pytest.raises(spice.SpiceError):
+        spice.read_text(".subckt odlet_inv_4 A Y VDD VNW VSS VSUB\nMN0 Y A\n.ends odlet_inv_4\n")
+
+
+def test_netlist_without_devices_refused():
+    subckt = spice.read_text(".subckt odlet_inv_4 A Y VDD VNW VSS VSUB\n.ends odlet_inv_4\n")["odlet_inv_4"]
+    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
+    with pytest.raises(model.ModelError, match="needs gates"):
+        model.CellModel(subckt.name, fingers, ["A", "Y"], rows.terminal_counts(subckt), subckt.ports)
+
+
+def test_missing_netlist_refused(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.read_file(str(tmp_path / "none.sp"))

@@ -160,6 +160,53 @@ def test_pad_bar_short_of_its_contact_fails_cnt_d(tmp_path):
     assert rules_of(spacing.check(str(path), "odlet_nand4_1")) == {"Cnt.d"}
 
 
+# contacts that lvs cannot miss: one of the two Cont of a p1 contact in odlet_aoi21_1's PMOS
+# row, and one of the four Cont of its outer p+ band island
+@pytest.mark.parametrize("cont", [("Cont", 1450, 3840, 1610, 4000), ("Cont", 1170, 370, 1330, 530)])
+def test_lost_contact_fails_the_count(tmp_path, cont):
+    def edit(module):
+        module.BOXES.remove(cont)
+    path = built(tmp_path, edit, name="odlet_aoi21_1")
+    assert rules_of(spacing.check(str(path), "odlet_aoi21_1")) == {"CNT_COUNT"}
+
+
+def count_shapes(activ, metal, conts):
+    shapes = {key: db.Region() for key in ("Activ", "Metal1", "Cont", "GatPoly")}
+    shapes["Activ"].insert(db.Box(*activ))
+    shapes["Metal1"].insert(db.Box(*metal))
+    for cont in conts:
+        shapes["Cont"].insert(db.Box(*cont))
+    return shapes
+
+
+# three Cont on an outer p+ band island: 1270 nm of island holds three with the endcaps, 1280 nm four
+@pytest.mark.parametrize("width, fails", [(1270, False), (1280, True)])
+def test_island_count_at_the_limit(width, fails):
+    conts = [(x, 370, x + 160, 530) for x in (1000, 1340, 1680)]
+    shapes = count_shapes((0, 300, 4000, 600), (900, 330, 900 + width, 630), conts)
+    assert bool(spacing.contact_counts(shapes)) == fails
+
+
+# one Cont up a finger: 630 nm of Activ holds one within Cnt.c, 640 nm two
+@pytest.mark.parametrize("height, fails", [(630, False), (640, True)])
+def test_column_count_at_the_limit(height, fails):
+    shapes = count_shapes((360, 3390, 1000, 3390 + height), (500, 3300, 660, 4200), [(500, 3460, 660, 3620)])
+    assert bool(spacing.contact_counts(shapes)) == fails
+
+
+# a VDD contact at the top of a 0.72 um PMOS finger, whose Metal1 starts at 3.83 um above a line of
+# another net, holds the one Cont that fits there; with Metal1 over both heights two fit
+@pytest.mark.parametrize("bottom, fails", [(3830, False), (3450, True)])
+def test_top_contact_holds_the_cont_that_fits(bottom, fails):
+    shapes = count_shapes((360, 3390, 1000, 4110), (500, bottom, 660, 5190), [(500, 3880, 660, 4040)])
+    assert bool(spacing.contact_counts(shapes)) == fails
+
+
+def test_contact_without_metal_fails_the_count():
+    shapes = count_shapes((360, 3390, 1000, 4110), (2000, 3300, 2160, 4200), [(500, 3460, 660, 3620)])
+    assert [rule for rule, _ in spacing.contact_counts(shapes)] == ["CNT_COUNT"]
+
+
 def test_contact_enclosure_under_cnt_c(tmp_path):
     narrower = (NMOS_ACTIV[0], NMOS_ACTIV[1] + 10, *NMOS_ACTIV[2:])
     path = built(tmp_path, replaced((NMOS_ACTIV, narrower)))

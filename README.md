@@ -44,7 +44,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 | VNW | inout | Metal2 rail (Metal4 pad in odlet_tap) | n-well bias, tied to a quiet supply at block level |
 | VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
 | A, B, C, D, A1, A2, B1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
-| Y | output | Metal1 | logic output |
+| Y, X | output | Metal1 | logic output (X for the non-inverting odlet_buf_2, as sg13g2_buf_2 names it) |
 | HI, LO | output | Metal1 | constant 1 and 0 of odlet_tie |
 
 Every PMOS bulk is VNW and every NMOS bulk is VSUB. VSUB and VNW are never joined to VSS and VDD inside the library.
@@ -59,11 +59,13 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_nand4_1 | Y = !(A & B & C & D) | 3.36 by 5.04 | 16.93 | sg13g2_nand4_1 | 10.89 |
 | odlet_nor4_1 | Y = !(A \| B \| C \| D) | 3.36 by 5.04 | 16.93 | sg13g2_nor4_1 | 10.89 |
 | odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 2.88 by 5.04 | 14.52 | sg13g2_a21oi_1 | 9.07 |
+| odlet_inv_4 | Y = !A | 3.36 by 5.04 | 16.93 | sg13g2_inv_4 | 10.89 |
+| odlet_buf_2 | X = A | 2.88 by 5.04 | 14.52 | sg13g2_buf_2 | 9.07 |
 | odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
 | odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every device is one finger of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model).
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
@@ -73,9 +75,21 @@ Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the fami
 
 The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py` and the row placement in `odlet/placement.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
-The order of the fingers is split into subproblems. The fingers of each row are taken in every order and orientation. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
 
-Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges). A pad off its gate lets a tie or a path of another net come down over the gate. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
+Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad at its left end, and Y rises over both bars.
+
+| Cell | Fingers in each row | Sites | Subproblems at that width, with the symmetries | Without them |
+| --- | --- | --- | --- | --- |
+| odlet_inv_1 | 1 | 4 | 2 | 4 |
+| odlet_tie | 1 | 4 | 2 | 4 |
+| odlet_aoi21_1 | 3 | 6 | 4 | 8 |
+| odlet_buf_2 | 3 | 6 | 1 | 8 |
+| odlet_nand4_1 | 4 | 7 | 20 | 40 |
+| odlet_nor4_1 | 4 | 7 | 20 | 40 |
+| odlet_inv_4 | 4 | 7 | 4 | 2304 |
+
+The symmetries are the identical fingers and the mirror image. Every subproblem is kept only where both of its rows fit the width by the forward pass, so the counts are taken at the least width of each cell. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
 
 | Level | y (um) | Segments |
 | --- | --- | --- |
@@ -87,7 +101,7 @@ Inside a subproblem the row positions are variables. Contacts may stand off thei
 
 The PMOS row is 0.72 um tall, so its contact level holds two heights. A VDD contact may stand at the top of its Activ with one Cont (3.88 to 4.04 um) and its strap rising from 3.83 um, and then it takes no room on the contact level, whose line at 3.45 to 3.61 um passes under it 0.22 um clear. Two contacts of one net are joined on the contact level over the gates between them and over every VDD contact at the top between them (a bridge), as in odlet_nand4_1, whose PMOS row Y [A] VDD [B] Y holds Y's line under the middle VDD contact. Every other contact keeps its full column of Cont. A finger must be at least 0.68 um wide for the top contact to clear the line by M1.b, and the NMOS row (0.50 um, its VSS contact at the bottom and its pads above) has no room for a line between them, so no VSS contact is offered the far end.
 
-Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad, and each gap between two pads, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net that joins diffusion is a flow from its first contact through ties, gap paths, joined contacts and touched pads. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
+Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad. A net with several gates in a row has a path at each position where both rows hold its pads, and each of those paths is optional. Each gap between two pads, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net that joins diffusion, and of every net with several gates in a row, is a flow from its first contact (or its first pad where it has no contact) through ties, paths, joined contacts, touched pads and merged bars, and every gate of the net must be reached, with a pad or without one. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
 
 Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
 
@@ -102,20 +116,23 @@ The proof of one site less holds within these limits of the model, and a layout 
 - inputs only on their pads and paths, never on a contact level;
 - each gate has one pad, in its row's pad strip, on a GatPoly bar that carries no other gate;
 - VSS and VDD contacts run straight to their rails, and band islands sit on the outer bands only;
-- one gate of each net in a row, pads that pair up by position, and fingers of one width in an Activ piece;
+- pads that pair up by position, so both rows hold the same number of gates and a net with gates in both rows stands at the same positions in both, and fingers of one width in an Activ piece;
+- an input is joined across the cell only by its paths and by merged bars, so two gates of one input with another input's gate between them cannot be joined, and a free segment beside a gate without a pad never carries that gate's net;
 - access points only on the crossings and ties named above.
 
 At the least width the first feasible order pair in the rank is kept, so the shortest Metal1 is proved for that pair and its topology, not across all pairs.
 
-The solve of each logic cell, from one run of `odlet solve` for each cell, each pinned to a core of its own (taskset) of the eight-core development machine, in the session that added the two heights and the GatPoly bars. The width before is that of the one-height model with pads over their gates.
+The solve of each logic cell, from one run of `odlet solve` for each cell, each pinned to a core of its own (taskset) of the eight-core development machine, in the session that added the folded devices, with the cells in order of their fingers in a row. The width before is that of the one-height model with pads over their gates, for the cells that model could solve.
 
 | Cell | Sites before | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | 4 | no order pair fits 3 sites | 0.004 | 0.14 | 1.7 |
-| odlet_nand4_1 | 8 | 7 | no order pair fits 6 sites | 0.180 | 2.30 | 4.3 |
-| odlet_nor4_1 | 8 | 7 | no order pair fits 6 sites | 0.013 | 0.35 | 2.3 |
-| odlet_aoi21_1 | 7 | 6 | no order pair fits 5 sites | 0.030 | 0.54 | 2.4 |
-| odlet_tie | 4 | 4 | no order pair fits 3 sites | 0.008 | 0.16 | 1.7 |
+| odlet_inv_1 | 4 | 4 | no order pair fits 3 sites | 0.004 | 0.12 | 1.5 |
+| odlet_tie | 4 | 4 | no order pair fits 3 sites | 0.008 | 0.12 | 1.5 |
+| odlet_aoi21_1 | 7 | 6 | no order pair fits 5 sites | 0.030 | 0.40 | 2.3 |
+| odlet_buf_2 | | 6 | no order pair fits 5 sites | 0.206 | 2.11 | 3.4 |
+| odlet_nand4_1 | 8 | 7 | no order pair fits 6 sites | 0.180 | 1.45 | 3.0 |
+| odlet_nor4_1 | 8 | 7 | no order pair fits 6 sites | 0.013 | 0.29 | 1.8 |
+| odlet_inv_4 | | 7 | no order pair fits 6 sites | 0.367 | 2.75 | 4.3 |
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models. At every width in the table, one site less is refused by the forward pass before any solver runs (no row order of one of the rows fits), so both back ends share that part of the proof and differ in the layout they find at the width. `tests/test_model.py` keeps cases where the solvers themselves refute every order pair: odlet_nor4_1 at 7 sites with one height and pads over their gates is infeasible in all 20 pairs, and odlet_aoi21_1 with every contact at Cnt.f as well finds no layout up to 8 sites.
 
@@ -123,11 +140,13 @@ The model is built once as a solver-neutral description (`odlet/description.py`)
 
 | Cell | Sites | z3 resource count | z3 wall time (s) | Command wall time (s) |
 | --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | 161,947 | 0.45 | 1.9 |
-| odlet_nand4_1 | 7 | 952,721 | 2.43 | 4.2 |
-| odlet_nor4_1 | 7 | 1,567,153 | 2.87 | 4.3 |
-| odlet_aoi21_1 | 6 | 1,559,654 | 3.65 | 5.4 |
-| odlet_tie | 4 | 172,670 | 0.77 | 2.3 |
+| odlet_inv_1 | 4 | 161,947 | 0.51 | 2.0 |
+| odlet_tie | 4 | 172,670 | 0.38 | 1.6 |
+| odlet_aoi21_1 | 6 | 1,229,713 | 2.31 | 3.7 |
+| odlet_buf_2 | 6 | 2,842,370 | 5.69 | 7.3 |
+| odlet_nand4_1 | 7 | 1,072,219 | 2.71 | 4.7 |
+| odlet_nor4_1 | 7 | 1,260,876 | 2.47 | 3.8 |
+| odlet_inv_4 | 7 | 2,642,435 | 4.00 | 5.4 |
 
 The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, in the same session and on the same pinned cores as the CP-SAT runs. The resource count covers every run of the solve, and the default limit of each run is 40 million (`--timeout 20`). The one-height model needed 27 to 29 million for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
 
@@ -135,9 +154,9 @@ The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell
 
 ## Spacing check
 
-`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b.
+`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it.
 
-It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the seven built cells in 2.0 s, and every cell passes (one run on the development machine, in the session that built odlet_tie).
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the nine built cells in 1.6 s, and every cell passes (one run on the development machine, in the session that added odlet_inv_4 and odlet_buf_2).
 
 ## Characterisation
 
@@ -160,7 +179,7 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 
 A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
-Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the layouts of the two-height model) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's.
+Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the committed layouts) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's. The kit scales its load grid with the drive (the second load of sg13g2_inv_4 is 93.6 fF and of sg13g2_buf_2 46.8 fF), so its figures at 23.4 fF are interpolated linearly in load between its two grid points, as a timing tool reads the table.
 
 | Cell | Kit cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -168,24 +187,26 @@ Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF loa
 | odlet_nand4_1 | sg13g2_nand4_1 | 133.5 / 100.1 (1.33) | 356.9 / 260.9 (1.37) | 171.7 / 119.3 (1.44) | 423.8 / 283.6 (1.49) | 2.8 / 3.0 (0.92) |
 | odlet_nor4_1 | sg13g2_nor4_1 | 547.8 / 382.6 (1.43) | 111.3 / 84.2 (1.32) | 674.8 / 441.7 (1.53) | 131.1 / 91.0 (1.44) | 3.1 / 3.0 (1.02) |
 | odlet_aoi21_1 | sg13g2_a21oi_1 | 256.6 / 186.5 (1.38) | 186.3 / 138.2 (1.35) | 321.8 / 217.5 (1.48) | 221.1 / 149.8 (1.48) | 3.0 / 3.0 (0.98) |
+| odlet_inv_4 | sg13g2_inv_4 | 41.8 / 33.1 (1.26) | 35.3 / 29.8 (1.18) | 42.7 / 31.3 (1.36) | 31.3 / 23.9 (1.31) | 8.6 / 11.2 (0.77) |
+| odlet_buf_2 | sg13g2_buf_2 | 103.1 / 90.4 (1.14) | 103.2 / 91.1 (1.13) | 81.5 / 58.5 (1.39) | 64.6 / 48.1 (1.34) | 2.7 / 2.6 (1.05) |
 
-The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1 and 91.1 pW for odlet_aoi21_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4 and 127.4 pW for odlet_buf_2, against 251.9 pW for sg13g2_inv_4 and 181.5 pW for sg13g2_buf_2 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
-The delays and slews are 1.32 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). Against the layouts of the one-height model (8, 8 and 7 sites), odlet_nand4_1 became 1.5% faster and odlet_aoi21_1 1.4% faster, while odlet_nor4_1 became 3.1% slower on its rising output and its largest input capacitance rose from 2.8 to 3.1 fF. Its new layout has three pads off their gates on GatPoly bars and other input paths, and the share of each in that change was not measured.
+The delays and slews of the drive-1 cells are 1.32 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.36 times sg13g2_inv_4 with 0.77 of its input capacitance. odlet_buf_2 delays are 1.13 and 1.14 times sg13g2_buf_2's, and its slews 1.34 and 1.39 times, because its output stage has 0.68 and 0.64 of the kit's widths. Against the layouts of the one-height model (8, 8 and 7 sites), odlet_nand4_1 became 1.5% faster and odlet_aoi21_1 1.4% faster, while odlet_nor4_1 became 3.1% slower on its rising output and its largest input capacitance rose from 2.8 to 3.1 fF. Its new layout has three pads off their gates on GatPoly bars and other input paths, and the share of each in that change was not measured.
 
 ## Block
 
-`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_inv_1 drives the output. A low test pulse (`tp_n`) or a low seed (`seed_n[i]`) starts a high pulse in every chain or in one, and `kill` holds the chains low. Until odlet_psc is built, each chain is a pair of odlet_inv_1, and the cells of the test-pulse path and the output buffer that are not built yet are left out (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
+`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low test pulse (`tp_n`) or a low seed (`seed_n[i]`) starts a high pulse in every chain or in one, and `kill` holds the chains low. Until odlet_psc is built, each chain is a pair of odlet_inv_1, and the cells of the test-pulse path that are not built yet are left out (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
 
 | Item | Value |
 | --- | --- |
 | rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
-| logic cells | 16: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie |
+| logic cells | 17: 4 odlet_aoi21_1, 8 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
 | taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
 | VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
-| fill | 154 odlet_fill_1, one in every open site |
-| utilisation | 30% of the core by the logic cells, 40% with the taps (`report_design_area` before fill) |
-| routing | Metal2 to Metal5, 320 um of signal wire, no violation left by the detailed router |
+| fill | 145 odlet_fill_1, one in every open site |
+| utilisation | 34% of the core by the logic cells, 43% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 341 um of signal wire, no violation left by the detailed router |
 
 The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
@@ -225,7 +246,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
-`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1` or `odlet gen aoi --groups 2,1 --drive 1`, which write `cells/odlet_nand4_1/` and `cells/odlet_aoi21_1/`. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive that is not built (inv at drives other than 1 and 4, buf other than 2) is refused with a message. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
