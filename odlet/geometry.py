@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import rules
+from . import lef, rules
 from .levels import CONT, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, node_width
 
 
@@ -214,7 +214,7 @@ def logic_cell(solution):
                 cell.add("Metal1.pin", *shape.box, net)
         x, y = solution.access[net]
         cell.labels.append(("Metal1.text", net, x * step, y * step))
-        cell.pins[net] = "output" if net in ("X", "Y", "HI", "LO") else "input"
+        cell.pins[net] = "output" if net in lef.OUTPUTS else "input"
     supply_pins(cell)
     return cell
 

@@ -254,17 +254,17 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 4.7 |
-| extract | 3.6 |
-| char (two corners, one worker each) | 664.9 |
-| resolve (CP-SAT) | 20.8 |
-| prove (z3) | 99.8 |
-| block (placement to GDS and picture) | 3.8 |
-| test | 67.2 |
-| signoff | 107.5 |
-| all | 972.3 |
+| build (GDS and LEF) | 5.1 |
+| extract | 5.0 |
+| char (two corners, one worker each) | 749.2 |
+| resolve (CP-SAT) | 26.7 |
+| prove (z3) | 17.2 |
+| block (placement to GDS and picture) | 5.1 |
+| test | 128.6 |
+| signoff | 123.2 |
+| all | 1060.3 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_tie and the block, with seven cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1011 s, including the install of the Python packages. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. z3's proofs run one cell after another on one core, so they take the second place.
+The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_inv_4 and odlet_buf_2, with nine cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1075 s, including the install of the Python packages. On the commit before it (seven cells, the two-height model) the same `.ci/run` took 888 s and `make budget` 860.9 s, and on the commit with the strap rule, whose model still refuted 20 order pairs of odlet_nand4_1 and odlet_nor4_1 at one site less, `.ci/run` took 1024 s. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. The tests take the second place, most of it in `tests/test_model.py`, whose slowest case (odlet_aoi21_1 with every contact at Cnt.f, one height and pads over their gates, refuted up to 8 sites) took 30 s in one `pytest --durations` run on two pinned cores.
 
 ## Tools
 
