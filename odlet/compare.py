@@ -22,6 +22,7 @@ KIT_CELLS = {
 }
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_NS, LOAD_PF = 0.0186, 0.0234
+INDEX = re.compile(r"\b(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)")
 
 
 class CompareError(RuntimeError):
@@ -51,8 +52,7 @@ def templates(text):
     """The index_1 and index_2 of every lu_table_template of a library."""
     found = {}
     for match in re.finditer(r"\blu_table_template\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)\}", text, re.S):
-        indexes = dict(re.findall(r"\b(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", match.group(2)))
-        found[match.group(1)] = indexes
+        found[match.group(1)] = dict(INDEX.findall(match.group(2)))
     return found
 
 
@@ -62,7 +62,7 @@ def table_point(block, figure, grids=None):
     for match in re.finditer(r"\b%s\s*\(\s*\"?(\w*)\"?\s*\)\s*\{(.*?)\}" % figure, block, re.S):
         body = match.group(2)
         indexes = dict((grids or {}).get(match.group(1), {}))
-        indexes.update(re.findall(r"\b(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", body))
+        indexes.update(INDEX.findall(body))
         rows = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
         if not rows:
             raise CompareError(f"a {figure} table without values")

@@ -297,13 +297,13 @@ class Subproblem:
                         v["top"] = self.bool(f"{kind}.{slot.index}.top")
                         v["active"] = self.bool(f"{tag}.on")
                         model.Add(v["active"] + v["top"] == 1)
-                        model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["top"])
                         held = [v["active"]]
                     elif slot.kind == "pad" and not isinstance(self.has_pad[kind, slot.index], int):
                         # a gate whose bar merges with a neighbour's may go without a pad
                         v["active"] = self.has_pad[kind, slot.index]
-                        model.Add(v["right"] == v["left"]).OnlyEnforceIf(v["active"].Not())
                         held = [v["active"]]
+                    for literal in held:
+                        model.Add(v["right"] == v["left"]).OnlyEnforceIf(literal.Not())
                     model.Add(v["left"] <= anchor[0]).OnlyEnforceIf(held)
                     model.Add(v["right"] >= anchor[1]).OnlyEnforceIf(held)
                     v["stretch"] = [self.bool(f"{tag}.stretch_left"), self.bool(f"{tag}.stretch_right")]
@@ -540,7 +540,7 @@ class Subproblem:
             if not any(isinstance(c, int) and c for c in choices):
                 model.AddBoolOr(literals)
 
-    # connectivity of the other nets: each segment takes one unit from its net's first contact
+    # connectivity of the nets that join diffusion and of nets with several gates in a row
     def flow(self):
         model = self.model
         gate_nets = set(self.others) | self.cell.folded

@@ -367,7 +367,7 @@ def contact_counts(shapes):
         if key in seen:
             continue
         seen.add(key)
-        fit = max(0, (high - low - size) // pitch + 1) if high - low >= size else 0
+        fit = (high - low - size) // pitch + 1 if high - low >= size else 0
         if len(present) < fit:
             found.append(("CNT_COUNT", metal & active))
     return found
