@@ -1,7 +1,9 @@
 // Detector fragment: four pulse-stretching chains merged by an OR tree.
 // odlet_psc is not built yet, so each chain is a pair of odlet_inv_1 standing
 // in for one odlet_psc. The fragment is one quarter of a 16-chain detector, so
-// the three other inputs of the NAND4 level are held high by odlet_tie.
+// the three other inputs of the NAND4 level, and the other quarters' test
+// requests into the OAI211, are held high by odlet_tie. odlet_aoi22_2 is not
+// built yet, so an odlet_inv_1 drives the test pulse into the chain heads.
 module detector (tp_n, seed_n, kill, hit_n);
   input tp_n;
   input [3:0] seed_n;
@@ -9,13 +11,18 @@ module detector (tp_n, seed_n, kill, hit_n);
   output hit_n;
 
   wire [3:0] head, middle, chain;
+  wire tp, tp_line_n;
   wire any_n, any, any_buffered, high;
 
-  // chain heads: a low test pulse or a low seed starts a high pulse, kill holds the chain low
-  odlet_aoi21_1 head0 (.A1(tp_n), .A2(seed_n[0]), .B1(kill), .Y(head[0]));
-  odlet_aoi21_1 head1 (.A1(tp_n), .A2(seed_n[1]), .B1(kill), .Y(head[1]));
-  odlet_aoi21_1 head2 (.A1(tp_n), .A2(seed_n[2]), .B1(kill), .Y(head[2]));
-  odlet_aoi21_1 head3 (.A1(tp_n), .A2(seed_n[3]), .B1(kill), .Y(head[3]));
+  // test-pulse path: a low tp_n asks for a pulse in every chain unless kill is high
+  odlet_oai211_1 request (.A1(tp_n), .A2(kill), .B1(high), .C1(high), .Y(tp));
+  odlet_inv_1 fanout (.A(tp), .Y(tp_line_n));
+
+  // chain heads: a test pulse or a low seed starts a high pulse, kill holds the chain low
+  odlet_aoi21_1 head0 (.A1(tp_line_n), .A2(seed_n[0]), .B1(kill), .Y(head[0]));
+  odlet_aoi21_1 head1 (.A1(tp_line_n), .A2(seed_n[1]), .B1(kill), .Y(head[1]));
+  odlet_aoi21_1 head2 (.A1(tp_line_n), .A2(seed_n[2]), .B1(kill), .Y(head[2]));
+  odlet_aoi21_1 head3 (.A1(tp_line_n), .A2(seed_n[3]), .B1(kill), .Y(head[3]));
 
   // chains
   odlet_inv_1 stage0a (.A(head[0]), .Y(middle[0]));

@@ -318,3 +318,67 @@ The folded devices went to one more reviewer, who saw only the specification, th
      - low
      - The pin is X, as the kit names it, in the schematic, the layout source, LEF, Liberty, Verilog and the block. The README's pin table lists X.
      - signoff's lef, liberty, logic and routed checks on odlet_buf_2.
+
+Review of the passages
+----------------------
+
+These are the findings of the fourth turn of Design review of the architecture that the passages and odlet_oai211_1 answer (27, 28, 29, 30 and 32; 31 comes with odlet_aoi22_2), and the findings of one fresh reviewer who saw only the specification, the plan and the list of changes (lane, top line, raised and lowered contacts, drops, pads paired by order, pads nearer the cell edge, the block's test-pulse path) and checked its own drawings with the kit's deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - odlet_oai211_1's NMOS node n2 lies on both sides of Y in every order, and one solve with the level model ended with CP-SAT unknown at 8 sites after 20 units of deterministic time, though both rows fit 6 sites (finding 27).
+     - high
+     - Passages: a lane under the NMOS row and a top line over the PMOS row, one segment of one net in each stretch between supply contacts, with the contacts of other nets raised or lowered under them, and drops from pads to the lane. Pads pair by the order of their paths. odlet_oai211_1 solves at 6 sites with n2 on the lane under the raised Y contact, the width of a drawing made outside the model. odlet_aoi22_2 waits for its own drawing.
+     - ``tests/test_passages.py`` (odlet_oai211_1 no wider than ``tests/cases/odlet_oai211_1_drawing.py``, n2 on the lane and never in the pad strip, both solvers at 6 sites, the same layout source twice), signoff's drc, lvs, abutment and spacing row on odlet_oai211_1 in ``make check``, and one signoff drc, lvs and abutment run on the drawing between two taps. ``project:cell:odlet_aoi22_2``.
+   * - A mutation draw deleted one Via1 of an outer n+ band island of odlet_inv_4, and nothing failed (finding 28).
+     - medium
+     - ``odlet spacing`` requires every outer band island, the Metal1 over a band that carries the band's Cont, to hold as many Via1 to its rail as fit along it (rule VIA_COUNT).
+     - ``tests/test_spacing.py``: a copy of odlet_inv_4 without the last Via1 of an outer n+ band island fails VIA_COUNT alone; an island of 699 nm holds one Via1 and of 700 nm two; an island with none fails. The ``spacing_CELL`` rows.
+   * - A stub of n2 into the pad strip would push the A2 pad 0.17 um away for nothing (finding 29).
+     - medium
+     - A net used in its own row only (not a gate, not a port) never enters the pad strip: no free segment of a pad or contact level carries it, and it joins by bridges and far segments.
+     - ``tests/test_passages.py``: odlet_oai211_1's n2 has Metal1 only on the NMOS contact level and the lane.
+   * - The landing that adds odlet_oai211_1 would fail signoff's routed use check (finding 30).
+     - medium
+     - odlet_oai211_1 enters the block's test-pulse path in its own landing: a low ``tp_n`` reaches the A1 input of every chain head through odlet_oai211_1 and an odlet_inv_1, whose place odlet_aoi22_2 takes later.
+     - signoff's routed check and ``block/uses.py`` in ``make check``. ``project:block:detector`` names the remaining cells.
+   * - The pin table had no C1 or X, and the aoi21_swap row named a pin B (finding 32).
+     - low
+     - C1 and X are in the README's pin table, and aoi21_swap exchanges the A1 and B1 labels of odlet_aoi21_1.
+     - signoff's lef and liberty checks on odlet_oai211_1 and odlet_buf_2, and the aoi21_swap fault.
+   * - The plan's raised NMOS contact (one Cont at 1.20 to 1.36 um, Metal1 from 1.15 um) comes 0.11 um under the NMOS pad Metal1 (from 1.52 um). The drawing of odlet_oai211_1 needed the raised Y contact's Metal1 to run sideways to a riser beside it.
+     - medium
+     - A raised contact stands with one Cont at 1.18 to 1.34 um and Metal1 exactly as tall, its endcaps to the sides, M1.b under the pad Metal1 and 0.21 um over the lane, and may grow sideways at that height.
+     - ``tests/test_passages.py``: the heights, and a copy of odlet_oai211_1 with its raised Metal1 10 nm higher fails M1.b in ``odlet spacing``, as does a lane 10 nm nearer the islands. signoff's drc on odlet_oai211_1.
+   * - The lowered PMOS contact's Metal1 (3.41 to 3.67 um) is 0.16 um above the PMOS pad level, so a pad of another net beside it breaks M1.b; the reviewer's drawing with a centred pad beside a lowered contact failed M1.b in the kit's deck, and one with the Metal1 at the Cont's height and endcaps to the sides passed.
+     - medium
+     - The lowered contact's Metal1 is exactly its Cont (3.46 to 3.62 um) with its endcaps to the sides, 0.21 um above the pad level and 0.26 um under the top line.
+     - ``odlet/levels.py`` refuses a lowered contact closer than M1.b to the pads when it builds the levels, and ``tests/test_passages.py`` checks the heights. ``tests/test_passages.py``: an AOI22 at drive 1 with m on the top line over the lowered Y contact passes ``odlet spacing``.
+   * - Pads and bars were held 0.36 um from the cell edge, the margin of device Activ, though Gat.d and Cnt.e from the ring side allow 0.22 um. The drawing of odlet_oai211_1 needed a PMOS pad there.
+     - medium
+     - Pads and bars may come to 0.22 um from the cell edge. The reviewer's two mirrored cells with pads 0.22 um from the shared edge passed the kit's deck (Gat.b 0.44 um between the neighbours' pads).
+     - signoff's drc and abutment on every cell in ``make check``.
+   * - Pairing an input's k-th pads where both rows hold as many (a limit added for solver time) loses routes: NMOS pads A X A Z with PMOS pads X A Z A route only as the second NMOS A pad to the first PMOS one.
+     - medium
+     - The limit is gone; every pair of an input's pads is a candidate path, pruned only by planarity. odlet_inv_4's count step grew from 2.1 to 2.7 units of deterministic time.
+     - ``tests/test_passages.py`` (crossing order cases, and a pair dropped before solving that CP-SAT refutes with every path offered). README, Constraint model.
+   * - The list of changes said that the other gates of an input in one row join by top lines, but nothing rises from a PMOS pad to the top line, so PMOS gates of one input with other gates between them join only by paths.
+     - low
+     - The README states it and lists it among the limits of the model. A rise from a PMOS pad to the top line is not built, because no cell of the first release needs one.
+     - README, Constraint model.
+   * - The loose_constraint patch relaxed the space between two paths across the middle, and odlet_aoi21_1 re-solved with it under the passages stayed clean, so the fault would no longer be caught.
+     - medium
+     - The patch relaxes the space between neighbouring segments of one level instead. Re-solved with it, odlet_aoi21_1 draws two pairs of segments 0.17 um apart, on the NMOS pad and contact levels.
+     - The faults loose_constraint_drc and loose_constraint_spacing of ``signoff/odlet.toml``, both caught in ``make check``.
+   * - A contact at the top of a PMOS finger of 0.66 or 0.67 um (odlet_psc's folded output) would not hold Cnt.c at 3.88 to 4.04 um, and moved down it comes 0.17 um from the contact level line with its endcaps up and down; with its endcaps to the sides it passed the reviewer's run. Six PMOS output fingers of odlet_psc then leave its Y in several stretches between VDD contacts.
+     - medium
+     - None in this landing. The model offers the top only from 0.68 um fingers and takes the Cont's height from the finger, and odlet_psc is solved with its own issue; the sideways endcaps of a top contact are the fix proposed there.
+     - ``project:cell:odlet_psc`` and its listed miss in ``tests/test_model.py``.
+
+The reviewer found the raised contact's heights, the lane, the drop beside a raised contact, the pads 0.22 um from the edge, the top line's clearance to the islands, the pruning of candidate paths and the test-pulse logic sound, and odlet_oai211_1 at 5 sites impossible (the NMOS row alone needs 2.14 um of Activ). It also noted that one far segment in each stretch is stricter than the kit's rules require, and that odlet_aoi22_2 with the plan's rows routes under these rules but needs at least 12 sites, both left to the odlet_aoi22_2 issue.

@@ -33,14 +33,15 @@ def family_of(args):
         if args.inputs is None:
             raise families.FamilyError(f"{args.family} needs --inputs")
         return getattr(families, args.family)(args.inputs, args.drive)
-    if args.family == "aoi":
+    if args.family in ("aoi", "oai"):
+        example = {"aoi": "2,1", "oai": "2,1,1"}[args.family]
         if args.groups is None:
-            raise families.FamilyError("aoi needs --groups, for example --groups 2,1")
+            raise families.FamilyError(f"{args.family} needs --groups, for example --groups {example}")
         try:
             groups = [int(size) for size in args.groups.split(",")]
         except ValueError:
             raise families.FamilyError(f"cannot read --groups {args.groups}") from None
-        return families.aoi(groups, args.drive)
+        return getattr(families, args.family)(groups, args.drive)
     raise families.FamilyError(f"family {args.family} is not built yet")
 
 
@@ -56,8 +57,8 @@ def family_of_name(name):
         return families.tie()
     if description.family in ("nand", "nor"):
         return getattr(families, description.family)(len(description.inputs), drive)
-    if description.family == "aoi":
-        return families.aoi([len(group) for group in description.groups], drive)
+    if description.family in ("aoi", "oai"):
+        return getattr(families, description.family)([len(group) for group in description.groups], drive)
     raise families.FamilyError(f"{name} has no devices to solve")
 
 
@@ -142,17 +143,21 @@ def describe_solution(solution):
     lines = ["diffusion order, left to right ([gate], (node without contact), | break):"]
     for kind in ("pmos", "nmos"):
         lines.append(f"  {kind.upper()}  {row_text(solution.orders[kind])}")
-    tops, bars = [], []
+    tops, nears, bars = [], [], []
     for kind in ("pmos", "nmos"):
         for index, item in enumerate(solution.orders[kind]):
             x = solution.values[f"{kind}.{index}.x"]
             if solution.values.get(f"{kind}.{index}.top"):
                 tops.append(f"{item.net} at {x / 100:.2f}")
+            if solution.values.get(f"{kind}.{index}.near"):
+                nears.append(f"{item.net} {kind.upper()} at {x / 100:.2f}")
             if item.kind == "gate" and solution.values.get(f"{kind}.{index}.off"):
                 pad = solution.values[f"{kind}.{index}.pad"]
                 bars.append(f"{item.net} {kind.upper()} gate at {x / 100:.2f}, pad at {pad / 100:.2f}")
     if tops:
         lines.append(f"contacts at the top of the PMOS Activ (x in um): {', '.join(tops)}")
+    if nears:
+        lines.append(f"contacts next to the pads, passed by the lane or top line (x in um): {', '.join(nears)}")
     if bars:
         lines.append(f"pads off their gates on GatPoly bars (centres in um): {'; '.join(bars)}")
     lines.append("Metal1 by level, top to bottom (x in um):")
@@ -161,7 +166,9 @@ def describe_solution(solution):
         text = "  ".join(f"{net} {left / 100:.2f}-{right / 100:.2f}" for left, right, net in pieces) or "free"
         lines.append(f"  {name:5} y {y0 / 100:.2f}-{y1 / 100:.2f}  {text}")
     names = [name for name, _, _ in solution.levels]
-    for lower, upper in zip(names, names[1:]):
+    pairs = sorted({(low, high) for low, high, *_ in solution.crossings},
+                   key=lambda pair: (names.index(pair[0]), names.index(pair[1])))
+    for lower, upper in pairs:
         pieces = sorted((left, right, net, track) for low, high, net, left, right, track in solution.crossings
                         if (low, high) == (lower, upper))
         if pieces:

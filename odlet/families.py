@@ -72,7 +72,7 @@ def fill(sites=1):
 
 LETTERS = "ABCDEFGH"
 GATE_INPUTS = range(2, 5)
-BUILT_GROUPS = [[2, 1]]
+BUILT_GROUPS = {"aoi": [[2, 1]], "oai": [[2, 1, 1]]}
 
 
 def single_finger(drive):
@@ -90,13 +90,13 @@ def gate_inputs(count):
     return list(LETTERS[:count])
 
 
-def group_pins(groups):
+def group_pins(groups, family="aoi"):
     if (not isinstance(groups, list) or not groups
             or not all(isinstance(size, int) and not isinstance(size, bool) and size > 0 for size in groups)):
-        raise FamilyError(f"aoi groups must be a list of positive integers, not {groups!r}")
-    if groups not in BUILT_GROUPS:
-        built = " and ".join(",".join(map(str, built)) for built in BUILT_GROUPS)
-        raise FamilyError(f"aoi groups {','.join(map(str, groups))} are not built, only {built}")
+        raise FamilyError(f"{family} groups must be a list of positive integers, not {groups!r}")
+    if groups not in BUILT_GROUPS[family]:
+        built = " and ".join(",".join(map(str, built)) for built in BUILT_GROUPS[family])
+        raise FamilyError(f"{family} groups {','.join(map(str, groups))} are not built, only {built}")
     return [[f"{LETTERS[index]}{member}" for member in range(1, size + 1)]
             for index, size in enumerate(groups)]
 
@@ -120,6 +120,13 @@ def aoi(groups, drive):
     sizes = single_finger(drive)
     name = f"odlet_aoi{''.join(map(str, groups))}_{drive}"
     return name, "aoi", sizes, pins_of(name)
+
+
+def oai(groups, drive):
+    group_pins(groups, "oai")
+    sizes = single_finger(drive)
+    name = f"odlet_oai{''.join(map(str, groups))}_{drive}"
+    return name, "oai", sizes, pins_of(name)
 
 
 def pins_of(name):
@@ -147,7 +154,7 @@ class Description:
     family: str
     inputs: list
     functions: dict       # output -> Liberty function
-    groups: list = field(default_factory=list)    # aoi pins, one list for each AND
+    groups: list = field(default_factory=list)    # aoi and oai pins, one list for each AND or OR
 
 
 FUNCTIONS = {
@@ -181,4 +188,9 @@ def describe(cell):
         terms = ["&".join(group) for group in groups]
         return Description(family, [pin for group in groups for pin in group],
                            {"Y": f"!({'|'.join(terms)})"}, groups)
+    if family == "oai" and digits:
+        groups = group_pins([int(digit) for digit in digits], "oai")
+        terms = [group[0] if len(group) == 1 else f"({'|'.join(group)})" for group in groups]
+        return Description(family, [pin for group in groups for pin in group],
+                           {"Y": f"!({'&'.join(terms)})"}, groups)
     raise FamilyError(f"no family for cell {cell}")

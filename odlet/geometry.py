@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import lef, rules
-from .levels import CONT, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, node_width
+from .levels import (CONT, FAR_LEVEL, R, Y, activ_y, contact_metal_y, contact_rows, far_contact, g, near_contact,
+                     node_width)
 
 
 def nm(value_um):
@@ -158,8 +159,17 @@ def logic_cell(solution):
                     # one Cont at the far end of the Activ, so that a line passes between it and the pads
                     (c0, c1), edge = far_contact(kind, wide)
                     cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
-                    m0, m1 = (edge, Y["vdd"][1]) if kind == "pmos" else (Y["vss"][0], edge)
+                    if item.net == "VDD":
+                        m0, m1 = edge, Y["vdd"][1]
+                    else:
+                        m0, m1 = edge, c1 + R["M1.c1"]
                     metal1(x, m0, x + CONT, m1, item.net)
+                    continue
+                if values.get(f"{kind}.{index}.near"):
+                    # one Cont at the end of the Activ next to the pads, so that a far line passes it
+                    (c0, c1), (m0, m1), side = near_contact(kind)
+                    cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
+                    metal1(x - side, m0, x + CONT + side, m1, item.net)
                     continue
                 for c0, c1 in contact_rows(*activ_y(kind, wide)):
                     cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
@@ -168,6 +178,9 @@ def logic_cell(solution):
                     m0 = Y["vss"][0]
                 elif item.net == "VDD":
                     m1 = Y["vdd"][1]
+                if values.get(f"{kind}.{index}.far"):
+                    line = level_y[FAR_LEVEL[kind]]
+                    m0, m1 = min(m0, line[0]), max(m1, line[1])
                 metal1(x, m0, x + CONT, m1, item.net)
             else:
                 ay0, ay1 = activ_y(kind, g(item.width))

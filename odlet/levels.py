@@ -20,6 +20,8 @@ WIDE = 2 * g(rules.rule("V1.a") / 2 + rules.rule("V1.c"))     # 0.22 um, so the 
 LANDING_HALF = 15                      # half of V1.a plus V1.c1, on the grid
 EDGE = g(rules.EDGE_METAL_MARGIN)      # 9
 MARGIN = g(rules.DEVICE_MARGIN)        # 36
+# pad strip poly keeps Gat.d, and its Cont Cnt.e, from the ring side Activ at the cell edge
+POLY_MARGIN = g(rules.SIDE_WIDTH / 2) + max(g(rules.rule("Gat.d")), g(rules.rule("Cnt.e")) - g(rules.rule("Cnt.d")))
 SITE = g(rules.SITE_WIDTH)             # 48
 PITCH = g(rules.M2_PITCH)
 OFFSET = g(rules.M2_OFFSET)
@@ -36,6 +38,7 @@ Y = {
     "nmos_top": g(rules.NMOS_ACTIV[1]),
     "pmos_bottom": g(rules.PMOS_ACTIV[0]),
     "nmos_pad": (g(rules.NMOS_PAD[0]), g(rules.NMOS_PAD[1])),
+    "npad_metal": (g(rules.NMOS_PAD[0]) + g(rules.NMOS_PAD[1]) - CONT) // 2 - R["M1.c1"],
     "pmos_pad": (g(rules.PMOS_PAD[0]), g(rules.PMOS_PAD[1])),
 }
 
@@ -67,8 +70,22 @@ def node_width(items, index):
     return g(min(widths)) if widths else g(items[index].width)
 
 
+ROW_LEVEL = {"nmos": "nrow", "pmos": "prow"}
+PAD_LEVEL = {"nmos": "npad", "pmos": "ppad"}
+FAR_LEVEL = {"nmos": "nlane", "pmos": "ptop"}
+MIDDLE = ("mid1", "mid2", "mid3")
+STACK = ("nrow", "npad") + MIDDLE + ("ppad", "prow")
+RAISED = "nnear"
+
+
 def levels(nmos_items, pmos_items):
-    """Metal1 levels as (name, y0, y1), bottom to top."""
+    """Metal1 levels as (name, y0, y1), bottom to top.
+
+    The stack runs from the NMOS contact level to the PMOS one, each level M1.b
+    from the next.  The lane under the NMOS row and the top line over the PMOS
+    row lie closer than M1.b to the contact levels, so the model keeps them apart
+    sideways, and a contact raised over the lane has a height of its own.
+    """
     n_metal = [contact_metal_y("nmos", node_width(nmos_items, i))
                for i, item in enumerate(nmos_items) if item.kind == "diff" and item.contacted]
     p_metal = [contact_metal_y("pmos", node_width(pmos_items, i))
@@ -80,19 +97,51 @@ def levels(nmos_items, pmos_items):
     p_centre = sum(Y["pmos_pad"]) // 2
     npad = (n_centre - CONT // 2 - R["M1.c1"], n_centre + CONT // 2 + R["M1.c1"])
     ppad = (p_centre - CONT // 2, p_centre + CONT // 2)
-    table = [("nrow",) + nrow, ("npad",) + npad]
+    stack = [("nrow",) + nrow, ("npad",) + npad]
     bottom = npad[1] + SPACE
-    for name in ("mid1", "mid2", "mid3"):
-        table.append((name, bottom, bottom + WIRE))
+    for name in MIDDLE:
+        stack.append((name, bottom, bottom + WIRE))
         bottom += WIRE + SPACE
-    table += [("ppad",) + ppad, ("prow",) + prow]
-    for (low, _, top), (high, bottom_above, _) in zip(table, table[1:]):
+    stack += [("ppad",) + ppad, ("prow",) + prow]
+    for (low, _, top), (high, bottom_above, _) in zip(stack, stack[1:]):
         if bottom_above - top < SPACE:
             raise ModelError(f"Metal1 levels {low} and {high} are {bottom_above - top} apart, under M1.b")
     p_top = max(y1 for _, y1 in p_metal)
     if g(rules.OUTER_N_ISLAND[0]) - p_top < SPACE or nrow[0] - g(rules.OUTER_P_ISLAND[1]) < SPACE:
         raise ModelError("device contacts come closer than M1.b to the band islands")
-    return table
+
+    # passages
+    lane = (g(rules.LANE[0]), g(rules.LANE[1]))
+    top = (g(rules.TOP_LINE[0]), g(rules.TOP_LINE[1]))
+    _, raised, _ = near_contact("nmos")
+    _, lowered, _ = near_contact("pmos")
+    if raised[1] > Y["nmos_top"] - R["Cnt.c"] or npad[0] - raised[1] < SPACE:
+        raise ModelError("a raised NMOS contact leaves its Activ or comes closer than M1.b to the pads")
+    if lane[0] - g(rules.OUTER_P_ISLAND[1]) < SPACE or raised[0] - lane[1] < SPACE:
+        raise ModelError("the lane comes closer than M1.b to the p+ islands or to a raised contact")
+    if g(rules.OUTER_N_ISLAND[0]) - top[1] < SPACE or top[0] - lowered[1] < SPACE:
+        raise ModelError("the top line comes closer than M1.b to the n+ islands or to a lowered contact")
+    if lowered[0] < Y["pmos_bottom"] + R["Cnt.c"] or lowered[0] - ppad[1] < SPACE:
+        raise ModelError("a lowered PMOS contact leaves its Activ or comes closer than M1.b to the pads")
+    table = stack + [("nlane",) + lane, (RAISED,) + raised, ("ptop",) + top]
+    return sorted(table, key=lambda level: (level[1], level[2]))
+
+
+def near_contact(kind):
+    """One Cont at the end of the Activ next to the pad strip, its Metal1 y span and its Metal1 endcap
+    to each side.
+
+    The Activ of both rows is anchored at its edge next to the pad strip, so the
+    position does not depend on the finger width.  The Metal1 is exactly as tall as
+    the Cont, with its endcaps sideways, so that it keeps M1.b from the pad Metal1
+    and from the far line and may run along the row at its own height.
+    """
+    if kind == "nmos":
+        top = Y["npad_metal"] - SPACE
+        cont = (top - CONT, top)
+    else:
+        cont = (Y["pmos_bottom"] + R["Cnt.c"], Y["pmos_bottom"] + R["Cnt.c"] + CONT)
+    return cont, cont, R["M1.c1"]
 
 
 def far_contact(kind, wide):
@@ -120,9 +169,11 @@ def two_heights(kind, wide, table):
 
 
 def access_tracks(table):
-    """The access track that a crossing between two levels covers with its Via1 landing, if any."""
+    """The access track that a crossing between two neighbouring levels of the stack covers with its
+    Via1 landing, if any."""
     tracks = {}
-    for (lower, y0, _), (upper, _, y1) in zip(table, table[1:]):
+    stack = [level for level in table if level[0] in STACK]
+    for (lower, y0, _), (upper, _, y1) in zip(stack, stack[1:]):
         for k in rules.ACCESS_TRACKS:
             y = g(rules.track_y(k))
             if y0 <= y - LANDING_HALF and y + LANDING_HALF <= y1:

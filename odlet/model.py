@@ -5,18 +5,21 @@ rows is split into subproblems, one for each pair of row orders up to the
 mirror image, so that each run places fixed sequences.  Metal1 in the
 contact and pad levels of both rows is a left-to-right sequence of
 segments; a VDD contact may stand at the top of the PMOS Activ, where a
-line of another net passes under it.  Every input, and any other net in a
-gap between pads, crosses the middle of the cell as a path whose order is
-the same at every height, so planarity is linear.  Connectivity of the nets
-that join diffusion is a flow from their first contact.
+line of another net passes under it, and the lane and the top line pass
+contacts of other nets (odlet/passages.py).  Every input, and any other net
+in a gap between pads, crosses the middle of the cell as a path, and the
+paths keep one order at every height, so planarity is linear
+(odlet/crossing.py).  Connectivity of the nets that join diffusion is a
+flow from their first contact.
 """
 
 from dataclasses import dataclass, field
 
-from . import description, rows, rules
+from . import crossing, description, passages, rows, rules
 from .description import Description
-from .levels import (CONT, EDGE, HALF, ISLAND, MARGIN, OFFSET, PAD_METAL_HALF, PITCH, SITE, SPACE, WIDE, WIRE,
-                     ModelError, access_tracks, g, levels, node_width, two_heights)
+from .levels import (CONT, EDGE, FAR_LEVEL, HALF, ISLAND, MARGIN, MIDDLE, OFFSET, PAD_LEVEL, PAD_METAL_HALF,
+                     PITCH, RAISED, SITE, SPACE, WIDE, WIRE, ModelError, access_tracks, g, levels, near_contact,
+                     node_width, two_heights)
 from .placement import place_rows, row_length
 
 SEED = 1
@@ -83,17 +86,13 @@ class CellModel:
         gates = {f.gate for kind in fingers for f in fingers[kind]}
         if not gates or gates & set(rules.NETS):
             raise ModelError(f"{name}: the model needs gates, and none on a supply net")
-        if len(fingers["nmos"]) != len(fingers["pmos"]):
-            raise ModelError(f"{name}: the rows hold {len(fingers['nmos'])} and {len(fingers['pmos'])} gates, "
-                             "and the model pairs the pads of both rows by position")
         self.through = {f.gate for f in fingers["nmos"]} & {f.gate for f in fingers["pmos"]}
-        for net in sorted(self.through):
-            counts = [sum(f.gate == net for f in fingers[kind]) for kind in ("nmos", "pmos")]
-            if counts[0] != counts[1]:
-                raise ModelError(f"{name}: {net} has {counts[0]} NMOS and {counts[1]} PMOS gates, "
-                                 "and the model pairs the pads of both rows by position")
         self.folded = {net for kind in fingers for net in gates
                        if sum(f.gate == net for f in fingers[kind]) > 1}
+
+        # nets used in one row only never leave it, so they never enter the pad strip
+        diffusion = {kind: {net for f in fingers[kind] for net in (f.left, f.right)} for kind in fingers}
+        self.row_only = ((diffusion["nmos"] ^ diffusion["pmos"]) - gates - self.ports) - set(rules.NETS)
 
     def row_orders(self, kind, sites):
         limit = sites * SITE
@@ -103,8 +102,9 @@ class CellModel:
     def subproblems(self, sites):
         """Order pairs whose rows fit, one of each mirror pair, best guesses first.
 
-        The inputs cross the middle of the cell side by side, so a pair whose rows
-        order the inputs differently cannot be routed and is left out.
+        The paths across the middle never cross, so a pair whose rows admit no
+        order of paths that carries every input is left out, as the model would
+        refute it.
         """
         nmos = self.row_orders("nmos", sites)
         pmos = self.row_orders("pmos", sites)
@@ -113,7 +113,7 @@ class CellModel:
             n_back = rows.signature(rows.chain(rows.mirrored(n_sequence), self.counts, self.ports))
             n_gates = [item.net for item in n_items if item.kind == "gate"]
             for p_sequence, p_items in pmos:
-                if not self.pads_pair(n_gates, [item.net for item in p_items if item.kind == "gate"]):
+                if not self.crossing_fits(n_gates, [item.net for item in p_items if item.kind == "gate"]):
                     continue
                 p_back = rows.signature(rows.chain(rows.mirrored(p_sequence), self.counts, self.ports))
                 key = (rows.signature(n_items), rows.signature(p_items))
@@ -125,12 +125,8 @@ class CellModel:
         chosen.sort(key=lambda entry: entry[0])
         return [(n_items, p_items) for _, n_items, p_items in chosen]
 
-    def pads_pair(self, n_gates, p_gates):
-        """Pads of both rows pair up by position: one net in both rows, or two nets of one row each."""
-        if len(n_gates) != len(p_gates):
-            return False
-        return all(n == p if n in self.through or p in self.through else True
-                   for n, p in zip(n_gates, p_gates))
+    def crossing_fits(self, n_gates, p_gates):
+        return crossing.crossing_order_fits(n_gates, p_gates, self.through)
 
     def lower_bound_sites(self):
         sites = 1
@@ -148,12 +144,13 @@ class Subproblem:
     """One CP-SAT model: both row orders fixed, placement and Metal1 free.
 
     Metal1 in the rows and pad strips is a sequence of segments in each
-    level.  Every input crosses the middle as a path from its NMOS pad to
-    its PMOS pad, and any other net may cross in the gap between two
-    pads as a path of the same kind.  A net with a gate in one row only
-    reaches its pad through a free segment that touches it.  A path runs straight up through
-    the three middle levels and may jog sideways on each, so the order of
-    the paths is the same at every height and planarity is linear.
+    level.  Every input crosses the middle on at least one path from an NMOS
+    pad to a PMOS pad of its net, and any other net may cross from a gap
+    between NMOS pads to a gap between PMOS pads.  A net with a gate in one
+    row only reaches its pad through a free segment that touches it.  A path
+    runs straight up through the three middle levels and may jog sideways on
+    each, so the order of the paths is the same at every height and
+    planarity is linear.
     """
 
     def __init__(self, cell, sites, items, objective=None):
@@ -169,8 +166,8 @@ class Subproblem:
         self.tracks = access_tracks(self.levels)
 
         gates = {kind: [item.net for item in row if item.kind == "gate"] for kind, row in items.items()}
-        if not cell.pads_pair(gates["nmos"], gates["pmos"]):
-            raise ModelError(f"{cell.name}: the pads of the two rows do not pair up")
+        if not cell.crossing_fits(gates["nmos"], gates["pmos"]):
+            raise ModelError(f"{cell.name}: no order of paths across the middle carries every input")
         self.input_nets = {net for net in gates["nmos"] if net in cell.through}
         others = set()
         for row in items.values():
@@ -178,11 +175,16 @@ class Subproblem:
                 if item.kind == "diff" and item.contacted and item.net not in rules.NETS:
                     others.add(item.net)
         self.others = sorted(others)
+        self.row_only = cell.row_only & others
+        self.drop_nets = (cell.folded | others) - set(rules.NETS) - cell.row_only
+        self.far_capable = passages.far_capable(items, self.others, self.drop_nets)
+        self.near_capable = passages.near_capable(items, self.others, self.drop_nets, self.row_only)
 
         self.rows()
         self.slots()
         self.ties()
-        self.paths()
+        crossing.build(self)
+        passages.build(self)
         self.straps()
         self.flow()
         self.access()
@@ -192,8 +194,8 @@ class Subproblem:
             self.model.Minimize(sum(self.metal) + sum(right - left for left, right, _ in self.bars))
 
     def pieces(self):
-        """Free segments, stretched contacts and pads, ties, gap paths, wide landings, VDD contacts at the
-        top and pads off their gates."""
+        """Free segments, stretched contacts and pads, ties, gap paths, wide landings, contacts at the
+        top of the PMOS Activ, pads off their gates, far segments and drops."""
         count = [v["active"] for v in self.slot_list if v["slot"].kind == "free"]
         count += [v["top"] for v in self.slot_list if "top" in v]
         count += [off for _, _, off in self.bars]
@@ -204,6 +206,8 @@ class Subproblem:
         for p in self.path_list:
             count += [p["present"]] if not isinstance(p["present"], int) else []
             count += [wide for wide in p["wide"] if not isinstance(wide, int)]
+        count += [far["active"] for far in self.far_segments]
+        count += [drop["literal"] for drop in self.drops]
         return sum(count)
 
     def fix_choices(self, other):
@@ -244,6 +248,7 @@ class Subproblem:
         self.bridges = []
         self.touches = []
         self.metal = []
+        self.pad_slots = {}
         for name, kind, layout in (("nrow", "nmos", "row"), ("npad", "nmos", "pad"),
                                    ("ppad", "pmos", "pad"), ("prow", "pmos", "row")):
             row = self.items[kind]
@@ -272,7 +277,7 @@ class Subproblem:
                     neighbours = {plan[j].net for j in (position - 1, position + 1) if 0 <= j < len(plan)}
                     if layout == "pad":
                         neighbours -= set(self.others)
-                    v["net"] = {net: self.bool(f"{tag}.{net}") if net not in neighbours else 0
+                    v["net"] = {net: self.bool(f"{tag}.{net}") if net not in neighbours | self.row_only else 0
                                 for net in self.others}
                     model.Add(sum(v["net"].values()) == v["active"])
                     model.Add(v["right"] >= v["left"] + WIRE).OnlyEnforceIf(v["active"])
@@ -284,15 +289,21 @@ class Subproblem:
                     v["net"] = {net: int(net == slot.net) for net in self.others}
                     model.Add(v["left"] >= EDGE)
                     model.Add(v["right"] <= width - EDGE)
-                    if slot.kind == "contact":
+                    if slot.kind == "contact" and (kind, slot.index) in self.near_capable:
+                        # raised or lowered under a far line, with its Metal1 endcaps sideways
+                        v["near"] = self.bool(f"{kind}.{slot.index}.near")
+                        x = self.x[kind, slot.index]
+                        side = near_contact(kind)[2]
+                        anchor = (x - side * v["near"], x + CONT + side * v["near"])
+                    elif slot.kind == "contact":
                         x = self.x[kind, slot.index]
                         anchor = (x, x + CONT)
                     else:
                         pad = self.pad[kind, slot.index]
                         anchor = (pad - PAD_METAL_HALF[kind], pad + PAD_METAL_HALF[kind])
                     held = []
-                    if slot.kind == "contact" and slot.net == rows.SUPPLY[kind] and \
-                            two_heights(kind, node_width(row, slot.index), self.levels):
+                    far = slot.net == rows.SUPPLY[kind] or (kind == "pmos" and slot.index in self.far_capable)
+                    if slot.kind == "contact" and far and two_heights(kind, node_width(row, slot.index), self.levels):
                         # one Cont at the far end of the Activ, and nothing of it on this level
                         v["top"] = self.bool(f"{kind}.{slot.index}.top")
                         v["active"] = self.bool(f"{tag}.on")
@@ -314,6 +325,8 @@ class Subproblem:
                 made.append(v)
                 self.slot_list.append(v)
                 self.metal.append(v["right"] - v["left"])
+                if slot.kind == "pad":
+                    self.pad_slots[kind, slot.index] = v
 
             # two contacts of one net joined on this level over the gates between them,
             # and over supply contacts that stand at the far end of their Activ
@@ -327,6 +340,9 @@ class Subproblem:
                     if pair["slot"].net == v["slot"].net:
                         bridge = self.bool(f"{name}.{earlier}.{position}.bridge")
                         self.bridges.append((pair, v, bridge))
+                        for end in (pair, v):
+                            if not isinstance(end["active"], int):
+                                model.AddImplication(bridge, end["active"])
                         for inner in made[earlier + 1:position]:
                             if inner["slot"].kind == "free":
                                 model.Add(inner["active"] == 0).OnlyEnforceIf(bridge)
@@ -430,94 +446,6 @@ class Subproblem:
                     before = t
                     previous_index = t["index"]
 
-    # paths across the middle: an optional one in each gap, an input between gaps
-    def paths(self):
-        model = self.model
-        width = self.width
-        names = ("npad", "mid1", "mid2", "mid3", "ppad")
-        boundaries = list(zip(names, names[1:]))
-        n_gaps = [v for v in self.level_slots["npad"] if v["slot"].kind == "free"]
-        p_gaps = [v for v in self.level_slots["ppad"] if v["slot"].kind == "free"]
-        n_pads = [v for v in self.level_slots["npad"] if v["slot"].kind == "pad"]
-        p_pads = [v for v in self.level_slots["ppad"] if v["slot"].kind == "pad"]
-        self.path_list = []
-        for position in range(len(n_gaps)):
-            self.path_list.append(self.path(f"gap{position}", n_gaps[position], p_gaps[position], boundaries))
-            if position < len(n_pads) and n_pads[position]["slot"].net == p_pads[position]["slot"].net:
-                self.path_list.append(self.path(f"input{position}", n_pads[position], p_pads[position], boundaries))
-
-        # order at every boundary and on every middle level, between neighbours
-        # and across paths that are absent
-        pairs = ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2))
-        for first in range(len(self.path_list)):
-            for later in range(first + 1, len(self.path_list)):
-                left, right = self.path_list[first], self.path_list[later]
-                skipped = self.path_list[first + 1:later]
-                if any(isinstance(p["present"], int) for p in skipped):
-                    break
-                condition = [p["present"] for p in (left, right) if not isinstance(p["present"], int)]
-                condition += [p["present"].Not() for p in skipped]
-                for low, high in pairs:
-                    model.Add(right["x"][low] >= left["x"][high] + left["w"][high] + SPACE).OnlyEnforceIf(condition)
-        for p in self.path_list:
-            condition = [] if isinstance(p["present"], int) else [p["present"]]
-            for b in range(len(boundaries)):
-                model.Add(p["x"][b] >= EDGE).OnlyEnforceIf(condition)
-                model.Add(p["x"][b] + p["w"][b] <= width - EDGE).OnlyEnforceIf(condition)
-
-    def path(self, tag, below, above, boundaries):
-        model = self.model
-        width = self.width
-        p = {"tag": tag, "below": below, "above": above, "boundaries": boundaries}
-        if below["slot"].kind == "pad":
-            p["net"] = below["slot"].net
-            p["present"] = 1
-            if p["net"] in self.cell.folded:
-                # one of several pad pairs of the net; it needs both pads
-                p["present"] = self.bool(f"{tag}.on")
-                for end in (below, above):
-                    if not isinstance(end["active"], int):
-                        model.AddImplication(p["present"], end["active"])
-        else:
-            present = self.bool(f"{tag}.on")
-            p["present"] = present
-            p["net"] = None
-            model.AddImplication(present, below["active"])
-            model.AddImplication(present, above["active"])
-            self.same_net(below, above, present)
-        p["x"], p["w"], p["wide"], p["access"] = [], [], [], []
-        for b, (lower, upper) in enumerate(boundaries):
-            x = self.var(f"{tag}.x{b}", 0, width)
-            track = self.tracks.get((lower, upper), 0)
-            if track:
-                wide = self.bool(f"{tag}.wide{b}")
-                access = self.bool(f"{tag}.access{b}")
-                step = self.var(f"{tag}.track{b}", 0, width // PITCH)
-                model.AddImplication(access, wide)
-                model.Add(x + WIDE // 2 == OFFSET + PITCH * step).OnlyEnforceIf(access)
-                if not isinstance(p["present"], int):
-                    model.AddImplication(wide, p["present"])
-            else:
-                wide, access = 0, 0
-            p["x"].append(x)
-            p["w"].append(WIRE + (WIDE - WIRE) * wide)
-            p["wide"].append(wide)
-            p["access"].append(access)
-            p.setdefault("tracks", []).append(track)
-            if not isinstance(p["present"], int):
-                model.Add(x == 0).OnlyEnforceIf(p["present"].Not())
-            self.metal.append(self.height(lower, upper) * p["present"] + (WIDE - WIRE) * wide)
-        for slot, b in ((below, 0), (above, 3)):
-            enforce = [] if isinstance(p["present"], int) else [p["present"]]
-            model.Add(slot["left"] <= p["x"][b]).OnlyEnforceIf(enforce)
-            model.Add(p["x"][b] + p["w"][b] <= slot["right"]).OnlyEnforceIf(enforce)
-        for b in range(1, 4):
-            jog = self.var(f"{tag}.jog{b}", 0, width)
-            model.Add(jog >= p["x"][b] - p["x"][b - 1])
-            model.Add(jog >= p["x"][b - 1] - p["x"][b])
-            self.metal.append(jog)
-        return p
-
     # supply straps and band islands
     def straps(self):
         model = self.model
@@ -547,8 +475,8 @@ class Subproblem:
         nodes = [v for v in self.slot_list
                  if v["slot"].net not in rules.NETS and (v["slot"].kind != "pad" or v["slot"].net in gate_nets)]
         pad_slots = {(v["slot"].row, v["slot"].index): v for v in nodes if v["slot"].kind == "pad"}
-        total = len(nodes)
-        inflow = {id(v): [] for v in nodes}
+        total = len(nodes) + len(self.far_segments)
+        inflow = {id(v): [] for v in nodes + self.far_segments}
 
         def edge(tag, literal):
             f = self.var(f"{tag}.flow", -total, total)
@@ -584,6 +512,11 @@ class Subproblem:
             f = edge(f"{kind}.{left}.{right}.bar", joined)
             inflow[id(pad_slots[kind, left])].append(-f)
             inflow[id(pad_slots[kind, right])].append(f)
+        for far in self.far_segments:
+            for number, (v, joined) in enumerate(far["joins"]):
+                f = edge(f"{far['tag']}.join{number}", joined)
+                inflow[id(far)].append(-f)
+                inflow[id(v)].append(f)
 
         # each net flows from its first contact, or from its first pad where it has no contact;
         # every gate is reached, with a pad or without one
@@ -595,7 +528,9 @@ class Subproblem:
                 roots.add(id(v))
         for v in nodes:
             if id(v) not in roots:
-                model.Add(sum(inflow[id(v)]) == (1 if v["slot"].kind == "pad" else v["active"]))
+                model.Add(sum(inflow[id(v)]) == (v["active"] if v["slot"].kind == "free" else 1))
+        for far in self.far_segments:
+            model.Add(sum(inflow[id(far)]) == far["active"])
 
         # a free segment of a pad strip serves a path or a tie
         for level in ("npad", "ppad"):
@@ -662,26 +597,44 @@ class Subproblem:
             return v["slot"].net
         return next(net for net, on in v["net"].items() if self.value(on))
 
+    def raised(self, v):
+        """True where a slot is a contact raised to the top of the NMOS Activ over a lane."""
+        literal = self.near.get((v["slot"].row, v["slot"].index)) if v["slot"].kind == "contact" else None
+        return v["slot"].row == "nmos" and literal is not None and bool(self.value(literal))
+
     def read(self):
         values = {name: self.value(v) for name, v in self.variables.items() if name}
         segments = []
         for v in self.slot_list:
             if self.value(v["active"]):
                 slot = v["slot"]
-                segments.append((v["level"], self.net_of(v), self.value(v["left"]), self.value(v["right"]),
+                level = RAISED if self.raised(v) else v["level"]
+                segments.append((level, self.net_of(v), self.value(v["left"]), self.value(v["right"]),
                                  f"{slot.kind}.{slot.row}.{slot.index}"))
+        for far in self.far_segments:
+            if self.value(far["active"]):
+                net = next(net for net, on in far["net"].items() if self.value(on))
+                segments.append((FAR_LEVEL[far["kind"]], net, self.value(far["left"]), self.value(far["right"]),
+                                 f"far.{far['tag']}"))
         crossings = []
         access = {}
+        for drop in self.drops:
+            if self.value(drop["literal"]):
+                x = self.value(drop["x"])
+                crossings.append((FAR_LEVEL["nmos"], PAD_LEVEL["nmos"], drop["net"], x, x + WIRE, 0))
         for t in self.tie_list:
             if not self.value(t["active"]):
                 continue
             net = self.net_of(t["gap"])
             left, right = self.value(t["x"]), self.value(t["right"])
             track = t["track"] if self.value(t["access"]) else 0
-            crossings.append(t["levels"] + (net, left, right, track))
+            levels_of = t["levels"]
+            if any(self.value(on) and self.raised(v) for on, v in zip(t["landing"], t["targets"])):
+                levels_of = (RAISED, levels_of[1])
+            crossings.append(levels_of + (net, left, right, track))
             if track and net in self.cell.pins:
                 access.setdefault(net, ((left + right) // 2, g(rules.track_y(track))))
-        mids = ("mid1", "mid2", "mid3")
+        mids = MIDDLE
         for p in self.path_list:
             if not self.value(p["present"]):
                 continue

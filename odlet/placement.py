@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .levels import CONT, MARGIN, PAD, PAD_HALF, R, SITE, g
+from .levels import CONT, MARGIN, PAD, PAD_HALF, POLY_MARGIN, R, SITE, g
 
 
 def row_length(items):
@@ -105,10 +105,10 @@ def place_rows(model, var, items, width):
                 model.Add(x >= previous + CONT + R["Cnt.f"])
             else:
                 model.Add(x >= previous + R["Gat.b"])
-            pad = var(f"{kind}.{index}.pad", MARGIN + PAD_HALF, width - MARGIN - PAD_HALF)
+            pad = var(f"{kind}.{index}.pad", POLY_MARGIN + PAD_HALF, width - POLY_MARGIN - PAD_HALF)
             placed.pad[kind, index] = pad
-            bar = (var(f"{kind}.{index}.bar_l", MARGIN, width - MARGIN),
-                   var(f"{kind}.{index}.bar_r", MARGIN, width - MARGIN))
+            bar = (var(f"{kind}.{index}.bar_l", POLY_MARGIN, width - POLY_MARGIN),
+                   var(f"{kind}.{index}.bar_r", POLY_MARGIN, width - POLY_MARGIN))
             model.Add(bar[0] <= x)
             model.Add(bar[0] <= pad - PAD_HALF)
             model.Add(bar[1] >= x + length)

@@ -92,6 +92,10 @@ OUTER_N_ACTIV = (4.44, 4.74)
 OUTER_N_ISLAND = (4.41, 4.71)
 VNW_RAIL = (4.41, 4.65)
 
+# passages: a lane under the NMOS row and a top line over the PMOS row, both Metal1
+LANE = (0.81, 0.97)
+TOP_LINE = (3.88, 4.04)
+
 SIDE_WIDTH = 0.30                     # ring side Activ, centred on each cell edge
 P_SIDE = (0.30, 2.17)
 N_SIDE = (2.65, 4.74)
@@ -190,6 +194,13 @@ def vertical_budget(table=None):
         ("pSD.d1", rule("pSD.d1"), t["OUTER_N_ACTIV"][0] - t["PMOS_PSD"][1]),
         ("NW.e", rule("NW.e"), t["HEIGHT"] - t["OUTER_N_ACTIV"][1]),
         ("M1.b", rule("M1.b"), t["VDD_RAIL"][0] - t["OUTER_N_ISLAND"][1]),
+        # the lane under a contact raised to the top of the NMOS Activ, and the top line over one
+        # lowered to the bottom of the PMOS Activ, each one Cont with its Metal1 endcap
+        ("M1.b", rule("M1.b"), t["LANE"][0] - t["OUTER_P_ISLAND"][1]),
+        ("M1.b", rule("M1.b"), t["NMOS_ACTIV"][1] - rule("Cnt.c") - rule("Cnt.a") - rule("M1.c1") - t["LANE"][1]),
+        ("M1.b", rule("M1.b"), t["TOP_LINE"][0] - (t["PMOS_ACTIV"][0] + rule("Cnt.c") + rule("Cnt.a")
+                                                   + rule("M1.c1"))),
+        ("M1.b", rule("M1.b"), t["OUTER_N_ISLAND"][0] - t["TOP_LINE"][1]),
         ("Gat.d", rule("Gat.d"), t["NMOS_ACTIV"][0] - rule("Gat.c") - t["OUTER_P_ACTIV"][1]),
         ("Gat.d", rule("Gat.d"), t["OUTER_N_ACTIV"][0] - t["PMOS_ACTIV"][1] - rule("Gat.c")),
         ("Cnt.c", rule("Cnt.c"), (t["OUTER_P_ACTIV"][1] - t["OUTER_P_ACTIV"][0] - rule("Cnt.a")) / 2),

@@ -373,6 +373,34 @@ def contact_counts(shapes):
     return found
 
 
+def via_counts(shapes):
+    """Every band island holds as many Via1 to its Metal2 rail as fit along it.
+
+    An island is the Metal1 over an outer band that carries the band's Cont, and a
+    missing Via1 leaves the island joined to its rail through the ring Activ, so
+    LVS does not see it.
+    """
+    size, pitch, cap = limit("V1.a"), limit("V1.a") + limit("V1.b"), limit("V1.c1")
+    metal1 = shapes["Metal1"].merged()
+    conts = shapes["Cont"].not_interacting(shapes["GatPoly"])
+    vias = shapes["Via1"]
+    reach = metal1.bbox().enlarged(1000, 1000)
+    found = []
+    for band, island in ((rules.OUTER_P_ACTIV, rules.OUTER_P_ISLAND), (rules.OUTER_N_ACTIV, rules.OUTER_N_ISLAND)):
+        line = db.Region(db.Box(reach.left, nm(island[0]), reach.right, nm(island[1])))
+        centre = (nm(band[0]) + nm(band[1])) // 2
+        for polygon in (metal1 & line).each():
+            piece = db.Region(polygon)
+            row = [box for box in boxes_of(conts & piece) if box.bottom < centre < box.top]
+            if not row:
+                continue
+            box = polygon.bbox()
+            fit = (box.width() - 2 * cap - size) // pitch + 1 if box.width() >= size + 2 * cap else 0
+            if (vias & piece).count() < max(fit, 1):
+                found.append(("VIA_COUNT", box))
+    return found
+
+
 def judge(layout, cell, name, template):
     shapes = {key: layer_region(layout, cell, key) for key in rules.LAYERS}
     outline = outline_of(shapes["prBoundary"], name)
@@ -380,6 +408,7 @@ def judge(layout, cell, name, template):
     found += layer_rules(shapes, outline)
     found += boundary_rule(layout, cell, outline)
     found += contact_counts(shapes)
+    found += via_counts(shapes)
     found += pin_rules(shapes, outline, signal_labels(layout, cell))
     violations = [Violation(rule, name, (box.left + box.right) / 2000, (box.bottom + box.top) / 2000)
                   for rule, box in found]

@@ -34,7 +34,8 @@ def test_aoi_without_groups_refused(tmp_path, capsys):
 @pytest.mark.parametrize("arguments, name", [(["inv", "--drive", "1"], "odlet_inv_1"),
                                              (["nand", "--inputs", "4"], "odlet_nand4_1"),
                                              (["inv", "--drive", "4"], "odlet_inv_4"),
-                                             (["buf", "--drive", "2"], "odlet_buf_2")])
+                                             (["buf", "--drive", "2"], "odlet_buf_2"),
+                                             (["oai", "--groups", "2,1,1"], "odlet_oai211_1")])
 def test_generated_views(tmp_path, arguments, name):
     assert cli.main(["gen", *arguments, "--out", str(tmp_path)]) == 0
     folder = tmp_path / name

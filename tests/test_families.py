@@ -8,6 +8,7 @@ CELLS = [
     (families.nand, 4, "odlet_nand4_1", ["A", "B", "C", "D"], "!(A&B&C&D)", 8),
     (families.nor, 4, "odlet_nor4_1", ["A", "B", "C", "D"], "!(A|B|C|D)", 8),
     (families.aoi, [2, 1], "odlet_aoi21_1", ["A1", "A2", "B1"], "!(A1&A2|B1)", 6),
+    (families.oai, [2, 1, 1], "odlet_oai211_1", ["A1", "A2", "B1", "C1"], "!((A1|A2)&B1&C1)", 8),
 ]
 SUPPLIES = ["VDD", "VNW", "VSS", "VSUB"]
 
@@ -85,6 +86,9 @@ def test_describe_keeps_the_inverter_and_tap():
     lambda: families.aoi([2, 2], 1),
     lambda: families.aoi([2, 0], 1),
     lambda: families.aoi("2,1", 1),
+    lambda: families.oai([2, 1, 1], 2),
+    lambda: families.oai([2, 1], 1),
+    lambda: families.oai([2, 1, 1, 1], 1),
 ])
 def test_refused_shapes(build_call):
     with pytest.raises(families.FamilyError):
@@ -96,6 +100,16 @@ def test_refusals_name_what_is_built():
         families.nand(4, 2)
     with pytest.raises(families.FamilyError, match="only 2,1"):
         families.aoi([2, 2], 1)
+    with pytest.raises(families.FamilyError, match="oai groups 2,2 are not built, only 2,1,1"):
+        families.oai([2, 2], 1)
+
+
+def test_oai211_stacks_n2_over_n1_and_pairs_a1_with_a2():
+    subckt = build(families.oai, [2, 1, 1])[4]
+    nmos = {device.gate: {device.drain, device.source} for device in subckt.devices if device.model == "sg13_lv_nmos"}
+    assert nmos == {"A1": {"Y", "n2"}, "A2": {"Y", "n2"}, "B1": {"n2", "n1"}, "C1": {"n1", "VSS"}}
+    pmos = {device.gate: {device.drain, device.source} for device in subckt.devices if device.model == "sg13_lv_pmos"}
+    assert pmos == {"A1": {"VDD", "p1"}, "A2": {"p1", "Y"}, "B1": {"Y", "VDD"}, "C1": {"Y", "VDD"}}
 
 
 @pytest.mark.parametrize("builder, shape, name, inputs, function, count", CELLS)

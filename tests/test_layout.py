@@ -5,7 +5,7 @@ import pytest
 
 from odlet import cli, families, geometry, model
 
-CELLS = ["odlet_nand4_1", "odlet_nor4_1", "odlet_aoi21_1"]
+CELLS = ["odlet_nand4_1", "odlet_nor4_1", "odlet_aoi21_1", "odlet_oai211_1"]
 
 
 @pytest.fixture(scope="module")

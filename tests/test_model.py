@@ -275,7 +275,7 @@ def test_tie_solves_with_both_solvers():
     assert set(cpsat.access) == {"HI", "LO"}
     # each output reaches the other row's pad through a gap path, not a path of its own
     paths = {role for _, _, _, _, role in cpsat.segments if role.startswith("path.")}
-    assert paths == {"path.gap0", "path.gap1"}
+    assert paths == {"path.gap0.0", "path.gap1.1"}
 
 
 # odlet_psc at the sizes of the specification's example (--wp-off 4 --wn-on 0.5 --l-on 0.5):
@@ -289,26 +289,9 @@ MP1 Y X VDD VNW sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
 """
 
 
-def test_psc_refused_at_once_for_its_unequal_rows():
-    with pytest.raises(model.ModelError, match="the rows hold 2 and 7 gates"):
-        model_of(PSC, ["A", "Y"])
-
-
-def test_unequal_gates_of_one_net_refused_with_equal_rows():
-    # --wn-off 3 puts six A fingers in the NMOS row and six X fingers in the PMOS row
-    text = PSC.replace("MN0 X A VSS VSUB sg13_lv_nmos w=0.50u", "MN0 X A VSS VSUB sg13_lv_nmos w=3.00u")
-    with pytest.raises(model.ModelError, match="A has 6 NMOS and 1 PMOS gates"):
-        model_of(text, ["A", "Y"])
-
-
-def test_unequal_gate_counts_refused():
-    text = TIE.replace("MP0 HI LO VDD", "MP1 HI HI VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1\nMP0 HI LO VDD")
-    with pytest.raises(model.ModelError, match="the rows hold 1 and 2 gates"):
-        model_of(text, ["HI", "LO"])
-
-
 # a listed miss, with its row in signoff/pending (project:cell:odlet_psc)
-@pytest.mark.xfail(reason="rows of unequal gate counts are not handled yet", strict=True, raises=model.ModelError)
+@pytest.mark.xfail(reason="fingers of 0.67 and 0.66 um in one row are not handled yet", strict=True,
+                   raises=model.ModelError)
 def test_psc_at_the_example_sizes_solves():
     assert model.solve(model_of(PSC, ["A", "Y"])).sites > 0
 
@@ -316,19 +299,6 @@ def test_psc_at_the_example_sizes_solves():
 def test_gate_on_a_rail_refused():
     with pytest.raises(model.ModelError, match="none on a supply net"):
         model_of(GATE_ON_RAIL, ["HI", "LO"])
-
-
-@pytest.mark.parametrize("n_gates, p_gates, pairs", [
-    (["A", "HI"], ["A", "LO"], True),       # one input, then one single-row net in each row
-    (["HI", "A"], ["A", "LO"], False),      # the input at two positions
-    (["A", "LO"], ["HI", "A"], False),      # the same, rows exchanged
-    (["A"], ["A", "LO"], False),            # one pad more in the PMOS row
-    (["A", "LO"], ["A"], False),            # one pad more in the NMOS row
-])
-def test_pads_pair_by_position(n_gates, p_gates, pairs):
-    cell = model_of(TIE, ["HI", "LO"])
-    cell.through = {"A"}
-    assert cell.pads_pair(n_gates, p_gates) is pairs
 
 
 @pytest.mark.parametrize("name", ["odlet_nand4_1", "odlet_nor4_1"])
@@ -403,14 +373,19 @@ def no_merged_bars(sub):
         sub.model.Add(joined == 0)
 
 
-def test_inv_4_needs_merged_bars():
-    assert model.solve(cell_model("odlet_inv_4")).sites == 7
+@pytest.fixture(scope="module")
+def folded():
+    return {name: model.solve(cell_model(name)) for name in ("odlet_inv_4", "odlet_buf_2")}
+
+
+def test_inv_4_needs_merged_bars(folded):
+    assert folded["odlet_inv_4"].sites == 7
     with pytest.raises(model.ModelError, match="no solution up to 8 sites"):
         model.solve(cell_model("odlet_inv_4"), hook=no_merged_bars, max_sites=8)
 
 
-def test_another_net_crosses_a_bar():
-    solution = model.solve(cell_model("odlet_inv_4"))
+def test_another_net_crosses_a_bar(folded):
+    solution = folded["odlet_inv_4"]
     items = solution.orders["nmos"]
     gates = [index for index, item in enumerate(items) if item.kind == "gate"]
     assert all(solution.values[f"nmos.{left}.{right}.joined"] for left, right in zip(gates, gates[1:]))
@@ -422,8 +397,8 @@ def test_another_net_crosses_a_bar():
     assert all(not (left - model.HALF < pad < right + model.HALF) for left, right in crossing for pad in pads)
 
 
-def test_buffer_output_stage_shares_its_bar():
-    solution = model.solve(cell_model("odlet_buf_2"))
+def test_buffer_output_stage_shares_its_bar(folded):
+    solution = folded["odlet_buf_2"]
     assert solution.sites == 6
     joined = [name for name, value in solution.values.items() if name.endswith(".joined") and value]
     assert {name.split(".")[0] for name in joined} == {"nmos", "pmos"}

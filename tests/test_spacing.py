@@ -136,8 +136,8 @@ def test_two_unequal_spaces_in_either_order(tmp_path):
 
 # odlet_nand4_1: a VDD contact at the far end of its Activ with the Y line passing under it, and
 # the NMOS A pad on a GatPoly bar right of its gate, Gat.b from the B bar and Cnt.d round its Cont
-TOP_VDD = ("Metal1", 1450, 3830, 1610, 5190)
-A_BAR = ("GatPoly", 1980, 1500, 2790, 1800)
+TOP_VDD = ("Metal1", 1480, 3830, 1640, 5190)
+A_BAR = ("GatPoly", 2460, 1500, 2760, 1800)
 
 
 @pytest.mark.parametrize("bottom, fails", [(3790, False), (3780, True)])
@@ -147,7 +147,7 @@ def test_line_under_a_top_contact_keeps_m1_b(tmp_path, bottom, fails):
     assert ("M1.b" in rules_of(spacing.check(str(path), "odlet_nand4_1"))) == fails
 
 
-@pytest.mark.parametrize("left, fails", [(1980, False), (1970, True)])
+@pytest.mark.parametrize("left, fails", [(2460, False), (2450, True)])
 def test_pad_bar_keeps_gat_b(tmp_path, left, fails):
     moved = (A_BAR[0], left, *A_BAR[2:])
     path = built(tmp_path, replaced((A_BAR, moved)), name="odlet_nand4_1")
@@ -155,14 +155,14 @@ def test_pad_bar_keeps_gat_b(tmp_path, left, fails):
 
 
 def test_pad_bar_short_of_its_contact_fails_cnt_d(tmp_path):
-    moved = (*A_BAR[:3], 2780, A_BAR[4])
+    moved = (*A_BAR[:3], 2750, A_BAR[4])
     path = built(tmp_path, replaced((A_BAR, moved)), name="odlet_nand4_1")
     assert rules_of(spacing.check(str(path), "odlet_nand4_1")) == {"Cnt.d"}
 
 
 # contacts that lvs cannot miss: one of the two Cont of a p1 contact in odlet_aoi21_1's PMOS
 # row, and one of the four Cont of its outer p+ band island
-@pytest.mark.parametrize("cont", [("Cont", 1450, 3840, 1610, 4000), ("Cont", 1170, 370, 1330, 530)])
+@pytest.mark.parametrize("cont", [("Cont", 1450, 3840, 1610, 4000), ("Cont", 1190, 370, 1350, 530)])
 def test_lost_contact_fails_the_count(tmp_path, cont):
     def edit(module):
         module.BOXES.remove(cont)
@@ -205,6 +205,32 @@ def test_top_contact_holds_the_cont_that_fits(bottom, fails):
 def test_contact_without_metal_fails_the_count():
     shapes = count_shapes((360, 3390, 1000, 4110), (2000, 3300, 2160, 4200), [(500, 3460, 660, 3620)])
     assert [rule for rule, _ in spacing.contact_counts(shapes)] == ["CNT_COUNT"]
+
+
+def via_shapes(width, vias):
+    shapes = count_shapes((0, 300, 4000, 600), (900, 330, 900 + width, 630), [(1000, 370, 1160, 530)])
+    shapes["Via1"] = db.Region()
+    for x in vias:
+        shapes["Via1"].insert(db.Box(x, 415, x + 190, 605))
+    return shapes
+
+
+# an island holds one Via1 up to 699 nm with the V1.c1 endcaps, and two from 700 nm
+@pytest.mark.parametrize("width, vias, fails", [(699, [950], False), (700, [950], True), (700, [950, 1360], False),
+                                                (300, [], True)])
+def test_island_via_count_at_the_limit(width, vias, fails):
+    assert bool(spacing.via_counts(via_shapes(width, vias))) == fails
+
+
+# the mutation of the design review: an outer n+ band island of odlet_inv_4 without one of its Via1
+def test_island_without_a_via1_fails(tmp_path):
+    def edit(module):
+        islands = [box for box in module.BOXES if box[0] == "Metal1" and (box[2], box[4]) == (4410, 4710)]
+        vias = [box for box in module.BOXES if box[0] == "Via1" and any(
+            island[1] <= box[1] and box[3] <= island[3] and box[2] > 4410 for island in islands)]
+        module.BOXES.remove(vias[-1])
+    path = built(tmp_path, edit, name="odlet_inv_4")
+    assert rules_of(spacing.check(str(path), "odlet_inv_4")) == {"VIA_COUNT"}
 
 
 def test_contact_enclosure_under_cnt_c(tmp_path):

@@ -8,6 +8,6 @@ module odlet_buf_2 (A, X, VDD, VNW, VSS, VSUB);
   buf (X, A);
 
   specify
-    (A => X) = (0.103, 0.103);
+    (A => X) = (0.102, 0.102);
   endspecify
 endmodule

@@ -8,9 +8,9 @@ module odlet_nand4_1 (A, B, C, D, Y, VDD, VNW, VSS, VSUB);
   nand (Y, A, B, C, D);
 
   specify
-    (A => Y) = (0.127, 0.342);
-    (B => Y) = (0.131, 0.353);
-    (C => Y) = (0.132, 0.355);
-    (D => Y) = (0.134, 0.357);
+    (A => Y) = (0.126, 0.338);
+    (B => Y) = (0.131, 0.355);
+    (C => Y) = (0.134, 0.361);
+    (D => Y) = (0.134, 0.359);
   endspecify
 endmodule

@@ -25,7 +25,7 @@ Cells sit on `odlet_site`, 0.48 um wide and 5.04 um tall (12 Metal1 tracks of 0.
 | VDD rail | Metal1 | 4.89 to 5.19 | VDD |
 | ring sides | Activ, 0.30 wide, centred on each cell edge | p+ 0.30 to 2.17, n+ 2.65 to 4.74 | VSUB, VNW |
 
-The rails are 0.30 um wide and centred on the cell edges. The NWell starts at 2.41 um, which gives NW.f to the inner p+ band and NW.e to the inner n+ band, and runs to the VDD edge. The pSD of the p+ ring encloses its Activ by 0.03 um (pSD.c1), and the PMOS pSD runs from 2.98 to 4.41 um, 0.03 um clear of both n+ bands (pSD.d1). Device Activ starts 0.36 um inside each cell edge (Act.b and pSD.d from the ring side).
+The rails are 0.30 um wide and centred on the cell edges. The NWell starts at 2.41 um, which gives NW.f to the inner p+ band and NW.e to the inner n+ band, and runs to the VDD edge. The pSD of the p+ ring encloses its Activ by 0.03 um (pSD.c1), and the PMOS pSD runs from 2.98 to 4.41 um, 0.03 um clear of both n+ bands (pSD.d1). Device Activ starts 0.36 um inside each cell edge (Act.b and pSD.d from the ring side), and GatPoly in the pad strips 0.22 um inside it (Gat.d from the ring side, and Cnt.e for the pad's Cont).
 
 A ring side is half drawn in each neighbour. The bands and the two half sides of a cell form closed Activ rings inside the cell, but a half side at the cell's edge needs pSD (pSD.c1) and NWell (NW.e) beyond that edge, so a cell alone is not DRC clean at its edges. The tap policy follows from this. Every row ends in `odlet_tap`, which gives the last cell's half sides the pSD and NWell that they need, and `odlet_tap` also stands in columns across the rows. Every cell carries its own ties as well: each outer band is contacted through Metal1 islands with Via1 to its Metal2 rail in every gap that no source strap needs. Tapless cells are not made, because multiple-cell upsets are tied to missing well contacts (Effects of Neutron-Induced Well Potential Perturbation for Multiple Cell Upset of Flip-Flops in 65 nm, Sections IV and V).
 
@@ -43,7 +43,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 | VSS | inout | Metal1 rail | ground |
 | VNW | inout | Metal2 rail (Metal4 pad in odlet_tap) | n-well bias, tied to a quiet supply at block level |
 | VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
-| A, B, C, D, A1, A2, B1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
+| A, B, C, D, A1, A2, B1, C1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
 | Y, X | output | Metal1 | logic output (X for the non-inverting odlet_buf_2, as sg13g2_buf_2 names it) |
 | HI, LO | output | Metal1 | constant 1 and 0 of odlet_tie |
 
@@ -61,11 +61,12 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_aoi21_1 | Y = !(A1 & A2 \| B1) | 2.88 by 5.04 | 14.52 | sg13g2_a21oi_1 | 9.07 |
 | odlet_inv_4 | Y = !A | 3.36 by 5.04 | 16.93 | sg13g2_inv_4 | 10.89 |
 | odlet_buf_2 | X = A | 2.88 by 5.04 | 14.52 | sg13g2_buf_2 | 9.07 |
+| odlet_oai211_1 | Y = !((A1 \| A2) & B1 & C1) | 2.88 by 5.04 | 14.52 | sg13g2_o21ai_1 | 9.07 |
 | odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
 | odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model).
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model). The kit has no OAI211, so odlet_oai211_1 is set beside sg13g2_o21ai_1 (Y = !((A1 | A2) & B1)), which has one input less.
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
@@ -73,11 +74,11 @@ Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the fami
 
 ## Constraint model
 
-The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py` and the row placement in `odlet/placement.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
+The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py`, the row placement in `odlet/placement.py`, the paths across the middle in `odlet/crossing.py` and the lane and top line in `odlet/passages.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
-The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. The pads of both rows pair up by position: a pair is kept only where both rows hold the same number of gates and each position holds either the same net in both rows (an input, whose path crosses the middle) or two nets that each have gates in one row only. A pair whose rows order the inputs differently is dropped, because the input paths (below) cannot cross. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. A pair is also dropped where no set of paths that never cross (below) can join pads of one input in both rows and carry every input, because the model refutes such a pair by the same rule (`tests/test_passages.py` offers every path on one such pair and CP-SAT finds it infeasible). The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
 
-Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad at its left end, and Y rises over both bars.
+Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges and from the ring side at the cell edge, 0.22 um in). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad, and Y rises over both bars.
 
 | Cell | Fingers in each row | Sites | Subproblems at that width, with the symmetries | Without them |
 | --- | --- | --- | --- | --- |
@@ -85,78 +86,91 @@ Inside a subproblem the row positions are variables. Contacts may stand off thei
 | odlet_tie | 1 | 4 | 2 | 4 |
 | odlet_aoi21_1 | 3 | 6 | 4 | 8 |
 | odlet_buf_2 | 3 | 6 | 1 | 8 |
+| odlet_oai211_1 | 4 | 6 | 2 | 4 |
 | odlet_nand4_1 | 4 | 7 | 20 | 40 |
 | odlet_nor4_1 | 4 | 7 | 20 | 40 |
 | odlet_inv_4 | 4 | 7 | 4 | 2304 |
 
-The symmetries are the identical fingers and the mirror image. Every subproblem is kept only where both of its rows fit the width by the forward pass, so the counts are taken at the least width of each cell. Metal1 lies on seven levels, each a left-to-right sequence of segments that keep M1.b.
+The symmetries are the identical fingers and the mirror image. Every subproblem is kept only where both of its rows fit the width by the forward pass and its pads admit the paths, so the counts are taken at the least width of each cell. Metal1 lies on the levels of the table, each a left-to-right sequence of segments that keep M1.b. The levels from the NMOS contact level to the PMOS contact level form a stack, each M1.b from the next. The lane, the raised contacts and the top line lie closer than M1.b to a contact level, so the model keeps them apart from it sideways.
 
 | Level | y (um) | Segments |
 | --- | --- | --- |
+| lane | 0.81 to 0.97 | one segment of one net in each stretch between two VSS contacts (passages, below) |
 | NMOS contact | 1.05 to 1.31 | each contact, growing sideways over gates, and one free segment between two contacts |
+| raised contacts | 1.18 to 1.34 | a contact that the lane passes, growing sideways at this height |
 | NMOS pad | 1.52 to 1.78 | each gate pad (Metal1 at least 0.16 um wide), and one free segment in each gap between pads or beyond the end pads |
 | middle 1, 2, 3 | 1.96 to 2.12, 2.30 to 2.46, 2.64 to 2.80 | the paths below |
 | PMOS pad | 3.09 to 3.25 | as the NMOS pad level, with pad Metal1 at least 0.26 um wide |
-| PMOS contact | 3.45 to 3.61 (contacts to 4.05) | as the NMOS contact level, and a VDD contact may stand at the top of its Activ |
+| PMOS contact | 3.45 to 3.61 (contacts to 4.05) | as the NMOS contact level, and a contact may stand at the top of its Activ |
+| top line | 3.88 to 4.04 | one segment of one net in each stretch between two VDD contacts |
 
-The PMOS row is 0.72 um tall, so its contact level holds two heights. A VDD contact may stand at the top of its Activ with one Cont (3.88 to 4.04 um) and its strap rising from 3.83 um, and then it takes no room on the contact level, whose line at 3.45 to 3.61 um passes under it 0.22 um clear. Two contacts of one net are joined on the contact level over the gates between them and over every VDD contact at the top between them (a bridge), as in odlet_nand4_1, whose PMOS row Y [A] VDD [B] Y holds Y's line under the middle VDD contact. Every other contact keeps its full column of Cont. A finger must be at least 0.68 um wide for the top contact to clear the line by M1.b, and the NMOS row (0.50 um, its VSS contact at the bottom and its pads above) has no room for a line between them, so no VSS contact is offered the far end.
+The PMOS row is 0.72 um tall, so its contact level holds two heights. A VDD contact may stand at the top of its Activ with one Cont (3.88 to 4.04 um) and its strap rising from 3.83 um, and then it takes no room on the contact level, whose line at 3.45 to 3.61 um passes under it 0.22 um clear. Two contacts of one net are joined on the contact level over the gates between them and over every contact at the top between them (a bridge), as in odlet_nand4_1, whose PMOS row holds Y's line under the middle VDD contact. A finger must be at least 0.68 um wide for the top contact to clear the line by M1.b, and the NMOS row (0.50 um, its VSS contact at the bottom and its pads above) has no room for a line between them, so no VSS contact is offered the far end.
 
-Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. Each input crosses the middle as a path from its NMOS pad to its PMOS pad. A net with several gates in a row has a path at each position where both rows hold its pads, and each of those paths is optional. Each gap between two pads, or beyond the outer ones, may hold one path of another net from the free segment of the NMOS pad gap to that of the PMOS pad gap. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone. The connectivity of every net that joins diffusion, and of every net with several gates in a row, is a flow from its first contact (or its first pad where it has no contact) through ties, paths, joined contacts, touched pads and merged bars, and every gate of the net must be reached, with a pad or without one. VSS and VDD contacts run straight to their rails, and each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
+Every vertical crossing between two levels lies inside a segment of its net on both levels. A free segment of a pad level reaches the contact level of its row through at most two vertical ties, so a net can pass over an NMOS contact or under a PMOS contact through the pad strip. A path joins a place of the NMOS pad strip to a place of the PMOS pad strip: a pad to a pad of the same input, or the free segment of one gap to that of another, for a net that joins diffusion. The paths pair the places by their order, not by their position, so each place holds the end of one path at most, two paths whose ends stand in opposite orders in the two strips are never both drawn, and every input crosses on at least one path. Rows may therefore hold different gate counts of one input, and its other gates in one row join by merged bars or by drops to the lane. Where an input has as many pads in one row as in the other, its k-th pads pair. A path is offered only where every other input whose pads in one strip all lie on one side of its end has a pad on that side in the other strip. A net that drives gates and also joins diffusion (the inner net of a buffer, or HI and LO of odlet_tie) reaches its pad through a free segment of the pad level that carries its net and touches the pad instead of keeping M1.b from it. In odlet_tie, for example, LO leaves its NMOS contact by a tie, crosses the middle in the gap right of the pads and touches its PMOS pad, and HI does the same in the gap left of them. A path crosses every level boundary once and may jog sideways on each middle level. The left-to-right order of the paths is therefore the same at every height, and the routing is planar through linear constraints alone.
+
+### Passages
+
+A contact leaves its row only towards where its net is used. VSS and VDD contacts run straight to their rails, a contact of a net that crosses the middle leaves towards the pad strip, and a net used in its own row only (not a gate, not a port, n2 of odlet_oai211_1) never enters the pad strip. A net passes a contact of another net on the side away from where that contact leaves. Over a VSS contact it passes through the NMOS pad strip and under a VDD contact on the PMOS contact level, as above. Under any other NMOS contact it passes on the lane, and over any other PMOS contact on the top line.
+
+Each row is cut into stretches by its supply contacts, because every VSS contact cuts the lane and every VDD contact, at the top of its Activ or not, cuts the top line. A stretch holds at most one far segment (lane or top line), of a net with two or more contacts there. Every contact and free segment of the stretch lies left of the segment, under or over it, or right of it, in that order, and one beside it keeps M1.b from it sideways. On the NMOS contact level that is the whole segment of the contact, and a free segment that the lane passes is left out, because the contact level lies 0.08 um above the lane.
+
+- A contact of the segment's net joins it: an NMOS contact's Metal1 runs down to the lane, and a PMOS contact's full column or a contact at the top of its Activ overlaps the top line.
+- An NMOS contact of another net is raised: one Cont at 1.18 to 1.34 um, with its Metal1 exactly that tall and its endcaps to the left and right, 0.21 um over the lane and M1.b under the pad Metal1 (from 1.52 um). It may grow sideways at that height, over gates, and it must rise through a tie of its own net from the pad strip, so it is never bridged on the contact level, and a contact of a net used in its own row only is never raised.
+- A PMOS contact of another net is lowered: one Cont at 3.46 to 3.62 um, Metal1 3.41 to 3.67 um, 0.21 um under the top line. It joins the contact level as any other contact.
+- A PMOS contact other than VDD may stand at the top of its Activ only where a top line of its own net joins it, and a bridge of another net then passes under it, as under a VDD contact at the top.
+- A drop joins the pad of a gate beside an uncontacted NMOS node to the lane: Metal1 0.16 um wide from the pad down, M1.b from the contacts on either side, with the contact level of that gap left free. Drops are offered to nets with several gates in a row and to nets that join diffusion.
+
+odlet_oai211_1 needs the lane: its NMOS node n2, between the A1/A2 pair and B1, lies on both sides of Y in every order. In the solved row VSS [C1] (n1) [B1] n2 [A1] Y [A2] n2, n2 runs on the lane under the raised Y contact, whose Metal1 grows right to the tie that takes Y up between the A1 and A2 pads. In the PMOS row VDD [C1] Y [B1] VDD [A1] (p1) [A2] Y, Y's two contacts join on the contact level under the middle VDD contact at the top. A drawing of the cell outside the model (`tests/cases/odlet_oai211_1_drawing.py`) is 6 sites wide as well, and passes the kit's DRC with its maximal rule set, LVS against the schematic and abutment between two taps (signoff's drc, lvs and abutment on a configuration of that drawing and odlet_tap, one run in the session that added the passages). It needed the raised contact's Metal1 to grow sideways at its own height and the PMOS pads to come within 0.36 um of the cell edge, and the model was given both.
+
+The connectivity of every net that joins diffusion, and of every net with several gates in a row, is a flow from its first contact (or its first pad where it has no contact) through ties, paths, bridges, touched pads, merged bars, far segments and drops, and every contact and every gate of the net must be reached, with a pad or without one. Each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
 
 Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
 
-At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces (free segments, stretched contacts and pads, ties, gap paths, wide landings, VDD contacts at the top and pads off their gates) and proves that number least, and with those choices fixed it finds the shortest Metal1 and GatPoly bars and proves them shortest. A contact with one Cont and a pad off its gate are therefore used only where they save a piece or a site. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
+At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces (free segments, stretched contacts and pads, ties, optional paths, wide landings, contacts at the top of the PMOS Activ, pads off their gates, far segments and drops) and proves that number least, and with those choices fixed it finds the shortest Metal1 and GatPoly bars and proves them shortest. A contact with one Cont and a pad off its gate are therefore used only where they save a piece or a site. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
 
 The proof of one site less holds within these limits of the model, and a layout outside them may be narrower:
 
-- Metal1 inside the cell lies on the seven levels of the table at their fixed heights, with vertical crossings between neighbouring levels, and Metal2 carries only the VSUB and VNW rails;
+- Metal1 inside the cell lies on the levels of the table at their fixed heights, with vertical crossings between levels of the stack, ties from the raised height and drops from the lane, and Metal2 carries only the VSUB and VNW rails;
 - each level is one left-to-right sequence of segments, with one free segment between two contacts or two pads and at most two ties from each pad gap;
-- the contact levels hold one line height; only a VDD contact may stand at the top of the PMOS row's Activ, a line passes it only as a bridge between two contacts of one net, no line runs at the top height, and the NMOS row has one height;
-- one path of a net other than an input in each gap between inputs, and paths that cross each level boundary once and never turn back downwards;
-- inputs only on their pads and paths, never on a contact level;
-- each gate has one pad, in its row's pad strip, on a GatPoly bar that carries no other gate;
+- the contact levels hold one line height; a contact stands at the top of the PMOS row's Activ only as a VDD contact or where a top line of its net joins it, a line passes it only as a bridge between two contacts of one net, and the NMOS row has one line height;
+- one far segment of one net in each stretch between two supply contacts, under or over the contacts between its ends, with contacts of other nets raised or lowered, and the NMOS contact level free beside the lane;
+- drops only over uncontacted NMOS nodes, from the pad of a gate beside the node; nothing rises from a PMOS pad to the top line;
+- a net used in its own row only joins by bridges and far segments, never through the pad strip;
+- paths of other nets than inputs from the free segment of a gap to that of a gap, one path end in each place, and paths that cross each level boundary once and never turn back downwards; an input with as many pads in both rows pairs its k-th pads;
+- inputs only on their pads, paths, merged bars, drops and the lane, never on a contact level;
+- each gate has one pad, in its row's pad strip, on a GatPoly bar that carries no other gate, and a free segment beside a gate without a pad never carries that gate's net;
 - VSS and VDD contacts run straight to their rails, and band islands sit on the outer bands only;
-- pads that pair up by position, so both rows hold the same number of gates and a net with gates in both rows stands at the same positions in both, and fingers of one width in an Activ piece;
-- an input is joined across the cell only by its paths and by merged bars, so two gates of one input with another input's gate between them cannot be joined, and a free segment beside a gate without a pad never carries that gate's net;
+- fingers of one width in an Activ piece;
 - access points only on the crossings and ties named above.
 
 At the least width the first feasible order pair in the rank is kept, so the shortest Metal1 is proved for that pair and its topology, not across all pairs.
 
-The solve of each logic cell, from one run of `odlet solve` for each cell, each pinned to a core of its own (taskset) of the eight-core development machine, in the session that added the folded devices, with the cells in order of their fingers in a row. The width before is that of the one-height model with pads over their gates, for the cells that model could solve.
+The solve of each logic cell with each back end, from one solve for each cell and back end through the call that `odlet solve` makes, each pinned to a core of its own (taskset) of the eight-core development machine, six at a time beside a pytest run, in the session that added the passages. No width changed with the passages, the pairing of pads by order and the pads nearer the cell edge, and every logic cell but odlet_inv_1 got a new layout.
 
-| Cell | Sites before | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | Command wall time (s) |
+| Cell | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | z3 resource count | z3 wall time (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | 4 | no order pair fits 3 sites | 0.004 | 0.12 | 1.5 |
-| odlet_tie | 4 | 4 | no order pair fits 3 sites | 0.008 | 0.12 | 1.5 |
-| odlet_aoi21_1 | 7 | 6 | no order pair fits 5 sites | 0.030 | 0.40 | 2.3 |
-| odlet_buf_2 | | 6 | no order pair fits 5 sites | 0.206 | 2.11 | 3.4 |
-| odlet_nand4_1 | 8 | 7 | no order pair fits 6 sites | 0.180 | 1.45 | 3.0 |
-| odlet_nor4_1 | 8 | 7 | no order pair fits 6 sites | 0.013 | 0.29 | 1.8 |
-| odlet_inv_4 | | 7 | no order pair fits 6 sites | 0.367 | 2.75 | 4.3 |
+| odlet_inv_1 | 4 | no order pair fits 3 sites | 0.004 | 0.16 | 158,191 | 0.75 |
+| odlet_tie | 4 | no order pair fits 3 sites | 0.012 | 0.39 | 193,771 | 1.07 |
+| odlet_aoi21_1 | 6 | no order pair fits 5 sites | 0.015 | 0.48 | 741,318 | 3.14 |
+| odlet_buf_2 | 6 | no order pair fits 5 sites | 1.109 | 9.64 | 10,518,581 | 19.45 |
+| odlet_oai211_1 | 6 | no order pair fits 5 sites | 0.008 | 0.33 | 1,228,092 | 3.40 |
+| odlet_nand4_1 | 7 | no order pair fits 6 sites | 0.215 | 3.01 | 1,635,929 | 4.39 |
+| odlet_nor4_1 | 7 | no order pair fits 6 sites | 0.031 | 0.92 | 1,046,934 | 2.97 |
+| odlet_inv_4 | 7 | no order pair fits 6 sites | 2.734 | 29.87 | 16,954,025 | 31.00 |
+
+The counts with and without the symmetries come from the same session (`CellModel.subproblems` at the least width, with `symmetry=False` for the second). odlet_inv_4 and odlet_buf_2 take the most time because the paths of their folded inputs may pair any of their pads, which multiplies the paths that the count step must weigh. The one-height model needed 27 to 29 million z3 resources for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models. At every width in the table, one site less is refused by the forward pass before any solver runs (no row order of one of the rows fits), so both back ends share that part of the proof and differ in the layout they find at the width. `tests/test_model.py` keeps cases where the solvers themselves refute every order pair: odlet_nor4_1 at 7 sites with one height and pads over their gates is infeasible in all 20 pairs, and odlet_aoi21_1 with every contact at Cnt.f as well finds no layout up to 8 sites.
 
-The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources.
+The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources. The resource count covers every run of the solve, and the default limit of each run is 40 million (`--timeout 20`).
 
-| Cell | Sites | z3 resource count | z3 wall time (s) | Command wall time (s) |
-| --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | 161,947 | 0.51 | 2.0 |
-| odlet_tie | 4 | 172,670 | 0.38 | 1.6 |
-| odlet_aoi21_1 | 6 | 1,229,713 | 2.31 | 3.7 |
-| odlet_buf_2 | 6 | 2,842,370 | 5.69 | 7.3 |
-| odlet_nand4_1 | 7 | 1,072,219 | 2.71 | 4.7 |
-| odlet_nor4_1 | 7 | 1,260,876 | 2.47 | 3.8 |
-| odlet_inv_4 | 7 | 2,642,435 | 4.00 | 5.4 |
-
-The z3 figures come from one run of `odlet solve NAME --solver z3` for each cell, in the same session and on the same pinned cores as the CP-SAT runs. The resource count covers every run of the solve, and the default limit of each run is 40 million (`--timeout 20`). The one-height model needed 27 to 29 million for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
-
-`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the VDD contacts at the top and the pads off their gates, the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
+`odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the contacts at the top and the pads off their gates, the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
 
 ## Spacing check
 
-`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it.
+`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it. Every band island (the Metal1 over an outer band that carries the band's Cont) must hold as many Via1 to its Metal2 rail as fit along it with the V1.c1 endcaps (VIA_COUNT), because an island without its Via1 still reaches its rail through the ring Activ and the other islands. The lane, the top line, raised and lowered contacts and drops are Metal1 and Cont like any other and are judged by the same rules.
 
-It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the nine built cells in 1.6 s, and every cell passes (one run on the development machine, in the session that added odlet_inv_4 and odlet_buf_2).
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the ten built cells in 2.5 s, and every cell passes (one run on the development machine, in the session that added odlet_oai211_1).
 
 ## Characterisation
 
@@ -184,29 +198,32 @@ Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF loa
 | Cell | Kit cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
 | odlet_inv_1 | sg13g2_inv_1 | 120.3 / 84.9 (1.42) | 96.6 / 72.1 (1.34) | 153.9 / 100.9 (1.53) | 113.7 / 75.1 (1.51) | 2.5 / 2.9 (0.88) |
-| odlet_nand4_1 | sg13g2_nand4_1 | 133.5 / 100.1 (1.33) | 356.9 / 260.9 (1.37) | 171.7 / 119.3 (1.44) | 423.8 / 283.6 (1.49) | 2.8 / 3.0 (0.92) |
-| odlet_nor4_1 | sg13g2_nor4_1 | 547.8 / 382.6 (1.43) | 111.3 / 84.2 (1.32) | 674.8 / 441.7 (1.53) | 131.1 / 91.0 (1.44) | 3.1 / 3.0 (1.02) |
-| odlet_aoi21_1 | sg13g2_a21oi_1 | 256.6 / 186.5 (1.38) | 186.3 / 138.2 (1.35) | 321.8 / 217.5 (1.48) | 221.1 / 149.8 (1.48) | 3.0 / 3.0 (0.98) |
-| odlet_inv_4 | sg13g2_inv_4 | 41.8 / 33.1 (1.26) | 35.3 / 29.8 (1.18) | 42.7 / 31.3 (1.36) | 31.3 / 23.9 (1.31) | 8.6 / 11.2 (0.77) |
-| odlet_buf_2 | sg13g2_buf_2 | 103.1 / 90.4 (1.14) | 103.2 / 91.1 (1.13) | 81.5 / 58.5 (1.39) | 64.6 / 48.1 (1.34) | 2.7 / 2.6 (1.05) |
+| odlet_nand4_1 | sg13g2_nand4_1 | 134.5 / 100.1 (1.34) | 361.5 / 260.9 (1.39) | 172.5 / 119.3 (1.45) | 424.9 / 283.6 (1.50) | 2.9 / 3.0 (0.94) |
+| odlet_nor4_1 | sg13g2_nor4_1 | 543.3 / 382.6 (1.42) | 110.6 / 84.2 (1.31) | 673.0 / 441.7 (1.52) | 130.8 / 91.0 (1.44) | 2.9 / 3.0 (0.97) |
+| odlet_aoi21_1 | sg13g2_a21oi_1 | 256.4 / 186.5 (1.37) | 186.0 / 138.2 (1.35) | 321.2 / 217.5 (1.48) | 220.3 / 149.8 (1.47) | 2.7 / 3.0 (0.88) |
+| odlet_inv_4 | sg13g2_inv_4 | 41.6 / 33.1 (1.26) | 35.1 / 29.8 (1.18) | 42.8 / 31.3 (1.37) | 31.4 / 23.9 (1.32) | 8.3 / 11.2 (0.74) |
+| odlet_buf_2 | sg13g2_buf_2 | 102.1 / 90.4 (1.13) | 101.6 / 91.1 (1.11) | 81.9 / 58.5 (1.40) | 64.9 / 48.1 (1.35) | 2.6 / 2.6 (1.01) |
+| odlet_oai211_1 | sg13g2_o21ai_1 | 259.4 / 223.6 (1.16) | 281.1 / 141.4 (1.99) | 326.4 / 261.8 (1.25) | 328.0 / 151.7 (2.16) | 2.8 / 3.4 (0.84) |
 
-The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4 and 127.4 pW for odlet_buf_2, against 251.9 pW for sg13g2_inv_4 and 181.5 pW for sg13g2_buf_2 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2 and 168.2 pW for odlet_oai211_1, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2 and 126.6 pW for sg13g2_o21ai_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
-The delays and slews of the drive-1 cells are 1.32 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.36 times sg13g2_inv_4 with 0.77 of its input capacitance. odlet_buf_2 delays are 1.13 and 1.14 times sg13g2_buf_2's, and its slews 1.34 and 1.39 times, because its output stage has 0.68 and 0.64 of the kit's widths. Against the layouts of the one-height model (8, 8 and 7 sites), odlet_nand4_1 became 1.5% faster and odlet_aoi21_1 1.4% faster, while odlet_nor4_1 became 3.1% slower on its rising output and its largest input capacitance rose from 2.8 to 3.1 fF. Its new layout has three pads off their gates on GatPoly bars and other input paths, and the share of each in that change was not measured.
+The delays and slews of the drive-1 cells are 1.31 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.37 times sg13g2_inv_4 with 0.74 of its input capacitance. odlet_buf_2 delays are 1.13 and 1.11 times sg13g2_buf_2's, and its slews 1.40 and 1.35 times, because its output stage has 0.68 and 0.64 of the kit's widths. odlet_oai211_1 rises 1.16 times as late as sg13g2_o21ai_1 but falls 1.99 times as late, with 2.16 times its fall slew, because its pull-down is a stack of three narrower devices against the kit cell's two. With the layouts re-solved for the passages, no delay or slew of the earlier cells moved by more than 1.6% (odlet_buf_2's fall, 103.2 to 101.6 ps), and the largest input capacitance of odlet_aoi21_1 fell from 3.0 to 2.7 fF.
 
 ## Block
 
-`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low test pulse (`tp_n`) or a low seed (`seed_n[i]`) starts a high pulse in every chain or in one, and `kill` holds the chains low. Until odlet_psc is built, each chain is a pair of odlet_inv_1, and the cells of the test-pulse path that are not built yet are left out (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
+`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low seed (`seed_n[i]`) starts a high pulse in one chain, and `kill` holds the chains low. The test-pulse path starts at odlet_oai211_1, which gives a high request when `tp_n` is low and `kill` is not (its B1 and C1 inputs, the other quarters' requests, are held high by odlet_tie), and an odlet_inv_1 drives the request low into the A1 input of every chain head, where odlet_aoi22_2 will stand. Until odlet_psc is built, each chain is a pair of odlet_inv_1 (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
 
 | Item | Value |
 | --- | --- |
 | rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
-| logic cells | 17: 4 odlet_aoi21_1, 8 odlet_inv_1, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
+| logic cells | 19: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_oai211_1, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
 | taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
 | VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
-| fill | 145 odlet_fill_1, one in every open site |
-| utilisation | 34% of the core by the logic cells, 43% with the taps (`report_design_area` before fill) |
-| routing | Metal2 to Metal5, 341 um of signal wire, no violation left by the detailed router |
+| fill | 135 odlet_fill_1, one in every open site |
+| utilisation | 38% of the core by the logic cells, 47% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 356 um of signal wire, no violation left by the detailed router |
+
+The figures come from one `make block` in the session that added odlet_oai211_1.
 
 The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
@@ -246,7 +263,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
-`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive that is not built (inv at drives other than 1 and 4, buf other than 2) is refused with a message. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen oai --groups 2,1,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_oai211_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive or a set of groups that is not built (inv at drives other than 1 and 4, buf other than 2, aoi other than 2,1, oai other than 2,1,1) is refused with one line. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
@@ -274,14 +291,14 @@ The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netg
 
 | Path | Contents |
 | --- | --- |
-| odlet/ | the Python package: rule table, families, folding, row orders, Metal1 levels, row placement, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
+| odlet/ | the Python package: rule table, families, folding, row orders, Metal1 levels, row placement, paths across the middle, passages, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
 | block/ | the detector netlist, the OpenROAD flow and its procedures, the cell-use check and the GDS merge |
 | signoff/ | odlet.toml, pending, and the locked copies odlet.limits.toml and detector.limits.toml (the corners of the extracted block, which its benches will use) |
 | benches/ | the vnw_lag deck, the characterisation speed bench and the stage timer of `make budget` |
-| tests/ | pytest tests, tests/cases/ for inputs written here (decks among them), tests/faults/ for planted faults |
+| tests/ | pytest tests, tests/cases/ for inputs written here (decks and the drawing of odlet_oai211_1 among them), tests/faults/ for planted faults |
 | doc/ | design_review.rst |
 
 GDS, extracted netlists, the routed block and signoff's reports stay in `build/` and are never committed.
