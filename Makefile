@@ -48,6 +48,7 @@ resolve: venv
 	$(ODLET) gen inv --drive 4 --out build/cells
 	$(ODLET) gen buf --drive 2 --out build/cells
 	$(ODLET) gen oai --groups 2,1,1 --drive 1 --out build/cells
+	$(ODLET) gen aoi --groups 2,2 --drive 2 --out build/cells
 
 # z3's proof of every committed width, beside CP-SAT's in resolve
 prove: venv

@@ -382,3 +382,49 @@ These are the findings of the fourth turn of Design review of the architecture t
      - ``project:cell:odlet_psc`` and its listed miss in ``tests/test_model.py``.
 
 The reviewer found the raised contact's heights, the lane, the drop beside a raised contact, the pads 0.22 um from the edge, the top line's clearance to the islands, the pruning of candidate paths and the test-pulse logic sound, and odlet_oai211_1 at 5 sites impossible (the NMOS row alone needs 2.14 um of Activ). It also noted that one far segment in each stretch is stricter than the kit's rules require, and that odlet_aoi22_2 with the plan's rows routes under these rules but needs at least 12 sites, both left to the odlet_aoi22_2 issue.
+
+Review of odlet_aoi22_2
+-----------------------
+
+These are the rows of findings 19 and 31 of Design review of the architecture, which odlet_aoi22_2 answers, and of what its build found. A drawing of the cell made outside the model set the width that the model had to meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - odlet_aoi22_2 at drive 2, folded as two mirrored copies of each stack, has two inner nets where a schematic of doubled devices has one, and netgen merges parallel devices only, so lvs fails either way round (finding 19).
+     - high
+     - A series stack at drive k is k copies, each with its own inner node, in the aoi schematic template (n1_1 and n1_2) and in the model, which never joins two nets. A schematic whose inner node joins folded devices of one stack is refused before solving, with a message that says to draw copies.
+     - ``tests/test_copies.py``: a two-copy NAND2 keeps n1 and n2 apart and undrawn, and schematics with the copies joined (doubled devices, one doubled device, ``m=2``) are refused. signoff's lvs on odlet_aoi22_2 in ``make check``.
+   * - The plan's first PMOS order for odlet_aoi22_2 crosses the middle as A, B, B, A while every NMOS order crosses as A, A, B, B (finding 31).
+     - medium
+     - The rows of the plan's fix (NMOS VSS [A2] (n1) [A1] Y [A1] (n1') [A2] VSS and its B half, PMOS m [A2] VDD [A2] m [A1] VDD [A1] m [B2] Y [B2] m [B1] Y [B1] m) were drawn outside the model in 11 sites and passed the kit's DRC, LVS and abutment between two taps. The model solves the same rows in 11 sites, with A2 and B2 on their lanes through drops and p1 on the top line over the lowered Y contacts. One site less has no PMOS order (its eight fingers need 4.38 um of Activ).
+     - ``tests/cases/odlet_aoi22_2_drawing.py`` (one signoff drc, lvs and abutment run), ``tests/test_copies.py`` (the model no wider than the drawing), and signoff's checks and spacing row on odlet_aoi22_2 in ``make check``.
+   * - Copies of one stack differ in their inner nodes, so the identical-finger symmetry does not merge them, and the NMOS row of odlet_aoi22_2 would be enumerated once for every order of its copies.
+     - low
+     - Copies of one stack are interchangeable as wholes: a copy is begun only after the copy before it, and rows are told apart with the copies' inner nodes renamed in order of appearance, for the mirror image too. Only stacks whose copies have one inner node are taken as copies; others keep every order, which is sound.
+     - ``tests/test_copies.py``: the two-copy NAND2 has the same least width with and without the symmetries and fewer subproblems with them, every row order is one order up to the renaming, and a copy with its gates the other way round is not taken as a copy.
+   * - A GatPoly bar merged with the next one could run on past it, under the pad strip, to a third gate. odlet_aoi22_2's first solve drew the A2 PMOS bar over the B1 gate, and signoff's lvs found A2 shorted to B1 and B2; odlet spacing cannot see it, because merged poly has no space to measure.
+     - high
+     - Both ends of the bars run left to right in each row, which loses no layout, because a merged bar's union can always be drawn that way.
+     - ``tests/test_copies.py``: the first of two merged bars reaching 10 nm past the second is infeasible. signoff's lvs on every cell.
+   * - Proving the fewest pieces of odlet_aoi22_2 hit the work limit of 20 units, because the count took in every stretched segment and wide landing, whose choices are many and cost nothing in topology.
+     - medium
+     - The count takes the topology only (free segments, ties, paths, pads, contacts at the top, pads off their gates, far segments and drops), and the Metal1 length step settles the stretches and wide landings with the topology fixed. Every cell was solved again: odlet_aoi22_2 in 2.6 units, odlet_inv_4 in 1.1 instead of 2.7.
+     - ``make resolve`` in ``make check`` (every cell within its limit), and signoff's rebuilt check.
+   * - At 11 sites the order pairs ranked first for odlet_aoi22_2 split A2's PMOS gates into two runs, and each stayed unknown after 20 units, which ends the solve, while the plan's pair was found in one unit.
+     - medium
+     - Pairs are dropped before solving where some run of an input's gates that only a path can join gets no path end in a crossing order that carries every input, and the rank puts pairs with fewer such runs, then fewer inputs in opposite orders, first. The proof of one site less is unchanged, because the dropped pairs are pairs that the model refutes.
+     - ``tests/test_passages.py``: two PMOS runs of one input need two paths, and an NMOS run beside an uncontacted node may drop instead. ``make resolve``.
+   * - z3 needed 77 to 82 million resources to find odlet_aoi22_2's first order pair at 11 sites, against a limit of 40 million a run.
+     - medium
+     - The z3 limit is raised from 2 to 6 million for each unit of CP-SAT deterministic time (120 million a run at the default), and the README states it. ``odlet prove`` decides the cell within it.
+     - ``odlet prove`` in ``make check``.
+   * - Characterising every side state of every arc at all seven slews took odlet_aoi22_2 1130 s at typ and 1173 s at slow on one core each, twelve side states for four inputs, and on two cores the whole characterisation would pass 70 core-minutes against the 45 of the plan's budget.
+     - medium
+     - The fastest slew runs every side state, which gives the input capacitance and the slowest state of each input by its delays summed over the loads, and the other six slews run that state alone in a second ngspice process. odlet_aoi21_1 and odlet_oai211_1 took half the time, with the same side states chosen and every table value within 0.2% of the full run.
+     - ``tests/test_char.py``: with made-up delays the slowest of three side states, in each position, gives the table, and every later row comes from the second deck's copy of that state. ``tests/test_char_second_sim.py`` and signoff's arcs check re-simulate the tables.

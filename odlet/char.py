@@ -148,13 +148,13 @@ def deck(cell, corner, netlist, ports, inputs, outputs, arcs, slews=SLEWS_NS, lo
     copies = []
     for arc_index, arc in enumerate(arcs):
         rising = arc.sense == "positive_unate"
-        for load in loads:
+        for load_index, load in enumerate(loads):
             index = len(copies)
             after_rise = "rise" if rising else "fall"
             after_fall = "fall" if rising else "rise"
             low, high = SLEW_LOW * corner.vdd, SLEW_HIGH * corner.vdd
             copies.append({
-                "index": index, "arc": arc_index, "load": load,
+                "index": index, "arc": arc_index, "load": load, "load_index": load_index,
                 "nodes": node_map(ports, inputs, outputs, arc.pin, arc.side, index),
                 "after_rise": after_rise, "after_fall": after_fall,
                 "first_rise": f"{low if rising else high:.6g}", "second_rise": f"{high if rising else low:.6g}",
@@ -247,7 +247,12 @@ def run_deck(folder, text, name="char.sp"):
 
 
 def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
-    """Tables of one cell at one corner from its extracted netlist."""
+    """Tables of one cell at one corner from its extracted netlist.
+
+    The fastest slew is run with every side state of every arc, which gives the
+    input capacitance and the slowest side state of each input; the other slews
+    are run with those states alone.
+    """
     start = time.monotonic()
     if not os.path.exists(netlist):
         raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
@@ -255,16 +260,37 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     if not family.functions:
         return Result(cell, corner, [], {}, [], time.monotonic() - start)
     ports = netlist_ports(netlist, cell)
+    netlist = os.path.abspath(netlist)
+    outputs = list(family.functions)
     arcs = arcs_of(family.inputs, family.functions)
-    decks, copies, states = deck(cell, corner, os.path.abspath(netlist), ports, family.inputs,
-                                 list(family.functions), arcs, slews, loads)
+    decks, copies, states = deck(cell, corner, netlist, ports, family.inputs, outputs, arcs, slews[:1], loads)
     if not copies:
         del decks["char.sp"]
     log = "".join(run_deck(folder, text, name) for name, text in decks.items())
-    leakage, points = parse(log, copies, states, slews, len(decks))
+    leakage, points = parse(log, copies, states, slews[:1], len(decks))
+
+    # the slowest side state of each input, from its delays at the fastest slew
+    first = ramp_key(slews[0])
+    chosen = {}
+    for arc_index, arc in enumerate(arcs):
+        delays = sum(sum(points[(first, c["index"])][:2]) for c in copies if c["arc"] == arc_index)
+        chosen.setdefault((arc.pin, arc.output), []).append((arc_index, delays))
+    chosen = sorted(slowest(candidates)[0] for candidates in chosen.values())
+    if chosen and slews[1:]:
+        rest, rest_copies, _ = deck(cell, corner, netlist, ports, family.inputs, outputs,
+                                    [arcs[index] for index in chosen], slews[1:], loads)
+        rest_log = run_deck(folder, rest["char.sp"], "rest.sp")
+        _, rest_points = parse(rest_log, rest_copies, [], slews[1:])
+
+        # the rest deck numbers its copies from zero, in the order of the chosen arcs
+        for (ramp, index), values in rest_points.items():
+            copy = rest_copies[index]
+            points[(ramp, copies_of(copies, chosen[copy["arc"]])[copy["load_index"]])] = values
 
     tables = []
-    for arc_index, arc in enumerate(arcs):
+    window = (EDGE_GAP_NS - 0.5) * 1e-9
+    for arc_index in chosen:
+        arc = arcs[arc_index]
         mine = [c for c in copies if c["arc"] == arc_index]
         table = ArcTables(arc)
         rising = arc.sense == "positive_unate"
@@ -272,7 +298,6 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         # only VDD's leakage comes off the VDD charge of an edge
         leak_high = leakage_current(leakage, states, arc, high_output=True)[1]
         leak_low = leakage_current(leakage, states, arc, high_output=False)[1]
-        window = (EDGE_GAP_NS - 0.5) * 1e-9
         for slew in slews:
             ramp = ramp_key(slew)
             rows = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -293,9 +318,8 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
                 getattr(table, name).append(row)
         tables.append(table)
 
-    # input capacitance, charge over swing at the fastest slew, mean over the loads
+    # input capacitance, charge over swing at the fastest slew, mean over every side state and load
     capacitance = {}
-    first = ramp_key(slews[0])
     for pin in family.inputs:
         charges_rise, charges_fall = [], []
         for arc_index, arc in enumerate(arcs):
@@ -314,11 +338,15 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     leaks = []
     for state in states:
         values = state["values"]
-        outputs = [(name, int(evaluate(fn, dict(values)))) for name, fn in family.functions.items()]
-        when = when_of(values + outputs) if family.inputs else ""
+        outputs_now = [(name, int(evaluate(fn, dict(values)))) for name, fn in family.functions.items()]
+        when = when_of(values + outputs_now) if family.inputs else ""
         leaks.append((when, leakage[state["index"]][0] * corner.vdd * 1e12))
-    arcs_out = pick_slowest(tables)
-    return Result(cell, corner, arcs_out, capacitance, leaks, time.monotonic() - start)
+    return Result(cell, corner, tables, capacitance, leaks, time.monotonic() - start)
+
+
+def copies_of(copies, arc_index):
+    """The copies of one arc, in the order of the loads."""
+    return [copy["index"] for copy in copies if copy["arc"] == arc_index]
 
 
 def leakage_current(leakage, states, arc, high_output):
@@ -331,15 +359,6 @@ def leakage_current(leakage, states, arc, high_output):
             if output_high == high_output:
                 return leakage[state["index"]]
     raise CharError("no leakage state for the arc's end")
-
-
-def pick_slowest(tables):
-    chosen = {}
-    for table in tables:
-        key = (table.arc.pin, table.arc.output)
-        total = sum(map(sum, table.cell_rise)) + sum(map(sum, table.cell_fall))
-        chosen.setdefault(key, []).append((table, total))
-    return [slowest(candidates)[0] for candidates in chosen.values()]
 
 
 def netlist_ports(path, cell):

@@ -17,21 +17,81 @@ BOUNDARIES = list(zip(NAMES, NAMES[1:]))
 ORDER = ((0, 0), (1, 1), (2, 2), (3, 3), (0, 1), (1, 0), (1, 2), (2, 1), (2, 3), (3, 2))
 
 
-def crossing_order_fits(n_gates, p_gates, through):
-    """True where paths that never cross can join pads of one net in both rows and carry every net of
-    `through` at least once."""
-    n_gates, p_gates, needed = tuple(n_gates), tuple(p_gates), frozenset(through)
+def crossing_order_fits(n_gates, p_gates, through, n_runs=None, p_runs=None):
+    """True where paths that never cross can join pads of one net in both rows, carry every net of
+    `through` at least once and end in every run that `n_runs` and `p_runs` name.
+
+    A run is a group of neighbouring gates of one input that only a path can join
+    to the input's other gates; `n_runs` and `p_runs` give the run of each gate,
+    or None.
+    """
+    n_gates, p_gates = tuple(n_gates), tuple(p_gates)
+    n_runs = tuple(n_runs or [None] * len(n_gates))
+    p_runs = tuple(p_runs or [None] * len(p_gates))
+    needed = sorted(through) + sorted({("nmos", run) for run in n_runs if run is not None}) \
+        + sorted({("pmos", run) for run in p_runs if run is not None})
+    bit = {token: 1 << position for position, token in enumerate(needed)}
+    full = (1 << len(needed)) - 1
+
+    def tokens(i, j):
+        found = bit[n_gates[i]]
+        if n_runs[i] is not None:
+            found |= bit["nmos", n_runs[i]]
+        if p_runs[j] is not None:
+            found |= bit["pmos", p_runs[j]]
+        return found
+
+    # the last pair of places that can give each token, to give up early
+    last = {}
+    for i, net in enumerate(n_gates):
+        for j, other in enumerate(p_gates):
+            if net == other and net in through:
+                given = tokens(i, j)
+                for token, value in bit.items():
+                    if given & value:
+                        low, high = last.get(value, (-1, -1))
+                        last[value] = (max(low, i), max(high, j))
+    if any(value not in last for value in bit.values()):
+        return False
 
     @lru_cache(maxsize=None)
-    def covered(i, j):
-        if i == len(n_gates) or j == len(p_gates):
-            return frozenset([frozenset()])
-        found = set(covered(i + 1, j)) | set(covered(i, j + 1))
-        if n_gates[i] == p_gates[j] and n_gates[i] in needed:
-            found |= {nets | {n_gates[i]} for nets in covered(i + 1, j + 1)}
-        return frozenset(found)
+    def covers(i, j, mask):
+        """True where pairs from place i and j on cover what `mask` still lacks."""
+        if mask == full:
+            return True
+        if any(not mask & value and (i > low or j > high) for value, (low, high) in last.items()):
+            return False
+        if n_gates[i] == p_gates[j] and n_gates[i] in through and covers(i + 1, j + 1, mask | tokens(i, j)):
+            return True
+        return covers(i + 1, j, mask) or covers(i, j + 1, mask)
 
-    return any(needed <= nets for nets in covered(0, 0))
+    return covers(0, 0, 0)
+
+
+def lone_runs(items, kind, inputs):
+    """For each gate of a row, the run of neighbouring gates of its input that only a path can join to
+    the input's other gates in that row, or None.
+
+    Neighbouring gates of one net share a GatPoly bar, and in the NMOS row a run
+    beside an uncontacted node may drop to the lane instead, so only the other
+    runs of an input with several runs in the row are named.
+    """
+    gates = [index for index, item in enumerate(items) if item.kind == "gate"]
+    runs = []
+    for position, index in enumerate(gates):
+        if position and items[gates[position - 1]].net == items[index].net:
+            runs.append(runs[-1])
+        else:
+            runs.append(position)
+    named = []
+    for position, index in enumerate(gates):
+        net = items[index].net
+        members = [gates[p] for p, run in enumerate(runs) if run == runs[position]]
+        drops = kind == "nmos" and any(0 <= i < len(items) and items[i].kind == "diff" and not items[i].contacted
+                                       for member in members for i in (member - 1, member + 1))
+        several = len({run for p, run in enumerate(runs) if items[gates[p]].net == net}) > 1
+        named.append(runs[position] if net in inputs and several and not drops else None)
+    return named
 
 
 def plausible(n_places, p_places, a, b, net, through):
@@ -150,8 +210,8 @@ def path(sub, tag, below, above, optional):
         x = sub.var(f"{tag}.x{b}", 0, width)
         track = sub.tracks.get((lower, upper), 0)
         if track:
-            wide = sub.bool(f"{tag}.wide{b}")
-            access = sub.bool(f"{tag}.access{b}")
+            wide = sub.bool(f"{tag}.wide{b}", True)
+            access = sub.bool(f"{tag}.access{b}", True)
             step = sub.var(f"{tag}.track{b}", 0, width // PITCH)
             model.AddImplication(access, wide)
             model.Add(x + WIDE // 2 == OFFSET + PITCH * step).OnlyEnforceIf(access)

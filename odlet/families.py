@@ -72,7 +72,7 @@ def fill(sites=1):
 
 LETTERS = "ABCDEFGH"
 GATE_INPUTS = range(2, 5)
-BUILT_GROUPS = {"aoi": [[2, 1]], "oai": [[2, 1, 1]]}
+BUILT_GROUPS = {"aoi": [[2, 1], [2, 2]], "oai": [[2, 1, 1]]}
 
 
 def single_finger(drive):
@@ -115,9 +115,21 @@ def nor(inputs, drive):
     return name, "nor", sizes, pins_of(name)
 
 
+# drives of each aoi shape; a series stack at drive k is k copies of the stack, each with its own inner node
+AOI_DRIVES = {(2, 1): (1,), (2, 2): (2,)}
+
+
 def aoi(groups, drive):
     group_pins(groups)
-    sizes = single_finger(drive)
+    built = AOI_DRIVES[tuple(groups)]
+    if drive not in built:
+        raise FamilyError(f"aoi groups {','.join(map(str, groups))} are built at drive "
+                          f"{' and '.join(map(str, built))} only, not drive {drive}")
+    sizes = {"wn": size_text(rules.MAX_FINGER["nmos"]),
+             "wp": size_text(rules.MAX_FINGER["pmos"] * drive),
+             "l": size_text(rules.GATE_LENGTH)}
+    if drive > 1:
+        sizes["copies"] = drive
     name = f"odlet_aoi{''.join(map(str, groups))}_{drive}"
     return name, "aoi", sizes, pins_of(name)
 

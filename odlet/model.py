@@ -14,17 +14,18 @@ flow from their first contact.
 """
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from . import crossing, description, passages, rows, rules
 from .description import Description
 from .levels import (CONT, EDGE, FAR_LEVEL, HALF, ISLAND, MARGIN, MIDDLE, OFFSET, PAD_LEVEL, PAD_METAL_HALF,
-                     PITCH, RAISED, SITE, SPACE, WIDE, WIRE, ModelError, access_tracks, g, levels, near_contact,
+                     PITCH, RAISED, R, SITE, SPACE, WIDE, WIRE, ModelError, access_tracks, g, levels, near_contact,
                      node_width, two_heights)
 from .placement import place_rows, row_length
 
 SEED = 1
 WORK_LIMIT = 20.0   # CP-SAT deterministic time of each run
-RLIMIT_PER_UNIT = 2_000_000     # z3 resource count granted for one unit of CP-SAT deterministic time
+RLIMIT_PER_UNIT = 6_000_000     # z3 resource count granted for one unit of CP-SAT deterministic time
 
 
 def least_row(kind, items, work_limit=WORK_LIMIT):
@@ -87,17 +88,45 @@ class CellModel:
         if not gates or gates & set(rules.NETS):
             raise ModelError(f"{name}: the model needs gates, and none on a supply net")
         self.through = {f.gate for f in fingers["nmos"]} & {f.gate for f in fingers["pmos"]}
+        self.joining = {net for kind in fingers for f in fingers[kind] for net in (f.left, f.right)}
         self.folded = {net for kind in fingers for net in gates
                        if sum(f.gate == net for f in fingers[kind]) > 1}
+
+        # a series stack at drive k is k copies, so an inner node joins two single fingers
+        for kind in fingers:
+            touching = {}
+            for f in fingers[kind]:
+                for net in {f.left, f.right} - gates - self.ports - set(rules.NETS):
+                    touching.setdefault(net, set()).add(f.device.rsplit(".", 2)[0])
+            for net, devices in sorted(touching.items()):
+                folded = sorted(d for d in devices if sum(f.device.startswith(d + ".") for f in fingers[kind]) > 1)
+                if len(devices) == 2 and folded:
+                    raise ModelError(f"{name}: {net} joins the folded {' and '.join(folded)} in one series stack; "
+                                     "draw a stack at drive k as k copies, each with its own inner node")
+
+        self.orders = {}
 
         # nets used in one row only never leave it, so they never enter the pad strip
         diffusion = {kind: {net for f in fingers[kind] for net in (f.left, f.right)} for kind in fingers}
         self.row_only = ((diffusion["nmos"] ^ diffusion["pmos"]) - gates - self.ports) - set(rules.NETS)
 
     def row_orders(self, kind, sites):
-        limit = sites * SITE
+        """Row orders whose forward pass fits the width; a row begun is dropped as soon as its last gate
+        and the least room of the fingers still to come pass the width."""
+        if (kind, sites) not in self.orders:
+            self.orders[kind, sites] = self.fitting_orders(kind, sites)
+        return self.orders[kind, sites]
+
+    def fitting_orders(self, kind, sites):
+        limit = sites * SITE - 2 * MARGIN
+        least = R["Gat.b"] + min(g(f.length) for f in self.fingers[kind])
+        closing = R["Cnt.f"] + CONT + R["Cnt.c"]
+
+        def bound(items, remaining):
+            return row_length(items, last_gate=True) + remaining * least + closing <= limit
+
         return rows.orders(self.fingers[kind], self.counts, self.ports,
-                           lambda items: row_length(items) + 2 * MARGIN <= limit, self.symmetry)
+                           lambda items: row_length(items) <= limit, self.symmetry, bound)
 
     def subproblems(self, sites):
         """Order pairs whose rows fit, one of each mirror pair, best guesses first.
@@ -108,25 +137,47 @@ class CellModel:
         """
         nmos = self.row_orders("nmos", sites)
         pmos = self.row_orders("pmos", sites)
+        groups = {kind: rows.copies_of(self.fingers[kind], self.ports) if self.symmetry else []
+                  for kind in self.fingers}
+
+        def signature(kind, items):
+            return rows.signature(rows.canonical(items, groups[kind]))
+
+        def outline(kind, sequence, items):
+            """What the pairing needs of one row order, worked out once."""
+            back = signature(kind, rows.chain(rows.mirrored(sequence), self.counts, self.ports))
+            gates = tuple(item.net for item in items if item.kind == "gate")
+            return items, back, signature(kind, items), gates, self.runs(kind, items)
+
+        fits = lru_cache(maxsize=None)(self.crossing_fits)
         chosen = []
-        for n_sequence, n_items in nmos:
-            n_back = rows.signature(rows.chain(rows.mirrored(n_sequence), self.counts, self.ports))
-            n_gates = [item.net for item in n_items if item.kind == "gate"]
-            for p_sequence, p_items in pmos:
-                if not self.crossing_fits(n_gates, [item.net for item in p_items if item.kind == "gate"]):
+        p_outlines = [outline("pmos", *order) for order in pmos]
+        for n_items, n_back, n_key, n_gates, n_runs in (outline("nmos", *order) for order in nmos):
+            for p_items, p_back, p_key, p_gates, p_runs in p_outlines:
+                if not fits(n_gates, p_gates, n_runs, p_runs):
                     continue
-                p_back = rows.signature(rows.chain(rows.mirrored(p_sequence), self.counts, self.ports))
-                key = (rows.signature(n_items), rows.signature(p_items))
+                key = (n_key, p_key)
                 if self.symmetry and (n_back, p_back) < key:
                     continue
-                rank = (rows.breaks(n_items) + rows.breaks(p_items),
-                        max(row_length(n_items), row_length(p_items)), key)
+                lone = len({run for run in n_runs + p_runs if run is not None})
+                rank = (rows.breaks(n_items) + rows.breaks(p_items), max(row_length(n_items), row_length(p_items)),
+                        lone, inversions(n_gates, p_gates), key)
                 chosen.append((rank, n_items, p_items))
         chosen.sort(key=lambda entry: entry[0])
         return [(n_items, p_items) for _, n_items, p_items in chosen]
 
-    def crossing_fits(self, n_gates, p_gates):
-        return crossing.crossing_order_fits(n_gates, p_gates, self.through)
+    def runs(self, kind, items):
+        """The runs of a row's gates that only a path can join to the other gates of their input; the nets
+        that join diffusion have other ways and are left out."""
+        return tuple(crossing.lone_runs(items, kind, self.through - self.joining))
+
+    def crossing_fits(self, n_gates, p_gates, n_runs, p_runs):
+        """Some order of paths carries every input and reaches every run that only a path can join."""
+        return crossing.crossing_order_fits(n_gates, p_gates, self.through, n_runs, p_runs)
+
+    def pair_fits(self, n_items, p_items):
+        gates = [tuple(item.net for item in items if item.kind == "gate") for items in (n_items, p_items)]
+        return self.crossing_fits(*gates, self.runs("nmos", n_items), self.runs("pmos", p_items))
 
     def lower_bound_sites(self):
         sites = 1
@@ -138,6 +189,14 @@ class CellModel:
 
     def build(self, sites, nmos_items, pmos_items, objective=None):
         return Subproblem(self, sites, {"nmos": nmos_items, "pmos": pmos_items}, objective)
+
+
+def inversions(n_gates, p_gates):
+    """Pairs of inputs whose first gates stand in opposite orders in the two rows."""
+    first = [list(dict.fromkeys(gates)) for gates in (n_gates, p_gates)]
+    both = [net for net in first[0] if net in first[1]]
+    where = {net: first[1].index(net) for net in both}
+    return sum(where[a] > where[b] for position, a in enumerate(both) for b in both[position + 1:])
 
 
 class Subproblem:
@@ -161,12 +220,13 @@ class Subproblem:
         self.model = Description()
         self.variables = {}
         self.booleans = {}
+        self.shapes = set()
         self.levels = levels(items["nmos"], items["pmos"])
         self.level_y = {name: (y0, y1) for name, y0, y1 in self.levels}
         self.tracks = access_tracks(self.levels)
 
         gates = {kind: [item.net for item in row if item.kind == "gate"] for kind, row in items.items()}
-        if not cell.crossing_fits(gates["nmos"], gates["pmos"]):
+        if not cell.pair_fits(items["nmos"], items["pmos"]):
             raise ModelError(f"{cell.name}: no order of paths across the middle carries every input")
         self.input_nets = {net for net in gates["nmos"] if net in cell.through}
         others = set()
@@ -194,36 +254,36 @@ class Subproblem:
             self.model.Minimize(sum(self.metal) + sum(right - left for left, right, _ in self.bars))
 
     def pieces(self):
-        """Free segments, stretched contacts and pads, ties, gap paths, wide landings, contacts at the
-        top of the PMOS Activ, pads off their gates, far segments and drops."""
+        """Free segments, ties, optional paths, pads, contacts at the top of the PMOS Activ, pads off their
+        gates, far segments and drops: the topology, whose shapes the Metal1 length settles."""
         count = [v["active"] for v in self.slot_list if v["slot"].kind == "free"]
         count += [v["top"] for v in self.slot_list if "top" in v]
         count += [off for _, _, off in self.bars]
         count += [v for v in self.has_pad.values() if not isinstance(v, int)]
-        count += [side for v in self.slot_list for side in v.get("stretch", [])]
-        for t in self.tie_list:
-            count += [t["active"], t["wide"]]
-        for p in self.path_list:
-            count += [p["present"]] if not isinstance(p["present"], int) else []
-            count += [wide for wide in p["wide"] if not isinstance(wide, int)]
+        count += [t["active"] for t in self.tie_list]
+        count += [p["present"] for p in self.path_list if not isinstance(p["present"], int)]
         count += [far["active"] for far in self.far_segments]
         count += [drop["literal"] for drop in self.drops]
         return sum(count)
 
     def fix_choices(self, other):
-        """Take every Boolean choice of another solved subproblem of the same orders."""
+        """Take every Boolean choice of the topology of another solved subproblem of the same orders;
+        the stretches and wide landings stay free for the Metal1 length to settle."""
         for name, v in self.booleans.items():
-            self.model.Add(v == other.result.value(other.booleans[name]))
+            if name not in self.shapes:
+                self.model.Add(v == other.result.value(other.booleans[name]))
 
     def var(self, name, low, high):
         v = self.model.NewIntVar(low, high, name)
         self.variables[name] = v
         return v
 
-    def bool(self, name):
+    def bool(self, name, shape=False):
         v = self.model.NewBoolVar(name)
         self.variables[name] = v
         self.booleans[name] = v
+        if shape:
+            self.shapes.add(name)
         return v
 
     def height(self, lower, upper):
@@ -317,7 +377,7 @@ class Subproblem:
                         model.Add(v["right"] == v["left"]).OnlyEnforceIf(literal.Not())
                     model.Add(v["left"] <= anchor[0]).OnlyEnforceIf(held)
                     model.Add(v["right"] >= anchor[1]).OnlyEnforceIf(held)
-                    v["stretch"] = [self.bool(f"{tag}.stretch_left"), self.bool(f"{tag}.stretch_right")]
+                    v["stretch"] = [self.bool(f"{tag}.stretch_left", True), self.bool(f"{tag}.stretch_right", True)]
                     for side, end, edge in zip(v["stretch"], ("left", "right"), anchor):
                         model.Add(v[end] == edge).OnlyEnforceIf(held + [side.Not()])
                         for literal in held:
@@ -411,7 +471,7 @@ class Subproblem:
                     tag = f"{gap['tag']}.tie{side}"
                     t = {"gap": gap, "levels": (lower, upper), "track": track, "tag": tag}
                     t["active"] = self.bool(f"{tag}.on")
-                    t["wide"] = self.bool(f"{tag}.wide")
+                    t["wide"] = self.bool(f"{tag}.wide", True)
                     t["x"] = self.var(f"{tag}.x", 0, width)
                     t["right"] = t["x"] + WIRE + (WIDE - WIRE) * t["wide"]
                     t["landing"] = [self.bool(f"{tag}.to{i}") for i in range(len(targets))]
@@ -435,7 +495,7 @@ class Subproblem:
                         model.AddImplication(t["active"], before["active"])
                         model.Add(t["x"] >= before["right"] + SPACE).OnlyEnforceIf(t["active"])
                     if track:
-                        t["access"] = self.bool(f"{tag}.access")
+                        t["access"] = self.bool(f"{tag}.access", True)
                         step = self.var(f"{tag}.track", 0, width // PITCH)
                         model.AddImplication(t["access"], t["wide"])
                         model.Add(t["x"] + WIDE // 2 == OFFSET + PITCH * step).OnlyEnforceIf(t["access"])
@@ -527,8 +587,13 @@ class Subproblem:
                 seen.add(v["slot"].net)
                 roots.add(id(v))
         for v in nodes:
-            if id(v) not in roots:
-                model.Add(sum(inflow[id(v)]) == (v["active"] if v["slot"].kind == "free" else 1))
+            if id(v) in roots:
+                continue
+            if not inflow[id(v)]:
+                # nothing can reach it, so the order pair has no layout
+                model.Add(v["active"] == 0) if v["slot"].kind == "free" else model.AddBoolOr([])
+                continue
+            model.Add(sum(inflow[id(v)]) == (v["active"] if v["slot"].kind == "free" else 1))
         for far in self.far_segments:
             model.Add(sum(inflow[id(far)]) == far["active"])
 
@@ -554,7 +619,7 @@ class Subproblem:
                     literal = t["gap"]["net"].get(net, 0)
                     if isinstance(t["access"], int) or isinstance(literal, int):
                         continue
-                    both = self.bool(f"access.{net}.{t['tag']}")
+                    both = self.bool(f"access.{net}.{t['tag']}", True)
                     model.AddImplication(both, t["access"])
                     model.AddImplication(both, literal)
                     options.append(both)
@@ -567,7 +632,7 @@ class Subproblem:
                     for access in p["access"]:
                         if isinstance(access, int):
                             continue
-                        both = self.bool(f"access.{net}.{p['tag']}.{len(options)}")
+                        both = self.bool(f"access.{net}.{p['tag']}.{len(options)}", True)
                         model.AddImplication(both, access)
                         model.AddImplication(both, literal)
                         model.AddImplication(both, p["present"])

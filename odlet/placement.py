@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 from .levels import CONT, MARGIN, PAD, PAD_HALF, POLY_MARGIN, R, SITE, g
 
 
-def row_length(items):
-    """Least Activ span of a row from its first island start, by a forward pass.
+def row_length(items, last_gate=False):
+    """Least Activ span of a row from its first island start, by a forward pass, or with `last_gate`
+    the least right end of its last gate.
 
     Every constraint of a row points forward, so the least positions are found
     left to right.  A gate's pad may sit off the gate on a GatPoly bar in the
@@ -19,6 +20,7 @@ def row_length(items):
     bar_end = None           # right end of the last gate's bar
     last_net = None
     end = 0
+    gate_end = 0
     for index, item in enumerate(items):
         if item.kind == "diff":
             if item.new_island:
@@ -48,7 +50,8 @@ def row_length(items):
             last_net = item.net
             previous = ("gate", x)
             end = x + length
-    return end
+            gate_end = end
+    return gate_end if last_gate else end
 
 
 def row_sites(items):
@@ -125,6 +128,10 @@ def place_rows(model, var, items, width):
             if any(row[j].net == item.net for j in neighbours):
                 placed.has_pad[kind, index] = var(f"{kind}.{index}.has_pad", 0, 1)
             if last_bar is not None:
+                # both ends of the bars run left to right, so a bar that merges with the next one never
+                # reaches past it to the bar after
+                model.Add(bar[0] >= last_bar[0])
+                model.Add(bar[1] >= last_bar[1])
                 if row[last_gate].net == item.net:
                     joined = var(f"{kind}.{last_gate}.{index}.joined", 0, 1)
                     model.Add(bar[0] >= last_bar[1] + R["Gat.b"]).OnlyEnforceIf(joined.Not())

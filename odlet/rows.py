@@ -28,6 +28,9 @@ class Finger:
     def shape(self):
         return (self.gate, self.width, self.length, frozenset((self.left, self.right)))
 
+    def shape_key(self):
+        return (self.gate, self.width, self.length, tuple(sorted((self.left, self.right))))
+
 
 @dataclass
 class Item:
@@ -105,26 +108,90 @@ def signature(items):
     return tuple(item.key() for item in items)
 
 
-def orders(fingers, counts, ports, fits, identical=True):
+def copies_of(fingers, ports):
+    """Copies of one series stack, which may be exchanged as wholes.
+
+    A copy is a pair of fingers joined by an inner node of their own (a net that
+    is no port, supply or gate and touches only those two).  Two copies are alike
+    where renaming one's inner node gives the other's shapes.  Returns the inner
+    nodes of each kind of copy, in the order of the fingers, for kinds with more
+    than one copy.
+    """
+    gates = {f.gate for f in fingers}
+    touching = {}
+    for index, finger in enumerate(fingers):
+        for net in {finger.left, finger.right}:
+            if net not in ports and net not in rules.NETS and net not in gates:
+                touching.setdefault(net, []).append(index)
+    kinds = {}
+    for net, indices in touching.items():
+        if len(indices) != 2:
+            continue
+        others = {other for index in indices for other in (fingers[index].left, fingers[index].right)} - {net}
+        if others & set(touching):
+            continue
+        shape = tuple(sorted(renamed(fingers[index], net, "").shape_key() for index in indices))
+        kinds.setdefault(shape, []).append((min(indices), net))
+    return [[net for _, net in sorted(group)] for _, group in sorted(kinds.items()) if len(group) > 1]
+
+
+def renamed(finger, old, new):
+    return Finger(finger.device, finger.gate, new if finger.left == old else finger.left,
+                  new if finger.right == old else finger.right, finger.width, finger.length)
+
+
+def canonical(items, groups):
+    """Items with the inner nodes of alike copies renamed in the order in which they first appear."""
+    names = {}
+    for group in groups:
+        seen = [item.net for item in items if item.kind == "diff" and item.net in group]
+        order = list(dict.fromkeys(seen))
+        names.update({net: group[position] for position, net in enumerate(order)})
+    if not names:
+        return items
+    return [Item(item.kind, names.get(item.net, item.net), item.contacted, item.width, item.length, item.new_island)
+            for item in items]
+
+
+def orders(fingers, counts, ports, fits, identical=True, bound=None):
     """Every distinct row of these fingers in any order and orientation that `fits` accepts.
 
-    `fits(items)` is a lower bound test on a finished row.  Fingers of the same
-    shape are interchangeable, so only the first unused one of a shape is tried
-    and rows are told apart by their items.  With `identical` false every
-    permutation is kept, which only the tests of that symmetry want.
+    `fits(items)` is a lower bound test on a finished row, and `bound(items,
+    remaining)` one on a row begun with `remaining` fingers still to come.
+    Fingers of the same shape are interchangeable, so only the first unused
+    one of a shape is tried, and copies of one series stack are interchangeable
+    as wholes, so a copy is begun only after the copy before it; rows are told
+    apart by their items with the copies' inner nodes renamed in order.  With
+    `identical` false every permutation is kept, which only the tests of these
+    symmetries want.
     """
     found = {}
+    groups = copies_of(fingers, ports) if identical else []
+    copy_of = {}
+    for group in groups:
+        for position, net in enumerate(group):
+            for index, finger in enumerate(fingers):
+                if net in (finger.left, finger.right):
+                    copy_of[index] = (tuple(group), position)
+
+    def begun(group, position, used):
+        """True where some finger of the copy before this one is placed already."""
+        return position == 0 or any(copy_of.get(index) == (group, position - 1) for index in used)
 
     def extend(sequence, used):
         if len(sequence) == len(fingers):
             items = chain(sequence, counts, ports)
             if fits(items):
-                key = signature(items) if identical else (signature(items), tuple(sequence))
+                key = signature(canonical(items, groups)) if identical else (signature(items), tuple(sequence))
                 found.setdefault(key, (sequence, items))
+            return
+        if bound is not None and sequence and not bound(chain(sequence, counts, ports), len(fingers) - len(sequence)):
             return
         tried = set()
         for index, finger in enumerate(fingers):
             if index in used or (identical and finger.shape() in tried):
+                continue
+            if index in copy_of and not begun(*copy_of[index], used):
                 continue
             tried.add(finger.shape())
             for oriented in (finger, finger.flipped()):

@@ -133,3 +133,47 @@ def test_parse_needs_the_end_of_every_deck():
     char.parse(log + "\nodlet: done", copies, states, [0.0186], decks=2)
     with pytest.raises(char.CharError, match="end of a deck"):
         char.parse(log, copies, states, [0.0186], decks=2)
+
+
+AOI21_NETLIST = os.path.join(ROOT, "build", "extracted", "odlet_aoi21_1.spice")
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_slowest_side_state_at_the_fastest_slew_gives_the_table(tmp_path, monkeypatch, position):
+    """B1 of odlet_aoi21_1 has three side states; the made-up delays make one of them slowest at the
+    fastest slew, and every other slew's row must come from the second deck's copy of that state."""
+    assert os.path.exists(AOI21_NETLIST), "build/extracted/odlet_aoi21_1.spice is missing, run make first"
+    slews, loads = [0.0186, 0.0966, 0.174], [0.001, 0.0234]
+    arcs = char.arcs_of(["A1", "A2", "B1"], {"Y": "!(A1&A2|B1)"})
+    b1 = [index for index, arc in enumerate(arcs) if arc.pin == "B1"]
+    slowest = b1[position]
+    decks = []
+
+    def run_deck(folder, text, name="char.sp"):
+        decks.append(name)
+        return name
+
+    def parse(log, copies, states, deck_slews, count=1):
+        leakage = {state["index"]: (1e-12, 1e-12) for state in states}
+        points = {}
+        for slew in deck_slews:
+            ramp = char.ramp_key(slew)
+            for copy in copies:
+                arc = copy["arc"] if log.startswith("leak") else None
+                if arc is not None:
+                    delay = 1e-11 * (1 + copy["load_index"]) * (3 if arc == slowest else 1)
+                else:
+                    # the second deck: a delay that names its slew and load
+                    delay = 1e-12 * (1000 * slews.index(slew) + copy["load_index"])
+                points[(ramp, copy["index"])] = [delay, delay, delay, delay, 0.0, 0.0, 1e-15, -1e-15]
+        return leakage, points
+
+    monkeypatch.setattr(char, "run_deck", run_deck)
+    monkeypatch.setattr(char, "parse", parse)
+    result = char.characterise("odlet_aoi21_1", TYP, AOI21_NETLIST, str(tmp_path), slews, loads)
+    assert decks == ["leak.sp", "char.sp", "rest.sp"]
+    table = next(table for table in result.arcs if table.arc.pin == "B1")
+    assert table.arc.side == arcs[slowest].side
+    assert table.cell_rise[0] == [0.03, 0.06]
+    assert table.cell_rise[1:] == [[1.0, 1.001], [2.0, 2.001]]
+    assert [table.arc.pin for table in result.arcs] == ["A1", "A2", "B1"]

@@ -98,8 +98,8 @@ def test_refused_shapes(build_call):
 def test_refusals_name_what_is_built():
     with pytest.raises(families.FamilyError, match="only drive 1"):
         families.nand(4, 2)
-    with pytest.raises(families.FamilyError, match="only 2,1"):
-        families.aoi([2, 2], 1)
+    with pytest.raises(families.FamilyError, match="only 2,1 and 2,2"):
+        families.aoi([2, 3], 1)
     with pytest.raises(families.FamilyError, match="oai groups 2,2 are not built, only 2,1,1"):
         families.oai([2, 2], 1)
 

@@ -245,6 +245,21 @@ def test_crossing_order(n_gates, p_gates, fits):
     assert crossing.crossing_order_fits(n_gates, p_gates, through) is fits
 
 
+# A's PMOS gates stand in two runs with B between them, and nothing but a path joins a PMOS run, so each
+# needs a path of its own; with one A pad in the NMOS row the two paths cannot both land
+@pytest.mark.parametrize("n_gates, fits", [(["A", "B", "A"], True), (["A", "B"], False), (["B", "A", "A"], False)])
+def test_every_lone_pmos_run_needs_a_path(n_gates, fits):
+    pmos = row("VDD [A] Y [B] VDD [A] Y", 0.72)
+    runs = crossing.lone_runs(pmos, "pmos", {"A", "B"})
+    assert runs == [0, None, 2]
+    assert crossing.crossing_order_fits(n_gates, ["A", "B", "A"], {"A", "B"}, None, runs) is fits
+
+
+def test_an_nmos_run_beside_an_uncontacted_node_may_drop_instead():
+    nmos = row("Y [A] (n1) [B] VSS [A] Y", 0.5)
+    assert crossing.lone_runs(nmos, "nmos", {"A", "B"}) == [None, None, 2]
+
+
 UNEQUAL = """.subckt odlet_inv_uneven A Y VDD VNW VSS VSUB
 MN0 Y A VSS VSUB sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 MP0 Y A VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
@@ -263,12 +278,11 @@ def test_a_dropped_order_pair_is_one_the_model_refutes(monkeypatch):
     cell = model_of(AOI22, ["A1", "A2", "B1", "B2", "Y"])
     nmos = row("VSS [A2] (n1) [A1] Y [B1] (n2) [B2] VSS", 0.5)
     pmos = row("m [B1] Y [B2] m [A2] VDD [A1] m", 0.72)
-    gates = [[item.net for item in items if item.kind == "gate"] for items in (nmos, pmos)]
-    assert not cell.crossing_fits(*gates)
+    assert not cell.pair_fits(nmos, pmos)
     with pytest.raises(model.ModelError, match="no order of paths"):
         cell.build(9, nmos, pmos)
 
     # with every path offered, the solver refutes the pair itself
-    monkeypatch.setattr(cell, "crossing_fits", lambda *gates: True)
+    monkeypatch.setattr(cell, "pair_fits", lambda *rows: True)
     monkeypatch.setattr(crossing, "plausible", lambda *arguments: True)
     assert cell.build(9, nmos, pmos).solve() == "infeasible"

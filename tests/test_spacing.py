@@ -12,7 +12,7 @@ CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir()
 P_ISLAND = ("Metal1", 770, 330, 1830, 630)
 N_ISLAND = ("Metal1", 770, 4410, 1830, 4710)
 STRAP_RIGHT = 590
-NMOS_ACTIV = ("Activ", 360, 930, 1380, 1430)
+NMOS_ACTIV = ("Activ", 360, 930, 1320, 1430)
 INNER_N_BAND = ("Activ", 0, 2650, 1920, 2950)
 LABEL_A = (720, 2940)
 
@@ -136,7 +136,7 @@ def test_two_unequal_spaces_in_either_order(tmp_path):
 
 # odlet_nand4_1: a VDD contact at the far end of its Activ with the Y line passing under it, and
 # the NMOS A pad on a GatPoly bar right of its gate, Gat.b from the B bar and Cnt.d round its Cont
-TOP_VDD = ("Metal1", 1480, 3830, 1640, 5190)
+TOP_VDD = ("Metal1", 1650, 3830, 1810, 5190)
 A_BAR = ("GatPoly", 2460, 1500, 2760, 1800)
 
 

@@ -8,7 +8,7 @@ module odlet_aoi21_1 (A1, A2, B1, Y, VDD, VNW, VSS, VSUB);
   assign Y = ~((A1 & A2) | B1);
 
   specify
-    (A1 => Y) = (0.254, 0.185);
+    (A1 => Y) = (0.250, 0.182);
     (A2 => Y) = (0.256, 0.186);
     (B1 => Y) = (0.252, 0.099);
   endspecify

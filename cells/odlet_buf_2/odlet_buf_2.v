@@ -8,6 +8,6 @@ module odlet_buf_2 (A, X, VDD, VNW, VSS, VSUB);
   buf (X, A);
 
   specify
-    (A => X) = (0.102, 0.102);
+    (A => X) = (0.104, 0.104);
   endspecify
 endmodule

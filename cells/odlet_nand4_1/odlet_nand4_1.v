@@ -9,8 +9,8 @@ module odlet_nand4_1 (A, B, C, D, Y, VDD, VNW, VSS, VSUB);
 
   specify
     (A => Y) = (0.126, 0.338);
-    (B => Y) = (0.131, 0.355);
-    (C => Y) = (0.134, 0.361);
-    (D => Y) = (0.134, 0.359);
+    (B => Y) = (0.132, 0.356);
+    (C => Y) = (0.134, 0.363);
+    (D => Y) = (0.135, 0.360);
   endspecify
 endmodule

@@ -43,7 +43,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 | VSS | inout | Metal1 rail | ground |
 | VNW | inout | Metal2 rail (Metal4 pad in odlet_tap) | n-well bias, tied to a quiet supply at block level |
 | VSUB | inout | Metal2 rail (Metal4 pad in odlet_tap) | substrate, tied to a quiet ground at block level |
-| A, B, C, D, A1, A2, B1, C1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
+| A, B, C, D, A1, A2, B1, B2, C1 | input | Metal1 | logic inputs, named as in sg13g2_stdcell |
 | Y, X | output | Metal1 | logic output (X for the non-inverting odlet_buf_2, as sg13g2_buf_2 names it) |
 | HI, LO | output | Metal1 | constant 1 and 0 of odlet_tie |
 
@@ -62,11 +62,12 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_inv_4 | Y = !A | 3.36 by 5.04 | 16.93 | sg13g2_inv_4 | 10.89 |
 | odlet_buf_2 | X = A | 2.88 by 5.04 | 14.52 | sg13g2_buf_2 | 9.07 |
 | odlet_oai211_1 | Y = !((A1 \| A2) & B1 & C1) | 2.88 by 5.04 | 14.52 | sg13g2_o21ai_1 | 9.07 |
+| odlet_aoi22_2 | Y = !(A1 & A2 \| B1 & B2) | 5.28 by 5.04 | 26.61 | sg13g2_a22oi_1 | 10.85 |
 | odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
 | odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times the kit cells', because a cell is 5.04 um tall against 3.78 um and carries its own rings. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model). The kit has no OAI211, so odlet_oai211_1 is set beside sg13g2_o21ai_1 (Y = !((A1 | A2) & B1)), which has one input less.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times those of the kit cells of their drive, because a cell is 5.04 um tall against 3.78 um and carries its own rings, and odlet_aoi22_2 at drive 2 is 2.45 times sg13g2_a22oi_1 at drive 1. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. odlet_aoi22_2 is drive 2: each PMOS device is two fingers, and each NMOS series stack is two copies of the stack, each with its own inner node (n1_1 and n1_2 for the A stack), because netgen merges parallel devices but not parallel stacks, so a schematic with one inner node would not match a layout with two. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model). The kit has no OAI211, so odlet_oai211_1 is set beside sg13g2_o21ai_1 (Y = !((A1 | A2) & B1)), which has one input less, and it has no drive-2 AOI22, so odlet_aoi22_2 is set beside sg13g2_a22oi_1 at drive 1.
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
@@ -76,9 +77,9 @@ Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the fami
 
 The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py`, the row placement in `odlet/placement.py`, the paths across the middle in `odlet/crossing.py` and the lane and top line in `odlet/passages.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
-The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. A pair is also dropped where no set of paths that never cross (below) can join pads of one input in both rows and carry every input, because the model refutes such a pair by the same rule (`tests/test_passages.py` offers every path on one such pair and CP-SAT finds it infeasible). The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. A series stack at drive k is k copies of the stack, each with its own inner node, and the copies of one stack are interchangeable as wholes, so a copy is begun only after the copy before it, and rows are told apart with the copies' inner nodes renamed in the order in which they appear. A schematic whose inner node joins folded devices of one stack is refused before solving. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. The pass also runs on a row as it is begun, and the row is dropped as soon as its last gate, a gate and Gat.b for each finger still to come and a closing contact pass the width. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. A pair is also dropped where no set of paths that never cross (below) can join pads of one input in both rows, carry every input and end in every run of an input's neighbouring gates that only a path can join, because the model refutes such a pair by the same rule (`tests/test_passages.py` offers every path on one such pair and CP-SAT finds it infeasible). Such a run is a PMOS run of an input with several runs in its row, because nothing rises from a PMOS pad to the top line, or an NMOS run beside no uncontacted node, where no drop can stand. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
 
-Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges and from the ring side at the cell edge, 0.22 um in). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad, and Y rises over both bars.
+Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b while both ends of the bars run left to right, so that a bar merged with the next never reaches past it (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges and from the ring side at the cell edge, 0.22 um in). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad, and Y rises over both bars.
 
 | Cell | Fingers in each row | Sites | Subproblems at that width, with the symmetries | Without them |
 | --- | --- | --- | --- | --- |
@@ -89,7 +90,8 @@ Inside a subproblem the row positions are variables. Contacts may stand off thei
 | odlet_oai211_1 | 4 | 6 | 2 | 4 |
 | odlet_nand4_1 | 4 | 7 | 20 | 40 |
 | odlet_nor4_1 | 4 | 7 | 20 | 40 |
-| odlet_inv_4 | 4 | 7 | 4 | 2304 |
+| odlet_inv_4 | 4 | 7 | 4 | 2,304 |
+| odlet_aoi22_2 | 8 | 11 | 1,192 | 151,808 |
 
 The symmetries are the identical fingers and the mirror image. Every subproblem is kept only where both of its rows fit the width by the forward pass and its pads admit the paths, so the counts are taken at the least width of each cell. Metal1 lies on the levels of the table, each a left-to-right sequence of segments that keep M1.b. The levels from the NMOS contact level to the PMOS contact level form a stack, each M1.b from the next. The lane, the raised contacts and the top line lie closer than M1.b to a contact level, so the model keeps them apart from it sideways.
 
@@ -122,11 +124,13 @@ Each row is cut into stretches by its supply contacts, because every VSS contact
 
 odlet_oai211_1 needs the lane: its NMOS node n2, between the A1/A2 pair and B1, lies on both sides of Y in every order. In the solved row VSS [C1] (n1) [B1] n2 [A1] Y [A2] n2, n2 runs on the lane under the raised Y contact, whose Metal1 grows right to the tie that takes Y up between the A1 and A2 pads. In the PMOS row VDD [C1] Y [B1] VDD [A1] (p1) [A2] Y, Y's two contacts join on the contact level under the middle VDD contact at the top. A drawing of the cell outside the model (`tests/cases/odlet_oai211_1_drawing.py`) is 6 sites wide as well, and passes the kit's DRC with its maximal rule set, LVS against the schematic and abutment between two taps (signoff's drc, lvs and abutment on a configuration of that drawing and odlet_tap, one run in the session that added the passages). It needed the raised contact's Metal1 to grow sideways at its own height and the PMOS pads to come within 0.36 um of the cell edge, and the model was given both.
 
+odlet_aoi22_2 at drive 2 needs both passages. In its solved rows, NMOS VSS [A2] (n1_1) [A1] Y [A1] (n1_2) [A2] VSS [B2] (n2_1) [B1] Y [B1] (n2_2) [B2] VSS and PMOS p1 [A2] VDD [A2] p1 [A1] VDD [A1] p1 [B2] Y [B2] p1 [B1] Y [B1] p1, A2 and B2 each join by two drops and a lane under the raised Y contact of their half, the two lanes parted by the middle VSS contact. p1 runs on the top line over the two lowered Y contacts and the p1 contact between them, which stands at the top, and Y's two PMOS contacts join under it on the contact level. A drawing of the cell outside the model in the same rows (`tests/cases/odlet_aoi22_2_drawing.py`) is 11 sites wide as well and passes the kit's DRC, LVS and abutment between two taps (one signoff run in the session that added the cell).
+
 The connectivity of every net that joins diffusion, and of every net with several gates in a row, is a flow from its first contact (or its first pad where it has no contact) through ties, paths, bridges, touched pads, merged bars, far segments and drops, and every contact and every gate of the net must be reached, with a pad or without one. Each outer band must keep room between two straps for a contacted island 0.30 um wide with M1.b on both sides.
 
 Every signal pin needs a crossing 0.22 um wide, centred on a Metal2 track, whose drawn height covers the Via1 landing of an access track: track 3 on a tie of an NMOS pad gap, track 4 between the NMOS pad level and the first middle level, track 6 between the second and third middle levels, track 7 between the third middle level and the PMOS pad level, and track 8 on a tie of a PMOS pad gap.
 
-At the least width the subproblems are taken in the order fewest breaks, then shortest rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces (free segments, stretched contacts and pads, ties, optional paths, wide landings, contacts at the top of the PMOS Activ, pads off their gates, far segments and drops) and proves that number least, and with those choices fixed it finds the shortest Metal1 and GatPoly bars and proves them shortest. A contact with one Cont and a pad off its gate are therefore used only where they save a piece or a site. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
+At the least width the subproblems are taken in the order fewest breaks, then shortest rows, then fewest runs that need a path of their own, then fewest pairs of inputs whose first gates stand in opposite orders in the two rows, and the first feasible one is kept. CP-SAT then finds the fewest pieces (free segments, ties, optional paths, pads, contacts at the top of the PMOS Activ, pads off their gates, far segments and drops) and proves that number least, and with those choices fixed it finds the shortest Metal1 and GatPoly bars, with the stretch of every segment and the wide access landings, and proves them shortest. A contact with one Cont and a pad off its gate are therefore used only where they save a piece or a site. An unknown result or a hit limit at any step ends `odlet gen` and `odlet solve` with a message and a non-zero exit, and nothing is written.
 
 The proof of one site less holds within these limits of the model, and a layout outside them may be narrower:
 
@@ -145,24 +149,25 @@ The proof of one site less holds within these limits of the model, and a layout 
 
 At the least width the first feasible order pair in the rank is kept, so the shortest Metal1 is proved for that pair and its topology, not across all pairs.
 
-The solve of each logic cell with each back end, from one solve for each cell and back end through the call that `odlet solve` makes, each pinned to a core of its own (taskset) of the eight-core development machine, six at a time beside a pytest run, in the session that added the passages. No width changed with the passages, the pairing of pads by order and the pads nearer the cell edge, and every logic cell but odlet_inv_1 got a new layout.
+The solve of each logic cell with each back end, from one solve for each cell and back end through the call that `odlet solve` makes, each pinned to a core of its own (taskset) of the eight-core development machine, up to nine at a time, in the session that added odlet_aoi22_2. No width changed with the passages, the pairing of pads by order, the pads nearer the cell edge and the count of the topology alone, and every logic cell got a new layout.
 
 | Cell | Sites | Proof of one site less | CP-SAT deterministic time | CP-SAT wall time (s) | z3 resource count | z3 wall time (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | 4 | no order pair fits 3 sites | 0.004 | 0.16 | 158,191 | 0.75 |
-| odlet_tie | 4 | no order pair fits 3 sites | 0.012 | 0.39 | 193,771 | 1.07 |
-| odlet_aoi21_1 | 6 | no order pair fits 5 sites | 0.015 | 0.48 | 741,318 | 3.14 |
-| odlet_buf_2 | 6 | no order pair fits 5 sites | 1.109 | 9.64 | 10,518,581 | 19.45 |
-| odlet_oai211_1 | 6 | no order pair fits 5 sites | 0.008 | 0.33 | 1,228,092 | 3.40 |
-| odlet_nand4_1 | 7 | no order pair fits 6 sites | 0.215 | 3.01 | 1,635,929 | 4.39 |
-| odlet_nor4_1 | 7 | no order pair fits 6 sites | 0.031 | 0.92 | 1,046,934 | 2.97 |
-| odlet_inv_4 | 7 | no order pair fits 6 sites | 2.734 | 29.87 | 16,954,025 | 31.00 |
+| odlet_inv_1 | 4 | no order pair fits 3 sites | 0.005 | 0.13 | 158,191 | 0.41 |
+| odlet_tie | 4 | no order pair fits 3 sites | 0.013 | 0.16 | 193,771 | 0.53 |
+| odlet_aoi21_1 | 6 | no order pair fits 5 sites | 0.015 | 0.37 | 761,021 | 1.56 |
+| odlet_buf_2 | 6 | no order pair fits 5 sites | 0.263 | 2.00 | 12,079,686 | 14.39 |
+| odlet_oai211_1 | 6 | no order pair fits 5 sites | 0.008 | 0.27 | 891,459 | 2.28 |
+| odlet_nand4_1 | 7 | no order pair fits 6 sites | 0.075 | 1.12 | 991,061 | 2.97 |
+| odlet_nor4_1 | 7 | no order pair fits 6 sites | 0.020 | 0.47 | 1,214,849 | 2.25 |
+| odlet_inv_4 | 7 | no order pair fits 6 sites | 1.112 | 9.08 | 21,011,363 | 26.23 |
+| odlet_aoi22_2 | 11 | no order pair fits 10 sites | 2.643 | 30.61 | 81,759,416 | 135.69 |
 
-The counts with and without the symmetries come from the same session (`CellModel.subproblems` at the least width, with `symmetry=False` for the second). odlet_inv_4 and odlet_buf_2 take the most time because the paths of their folded inputs may pair any of their pads, which multiplies the paths that the count step must weigh. The one-height model needed 27 to 29 million z3 resources for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
+The counts with and without the symmetries come from the same session (`CellModel.subproblems` at the least width, with `symmetry=False` for the second). Without the symmetry between whole copies alone, odlet_aoi22_2 has 4,744 subproblems at 11 sites, because its NMOS row has 928 orders instead of 232. Its solve spends about 14 s of Python in pairing the row orders and most of the rest in CP-SAT's two optimisation steps, and z3 needs most of its resources to find a layout for the first order pair at 11 sites. The one-height model needed 27 to 29 million z3 resources for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models. At every width in the table, one site less is refused by the forward pass before any solver runs (no row order of one of the rows fits), so both back ends share that part of the proof and differ in the layout they find at the width. `tests/test_model.py` keeps cases where the solvers themselves refute every order pair: odlet_nor4_1 at 7 sites with one height and pads over their gates is infeasible in all 20 pairs, and odlet_aoi21_1 with every contact at Cnt.f as well finds no layout up to 8 sites.
 
-The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 2,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources. The resource count covers every run of the solve, and the default limit of each run is 40 million (`--timeout 20`).
+The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 6,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. The rate was 2,000,000 until odlet_aoi22_2, whose first order pair at 11 sites took z3 77 to 82 million in four runs, and it was raised so that the default limit of a run, 120 million (`--timeout 20`), leaves half as much again. z3's count of one decision varies between runs of the same model (2.7 to 12.1 million for odlet_buf_2 in twelve runs of the model of the session that added the passages), so the limit is set well above the counts seen. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources. The resource count covers every run of the solve.
 
 `odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the contacts at the top and the pads off their gates, the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
 
@@ -181,49 +186,50 @@ Every cell is characterised in ngspice on the netlist that `signoff extract` wri
 | typ | tt | 1.20 | 25 |
 | slow | ss | 1.08 | 125 |
 
-The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. One ngspice process runs the transients of one cell at one corner, with one thread, and steps through the seven slews inside the deck, so the models load once. Every arc and side state at every load is a copy of the cell driven by the same ramp in one transient, each copy with its own supply and input ammeters. The step limit of every transient is 10 ps. A limit that grew with the input ramp (to 50 ps) ran three times as fast but moved the output slews at 1 fF by up to 10%, because the measures interpolate between time points on fast output edges. The leakage states are copies of the cell in a second, short deck that runs one operating point, because in the transients they only enlarge the matrix. The processes run in parallel up to the cores that the process may use.
+The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. The transients of one cell at one corner run in two ngspice processes, one after the other, each with one thread. The first runs the fastest slew with every arc and side state at every load as a copy of the cell, all driven by the same ramp in one transient, each copy with its own supply and input ammeters. It gives the input capacitance and the slowest side state of each input, judged by its delays summed over the seven loads. The second steps through the other six slews inside its deck with those side states alone, so the models load once more, and a cell whose inputs have several side states (odlet_aoi22_2 has three for each input) runs about half the transients that every state at every slew would take. The step limit of every transient is 10 ps. A limit that grew with the input ramp (to 50 ps) ran three times as fast but moved the output slews at 1 fF by up to 10%, because the measures interpolate between time points on fast output edges. The leakage states are copies of the cell in a second, short deck that runs one operating point, because in the transients they only enlarge the matrix. The processes run in parallel up to the cores that the process may use.
 
 | Figure | Definition |
 | --- | --- |
 | cell_rise, cell_fall | input at 50% to output at 50% |
 | rise_transition, fall_transition | output from 20% to 80% |
 | rise_power, fall_power | VDD charge over 19.5 ns after the input edge, times VDD, less leakage and, for a rising output, the load's C VDD^2 (pJ) |
-| capacitance | input charge over the swing at the fastest slew, the mean over the seven loads |
+| capacitance | input charge over the swing at the fastest slew, the mean over every side state and the seven loads |
 | leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state, and a cell without inputs has only the cell figure |
 
-A delay arc with no `when` takes the slowest side state, judged by its summed delays. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
+A delay arc with no `when` takes the slowest side state, judged at the fastest slew. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
 Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the committed layouts) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's. The kit scales its load grid with the drive (the second load of sg13g2_inv_4 is 93.6 fF and of sg13g2_buf_2 46.8 fF), so its figures at 23.4 fF are interpolated linearly in load between its two grid points, as a timing tool reads the table.
 
 | Cell | Kit cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
-| odlet_inv_1 | sg13g2_inv_1 | 120.3 / 84.9 (1.42) | 96.6 / 72.1 (1.34) | 153.9 / 100.9 (1.53) | 113.7 / 75.1 (1.51) | 2.5 / 2.9 (0.88) |
-| odlet_nand4_1 | sg13g2_nand4_1 | 134.5 / 100.1 (1.34) | 361.5 / 260.9 (1.39) | 172.5 / 119.3 (1.45) | 424.9 / 283.6 (1.50) | 2.9 / 3.0 (0.94) |
-| odlet_nor4_1 | sg13g2_nor4_1 | 543.3 / 382.6 (1.42) | 110.6 / 84.2 (1.31) | 673.0 / 441.7 (1.52) | 130.8 / 91.0 (1.44) | 2.9 / 3.0 (0.97) |
-| odlet_aoi21_1 | sg13g2_a21oi_1 | 256.4 / 186.5 (1.37) | 186.0 / 138.2 (1.35) | 321.2 / 217.5 (1.48) | 220.3 / 149.8 (1.47) | 2.7 / 3.0 (0.88) |
-| odlet_inv_4 | sg13g2_inv_4 | 41.6 / 33.1 (1.26) | 35.1 / 29.8 (1.18) | 42.8 / 31.3 (1.37) | 31.4 / 23.9 (1.32) | 8.3 / 11.2 (0.74) |
-| odlet_buf_2 | sg13g2_buf_2 | 102.1 / 90.4 (1.13) | 101.6 / 91.1 (1.11) | 81.9 / 58.5 (1.40) | 64.9 / 48.1 (1.35) | 2.6 / 2.6 (1.01) |
-| odlet_oai211_1 | sg13g2_o21ai_1 | 259.4 / 223.6 (1.16) | 281.1 / 141.4 (1.99) | 326.4 / 261.8 (1.25) | 328.0 / 151.7 (2.16) | 2.8 / 3.4 (0.84) |
+| odlet_inv_1 | sg13g2_inv_1 | 120.2 / 84.9 (1.42) | 96.5 / 72.1 (1.34) | 153.7 / 100.9 (1.52) | 113.5 / 75.1 (1.51) | 2.5 / 2.9 (0.88) |
+| odlet_nand4_1 | sg13g2_nand4_1 | 134.6 / 100.1 (1.34) | 362.5 / 260.9 (1.39) | 172.7 / 119.3 (1.45) | 425.5 / 283.6 (1.50) | 2.8 / 3.0 (0.94) |
+| odlet_nor4_1 | sg13g2_nor4_1 | 553.1 / 382.6 (1.45) | 112.2 / 84.2 (1.33) | 679.8 / 441.7 (1.54) | 131.9 / 91.0 (1.45) | 3.1 / 3.0 (1.02) |
+| odlet_aoi21_1 | sg13g2_a21oi_1 | 255.8 / 186.5 (1.37) | 185.7 / 138.2 (1.34) | 320.6 / 217.5 (1.47) | 220.2 / 149.8 (1.47) | 2.8 / 3.0 (0.92) |
+| odlet_inv_4 | sg13g2_inv_4 | 41.6 / 33.1 (1.26) | 35.1 / 29.8 (1.18) | 42.7 / 31.3 (1.37) | 31.4 / 23.9 (1.31) | 8.3 / 11.2 (0.74) |
+| odlet_buf_2 | sg13g2_buf_2 | 104.0 / 90.4 (1.15) | 104.1 / 91.1 (1.14) | 82.1 / 58.5 (1.40) | 65.4 / 48.1 (1.36) | 2.7 / 2.6 (1.03) |
+| odlet_oai211_1 | sg13g2_o21ai_1 | 260.2 / 223.6 (1.16) | 281.7 / 141.4 (1.99) | 326.8 / 261.8 (1.25) | 328.6 / 151.7 (2.17) | 2.9 / 3.4 (0.86) |
+| odlet_aoi22_2 | sg13g2_a22oi_1 | 167.6 / 192.2 (0.87) | 119.3 / 143.4 (0.83) | 188.3 / 231.2 (0.81) | 134.9 / 155.8 (0.87) | 6.0 / 3.1 (1.92) |
 
-The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2 and 168.2 pW for odlet_oai211_1, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2 and 126.6 pW for sg13g2_o21ai_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2, 168.2 pW for odlet_oai211_1 and 259.5 pW for odlet_aoi22_2, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2, 126.6 pW for sg13g2_o21ai_1 and 138.9 pW for sg13g2_a22oi_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
-The delays and slews of the drive-1 cells are 1.31 to 1.53 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.37 times sg13g2_inv_4 with 0.74 of its input capacitance. odlet_buf_2 delays are 1.13 and 1.11 times sg13g2_buf_2's, and its slews 1.40 and 1.35 times, because its output stage has 0.68 and 0.64 of the kit's widths. odlet_oai211_1 rises 1.16 times as late as sg13g2_o21ai_1 but falls 1.99 times as late, with 2.16 times its fall slew, because its pull-down is a stack of three narrower devices against the kit cell's two. With the layouts re-solved for the passages, no delay or slew of the earlier cells moved by more than 1.6% (odlet_buf_2's fall, 103.2 to 101.6 ps), and the largest input capacitance of odlet_aoi21_1 fell from 3.0 to 2.7 fF.
+The delays and slews of odlet_inv_1, odlet_nand4_1, odlet_nor4_1 and odlet_aoi21_1 are 1.33 to 1.54 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.37 times sg13g2_inv_4 with 0.74 of its input capacitance. odlet_buf_2 delays are 1.15 and 1.14 times sg13g2_buf_2's, and its slews 1.40 and 1.36 times, because its output stage has 0.68 and 0.64 of the kit's widths. odlet_oai211_1 rises 1.16 times as late as sg13g2_o21ai_1 but falls 1.99 times as late, with 2.17 times its fall slew, because its pull-down is a stack of three narrower devices against the kit cell's two. odlet_aoi22_2, at drive 2 against the kit's drive 1, has 0.81 to 0.87 of sg13g2_a22oi_1's delays and slews and 1.92 times its input capacitance. With the layouts re-solved for the passages and the count of the topology alone, no delay or slew of the earlier cells moved by more than 1.6% (odlet_nand4_1's fall, 356.9 to 362.5 ps), and the largest input capacitance of odlet_aoi21_1 fell from 3.0 to 2.8 fF.
 
 ## Block
 
-`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low seed (`seed_n[i]`) starts a high pulse in one chain, and `kill` holds the chains low. The test-pulse path starts at odlet_oai211_1, which gives a high request when `tp_n` is low and `kill` is not (its B1 and C1 inputs, the other quarters' requests, are held high by odlet_tie), and an odlet_inv_1 drives the request low into the A1 input of every chain head, where odlet_aoi22_2 will stand. Until odlet_psc is built, each chain is a pair of odlet_inv_1 (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
+`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low seed (`seed_n[i]`) starts a high pulse in one chain, and `kill` holds the chains low. The test-pulse path starts at odlet_oai211_1, which gives a high request when `tp_n` is low and `kill` is not (its B1 and C1 inputs, the other quarters' requests, are held high by odlet_tie), and odlet_aoi22_2 at drive 2 carries the request low into the A1 input of all four chain heads (its second pair, a neighbouring quarter's test pulse, is held low by odlet_tie). Until odlet_psc is built, each chain is a pair of odlet_inv_1 (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
 
 | Item | Value |
 | --- | --- |
 | rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
-| logic cells | 19: 4 odlet_aoi21_1, 9 odlet_inv_1, odlet_oai211_1, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
+| logic cells | 19: 4 odlet_aoi21_1, 8 odlet_inv_1, odlet_oai211_1, odlet_aoi22_2, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
 | taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
 | VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
-| fill | 135 odlet_fill_1, one in every open site |
-| utilisation | 38% of the core by the logic cells, 47% with the taps (`report_design_area` before fill) |
-| routing | Metal2 to Metal5, 356 um of signal wire, no violation left by the detailed router |
+| fill | 128 odlet_fill_1, one in every open site |
+| utilisation | 41% of the core by the logic cells, 50% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 367 um of signal wire, no violation left by the detailed router |
 
-The figures come from one `make block` in the session that added odlet_oai211_1.
+The figures come from one `make block` in the session that added odlet_oai211_1 and odlet_aoi22_2.
 
 The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
@@ -263,7 +269,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
-`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen oai --groups 2,1,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_oai211_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive or a set of groups that is not built (inv at drives other than 1 and 4, buf other than 2, aoi other than 2,1, oai other than 2,1,1) is refused with one line. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen aoi --groups 2,2 --drive 2`, `odlet gen oai --groups 2,1,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_aoi22_2/`, `cells/odlet_oai211_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive or a set of groups that is not built (inv at drives other than 1 and 4, buf other than 2, aoi 2,1 other than drive 1 and 2,2 other than drive 2, oai other than 2,1,1 at drive 1) is refused with one line. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
@@ -298,7 +304,7 @@ The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netg
 | block/ | the detector netlist, the OpenROAD flow and its procedures, the cell-use check and the GDS merge |
 | signoff/ | odlet.toml, pending, and the locked copies odlet.limits.toml and detector.limits.toml (the corners of the extracted block, which its benches will use) |
 | benches/ | the vnw_lag deck, the characterisation speed bench and the stage timer of `make budget` |
-| tests/ | pytest tests, tests/cases/ for inputs written here (decks and the drawing of odlet_oai211_1 among them), tests/faults/ for planted faults |
+| tests/ | pytest tests, tests/cases/ for inputs written here (decks and the drawings of odlet_oai211_1 and odlet_aoi22_2 among them), tests/faults/ for planted faults |
 | doc/ | design_review.rst |
 
 GDS, extracted netlists, the routed block and signoff's reports stay in `build/` and are never committed.
