@@ -91,3 +91,19 @@ def test_drive_not_built_refused(tmp_path, capsys):
     assert cli.main(["gen", "inv", "--drive", "2", "--out", str(tmp_path)]) != 0
     assert "inv drive 2 is not built, only drive 1 and 4" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["oai", "--groups", "2,2,1"], "oai groups 2,2,1 are not built, only 2,1,1"),
+    (["oai", "--groups", "2,1,1", "--drive", "2"], "only drive 1 is built"),
+    (["oai", "--groups", "2,x,1"], "cannot read --groups 2,x,1"),
+    (["oai"], "oai needs --groups"),
+    (["aoi", "--groups", "2,2", "--drive", "1"], "aoi groups 2,2 are built at drive 2 only"),
+    (["aoi", "--groups", "2,2", "--drive", "4"], "aoi groups 2,2 are built at drive 2 only"),
+    (["aoi", "--groups", "2,2,2", "--drive", "2"], "aoi groups 2,2,2 are not built"),
+])
+def test_shapes_not_built_are_refused_in_one_line(tmp_path, capsys, arguments, message):
+    assert cli.main(["gen", *arguments, "--out", str(tmp_path)]) != 0
+    err = capsys.readouterr().err
+    assert message in err and err.count("\n") == 1
+    assert list(tmp_path.iterdir()) == []

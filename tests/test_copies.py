@@ -4,19 +4,10 @@ from pathlib import Path
 import pytest
 
 from odlet import cli, description, families, geometry, levels, model, placement, rows, spice, writer
+from solving import TWO_COPIES, model_of
 
 ROOT = Path(__file__).resolve().parents[1]
-
-# a NAND2 at drive 2 with its series stack as two copies, each with its own inner node
-TWO_COPIES = """.subckt odlet_nand2_2 A B Y VDD VNW VSS VSUB
-MN0 Y A n1 VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN1 n1 B VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN2 Y A n2 VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN3 n2 B VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP0 Y A VDD VNW sg13_lv_pmos w=1.44u l=0.13u ng=1 m=1
-MP1 Y B VDD VNW sg13_lv_pmos w=1.44u l=0.13u ng=1 m=1
-.ends
-"""
+PINS = ["A", "B", "Y"]
 
 # the same stack written as one stack of doubled devices, whose inner node joins both copies
 JOINED = """.subckt odlet_nand2_2 A B Y VDD VNW VSS VSUB
@@ -28,16 +19,9 @@ MP1 Y B VDD VNW sg13_lv_pmos w=1.44u l=0.13u ng=1 m=1
 """
 
 
-def model_of(text, pins=("A", "B", "Y"), symmetry=True):
-    subckt = next(iter(spice.read_text(text).values()))
-    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
-    return model.CellModel(subckt.name, fingers, list(pins), rows.terminal_counts(subckt), subckt.ports,
-                           symmetry=symmetry)
-
-
 @pytest.fixture(scope="module")
 def two_copies():
-    return model.solve(model_of(TWO_COPIES), max_sites=8)
+    return model.solve(model_of(TWO_COPIES, PINS), max_sites=8)
 
 
 def test_two_copies_keep_their_inner_nodes_apart(two_copies):
@@ -55,29 +39,29 @@ def test_two_copies_keep_their_inner_nodes_apart(two_copies):
 ])
 def test_a_stack_with_its_copies_joined_is_refused(text, device):
     with pytest.raises(model.ModelError, match=f"joins the folded {device} in one series stack"):
-        model_of(text)
+        model_of(text, PINS)
 
 
 def test_copy_symmetry_finds_the_same_width_in_fewer_subproblems(two_copies):
-    unpruned = model_of(TWO_COPIES, symmetry=False)
+    unpruned = model_of(TWO_COPIES, PINS, symmetry=False)
     assert model.solve(unpruned, max_sites=8).sites == two_copies.sites == 7
-    pruned = model_of(TWO_COPIES)
+    pruned = model_of(TWO_COPIES, PINS)
     assert 0 < len(pruned.subproblems(7)) < len(unpruned.subproblems(7))
 
 
 def test_copies_of_a_stack_are_found_and_told_apart_from_other_stacks():
-    fingers = model_of(TWO_COPIES).fingers
+    fingers = model_of(TWO_COPIES, PINS).fingers
     assert rows.copies_of(fingers["nmos"], {"A", "B", "Y", "VDD", "VNW", "VSS", "VSUB"}) == [["n1", "n2"]]
     assert rows.copies_of(fingers["pmos"], {"A", "B", "Y", "VDD", "VNW", "VSS", "VSUB"}) == []
 
     # a copy whose inner node sits between other gates is not a copy of the first
     odd = TWO_COPIES.replace("MN2 Y A n2", "MN2 Y B n2").replace("MN3 n2 B VSS", "MN3 n2 A VSS")
-    fingers = model_of(odd).fingers
+    fingers = model_of(odd, PINS).fingers
     assert rows.copies_of(fingers["nmos"], {"A", "B", "Y", "VDD", "VNW", "VSS", "VSUB"}) == []
 
 
 def test_rows_with_renamed_copies_are_one_order():
-    fingers = model_of(TWO_COPIES).fingers["nmos"]
+    fingers = model_of(TWO_COPIES, PINS).fingers["nmos"]
     counts = rows.terminal_counts(next(iter(spice.read_text(TWO_COPIES).values())))
     ports = {"A", "B", "Y", "VDD", "VNW", "VSS", "VSUB"}
     pruned = rows.orders(fingers, counts, ports, lambda items: True)
@@ -95,18 +79,6 @@ def test_rows_with_renamed_copies_are_one_order():
 def test_aoi_shapes_not_built_are_refused(groups, drive, message):
     with pytest.raises(families.FamilyError, match=message):
         families.aoi(groups, drive)
-
-
-@pytest.mark.parametrize("arguments, message", [
-    (["--groups", "2,2", "--drive", "1"], "aoi groups 2,2 are built at drive 2 only"),
-    (["--groups", "2,2", "--drive", "4"], "aoi groups 2,2 are built at drive 2 only"),
-    (["--groups", "2,2,2", "--drive", "2"], "aoi groups 2,2,2 are not built"),
-])
-def test_aoi_refusals_give_one_line(tmp_path, capsys, arguments, message):
-    assert cli.main(["gen", "aoi", *arguments, "--out", str(tmp_path)]) != 0
-    err = capsys.readouterr().err
-    assert message in err and err.count("\n") == 1
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_aoi22_2_schematic_is_two_copies_of_each_stack():

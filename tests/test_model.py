@@ -1,14 +1,9 @@
 import pytest
 
 from odlet import cli, description, families, levels, model, placement, rows, spice
+from solving import CONTACT, CONTACT_TO_GATE, cell_model, contacts_at_cnt_f, model_of
 
 CELLS = ["odlet_inv_1", "odlet_nand4_1", "odlet_nor4_1", "odlet_aoi21_1"]
-CONTACT = 16            # Cnt.a in 10 nm steps
-CONTACT_TO_GATE = 11    # Cnt.f
-
-
-def cell_model(name):
-    return cli.cell_model(*cli.family_of_name(name))[1]
 
 
 @pytest.fixture(scope="module")
@@ -49,18 +44,6 @@ def test_sharing_found_from_a_bad_order():
     fingers = {"nmos": bad, "pmos": rows.fingers_of(subckt, "pmos")}
     solution = model.solve(model.CellModel(name, fingers, pins, counts, subckt.ports))
     assert rows.breaks(solution.orders["nmos"]) == 0
-
-
-def contacts_at_cnt_f(sub):
-    for kind, items in sub.items.items():
-        for index, item in enumerate(items):
-            if item.kind != "diff" or not item.contacted:
-                continue
-            if index + 1 < len(items) and items[index + 1].kind == "gate":
-                sub.model.Add(sub.x[kind, index + 1] == sub.x[kind, index] + CONTACT + CONTACT_TO_GATE)
-            if index > 0 and items[index - 1].kind == "gate":
-                length = levels.g(items[index - 1].length)
-                sub.model.Add(sub.x[kind, index] == sub.x[kind, index - 1] + length + CONTACT_TO_GATE)
 
 
 def pads_over_gates(sub):
@@ -245,12 +228,6 @@ MN0 LO HI VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP0 HI LO VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 .ends
 """
-
-
-def model_of(text, pins):
-    subckt = next(iter(spice.read_text(text).values()))
-    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
-    return model.CellModel(subckt.name, fingers, pins, rows.terminal_counts(subckt), subckt.ports)
 
 
 GATE_ON_RAIL = """.subckt odlet_tie HI LO VDD VNW VSS VSUB

@@ -3,21 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from odlet import cli, crossing, geometry, levels, model, passages, rows, rules, spacing, spice, writer
+from odlet import cli, crossing, geometry, levels, model, passages, rules, spacing, writer
+from solving import CONTACT, TWO_COPIES, cell_model, contacts_at_cnt_f, model_of, row
 
 ROOT = Path(__file__).resolve().parents[1]
-CONTACT = 16            # Cnt.a in 10 nm steps
-CONTACT_TO_GATE = 11    # Cnt.f
-
-
-def model_of(text, pins):
-    subckt = next(iter(spice.read_text(text).values()))
-    fingers = {kind: rows.fingers_of(subckt, kind) for kind in ("nmos", "pmos")}
-    return model.CellModel(subckt.name, fingers, pins, rows.terminal_counts(subckt), subckt.ports)
-
-
-def cell_model(name):
-    return cli.cell_model(*cli.family_of_name(name))[1]
 
 
 def pieces(solution, level, net=None):
@@ -71,19 +60,6 @@ def test_oai211_layout_source_is_the_same_twice(oai211):
     assert writer.layout_source(geometry.logic_cell(again), "oai") == first
 
 
-@pytest.mark.parametrize("arguments, message", [
-    (["--groups", "2,2,1"], "oai groups 2,2,1 are not built, only 2,1,1"),
-    (["--groups", "2,1,1", "--drive", "2"], "only drive 1 is built"),
-    (["--groups", "2,x,1"], "cannot read --groups 2,x,1"),
-    ([], "oai needs --groups"),
-])
-def test_oai_refusals_give_one_line(tmp_path, capsys, arguments, message):
-    assert cli.main(["gen", "oai", *arguments, "--out", str(tmp_path)]) != 0
-    err = capsys.readouterr().err
-    assert message in err and err.count("\n") == 1
-    assert list(tmp_path.iterdir()) == []
-
-
 # the lane, raised contacts and drops
 
 def test_lane_keeps_m1_b_from_the_islands_and_the_pads_from_a_raised_contact():
@@ -133,32 +109,8 @@ def test_a_raised_contact_10nm_higher_fails_against_the_pad_metal(oai211, tmp_pa
     assert "M1.b" in spacing_of(cell, tmp_path)
 
 
-# a two-copy NAND2: the B gates stand at both ends of the NMOS row, so B joins by drops and a lane
-NAND2_TWO_COPIES = """.subckt odlet_nand2_2 A B Y VDD VNW VSS VSUB
-MN0 Y A n1 VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN1 n1 B VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN2 Y A n2 VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MN3 n2 B VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP0 Y A VDD VNW sg13_lv_pmos w=1.44u l=0.13u ng=1 m=1
-MP1 Y B VDD VNW sg13_lv_pmos w=1.44u l=0.13u ng=1 m=1
-.ends
-"""
-
-
-def contacts_at_cnt_f(sub):
-    for kind, items in sub.items.items():
-        for index, item in enumerate(items):
-            if item.kind != "diff" or not item.contacted:
-                continue
-            if index + 1 < len(items) and items[index + 1].kind == "gate":
-                sub.model.Add(sub.x[kind, index + 1] == sub.x[kind, index] + CONTACT + CONTACT_TO_GATE)
-            if index > 0 and items[index - 1].kind == "gate":
-                length = levels.g(items[index - 1].length)
-                sub.model.Add(sub.x[kind, index] == sub.x[kind, index - 1] + length + CONTACT_TO_GATE)
-
-
 def test_drops_between_contacts_at_cnt_f_join_an_input_on_the_lane(tmp_path):
-    solution = model.solve(model_of(NAND2_TWO_COPIES, ["A", "B", "Y"]), hook=contacts_at_cnt_f, max_sites=8)
+    solution = model.solve(model_of(TWO_COPIES, ["A", "B", "Y"]), hook=contacts_at_cnt_f, max_sites=8)
     drops = [(net, left, right) for lower, upper, net, left, right, _ in solution.crossings
              if (lower, upper) == ("nlane", "npad")]
     assert [net for net, *_ in drops] == ["B", "B"]
@@ -175,18 +127,6 @@ MP1 Y B p VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 MP2 p C VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 .ends
 """
-
-
-def row(words, width):
-    """Row items from a written order such as 'Y [A] n [B] VSS'."""
-    items, first = [], True
-    for word in words.split():
-        if word.startswith("["):
-            items.append(rows.Item("gate", word.strip("[]"), width=width, length=0.13))
-        else:
-            items.append(rows.Item("diff", word.strip("()"), not word.startswith("("), width, new_island=first))
-            first = False
-    return items
 
 
 def test_a_lane_never_crosses_a_vss_strap():
