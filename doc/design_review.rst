@@ -283,7 +283,7 @@ Later probes of the plan
    * - A mutation draw turned one of the two Cont of the shared PMOS VDD source of odlet_aoi21_1 into Activ, and one of the five Cont of its outer p+ band island, and no check saw either: LVS sees the node still joined, and cell extraction gives no contact resistance (design review of the architecture, finding 23).
      - medium
      - ``odlet spacing`` checks that every contacted source or drain column and every band island holds as many Cont as fit it, where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts (rule CNT_COUNT). In the re-solved odlet_aoi21_1 that VDD source stands at the top with the one Cont that fits there, so the cases take a full two-Cont column and the four-Cont island.
-     - ``tests/test_spacing.py``: copies of odlet_aoi21_1 without one Cont of its middle p1 column, and without one Cont of its outer p+ island, fail CNT_COUNT; an island 1270 nm long holds three and 1280 nm four, a finger of 630 nm holds one and 640 nm two; a Cont without Metal1 fails. The ``spacing_CELL`` rows of ``signoff/odlet.toml`` hold all nine cells to zero.
+     - ``tests/test_spacing.py``: copies of odlet_aoi21_1 without one Cont of its middle p1 column, and without one Cont of its outer p+ island, fail CNT_COUNT; an island 1270 nm long holds three and 1280 nm four, a finger of 630 nm holds one and 640 nm two; a Cont without Metal1 fails. The ``spacing_CELL`` rows of ``signoff/odlet.toml`` hold all eleven built cells to zero.
 
 Review of the folded devices
 ----------------------------

@@ -175,7 +175,7 @@ The model is built once as a solver-neutral description (`odlet/description.py`)
 
 `odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it. Every band island (the Metal1 over an outer band that carries the band's Cont) must hold as many Via1 to its Metal2 rail as fit along it with the V1.c1 endcaps (VIA_COUNT), because an island without its Via1 still reaches its rail through the ring Activ and the other islands. The lane, the top line, raised and lowered contacts and drops are Metal1 and Cont like any other and are judged by the same rules.
 
-It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the ten built cells in 2.5 s, and every cell passes (one run on the development machine, in the session that added odlet_oai211_1).
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the eleven built cells in 2.3 s, and every cell passes (one run on the development machine, in the session that added odlet_aoi22_2).
 
 ## Characterisation
 
@@ -245,7 +245,7 @@ The tap columns and the VDD and VSS straps are placed by one rule, so that no VD
 - Tap columns stand at the left end of every row, every tap pitch (`BLOCK_TAP_PITCH` sites) after it while a whole tap fits before the right end, and at the right end.
 - One VDD and VSS strap pair (2.72 um across) is centred in every gap between two neighbouring tap columns that holds it with one site (0.48 um) clear of both taps. A narrower gap gets no pair, and the flow stops if no gap holds one.
 
-`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow's strap check requires every tap's VSUB and VNW pads to lie under a strap of their own net, and refuses a strap of any other net, VDD and VSS included, that overlaps a pad or comes closer than the Metal4 space. It stops the flow with a message that names the tap, the pad and the strap. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes the block's GDS. It fails on a missing DEF and on a cell with no GDS. The flow also draws the block into a PNG beside its GDS. `make block` takes 3.8 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS.
+`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow's strap check requires every tap's VSUB and VNW pads to lie under a strap of their own net, and refuses a strap of any other net, VDD and VSS included, that overlaps a pad or comes closer than the Metal4 space. It stops the flow with a message that names the tap, the pad and the strap. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes the block's GDS. It fails on a missing DEF and on a cell with no GDS. The flow also draws the block into a PNG beside its GDS. `make block` takes 7.3 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS.
 
 ### Another netlist
 
@@ -277,17 +277,17 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 5.1 |
-| extract | 5.0 |
-| char (two corners, one worker each) | 749.2 |
-| resolve (CP-SAT) | 26.7 |
-| prove (z3) | 17.2 |
-| block (placement to GDS and picture) | 5.1 |
-| test | 128.6 |
-| signoff | 123.2 |
-| all | 1060.3 |
+| build (GDS and LEF) | 5.5 |
+| extract | 5.1 |
+| char (two corners, one worker each) | 1309.9 |
+| resolve (CP-SAT) | 70.9 |
+| prove (z3) | 174.5 |
+| block (placement to GDS and picture) | 7.3 |
+| test | 219.2 |
+| signoff | 155.6 |
+| all | 1948.0 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_inv_4 and odlet_buf_2, with nine cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1075 s, including the install of the Python packages. On the commit before it (seven cells, the two-height model) the same `.ci/run` took 888 s and `make budget` 860.9 s, and on the commit with the strap rule, whose model still refuted 20 order pairs of odlet_nand4_1 and odlet_nor4_1 at one site less, `.ci/run` took 1024 s. Characterisation is most of the time: each corner of odlet_nand4_1 and odlet_nor4_1 takes about four minutes of one core, and odlet_aoi21_1 a little less. With the leakage states in the transients, the odlet_nand4_1 deck at typ cut to its fastest and slowest slews ran 1.58 times as long as the same deck without them (122 s against 77 s, both runs side by side on idle cores of one session), with every delay and slew equal to the printed digit. The tests take the second place, most of it in `tests/test_model.py`, whose slowest case (odlet_aoi21_1 with every contact at Cnt.f, one height and pads over their gates, refuted up to 8 sites) took 30 s in one `pytest --durations` run on two pinned cores.
+The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_aoi22_2, with eleven cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1971 s, including the install of the Python packages. On the commit that added odlet_oai211_1 the same pair of runs took 1563.7 s (`make budget`, characterisation 1064.4 s with every side state at every slew) and 1582 s (`.ci/run`). Characterisation is most of the time: each corner of odlet_aoi22_2 takes about eight minutes of one core, and odlet_oai211_1, odlet_nand4_1 and odlet_nor4_1 three to four. Running every side state at the fastest slew only, and the slowest one at the other six, halved the time of odlet_aoi21_1 and odlet_oai211_1 and took odlet_aoi22_2 from 1130 s and 1173 s to 472 s and 486 s a corner, one core each (two `odlet char` runs of the development machine in the session that added odlet_aoi22_2, seven workers each). z3's proof comes next, most of it the 80 million resources that odlet_aoi22_2 takes, then the tests, most of them in `tests/test_model.py` and `tests/test_copies.py`.
 
 ## Tools
 
