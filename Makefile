@@ -49,6 +49,7 @@ resolve: venv
 	$(ODLET) gen buf --drive 2 --out build/cells
 	$(ODLET) gen oai --groups 2,1,1 --drive 1 --out build/cells
 	$(ODLET) gen aoi --groups 2,2 --drive 2 --out build/cells
+	$(ODLET) gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5 --out build/cells
 
 # z3's proof of every committed width, beside CP-SAT's in resolve
 prove: venv
@@ -57,8 +58,8 @@ prove: venv
 # the flow's netlist, rows and tap pitch, by default those of the detector fragment
 BLOCK_NETLIST := block/detector.v
 BLOCK_TOP := detector
-BLOCK_ROWS := 4
-BLOCK_ROW_SITES := 64
+BLOCK_ROWS := 6
+BLOCK_ROW_SITES := 80
 BLOCK_TAP_PITCH := 32
 BLOCK_OUT := build/block
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef

@@ -26,8 +26,8 @@ set strap $::env(ODLET_POWER_STRAP)
 set netlist [setting BLOCK_NETLIST block/detector.v]
 set top [setting BLOCK_TOP detector]
 set out [setting BLOCK_OUT build/block]
-set rows [count_setting BLOCK_ROWS 4]
-set row_sites [count_setting BLOCK_ROW_SITES 64]
+set rows [count_setting BLOCK_ROWS 6]
+set row_sites [count_setting BLOCK_ROW_SITES 80]
 set tap_pitch [count_setting BLOCK_TAP_PITCH 32]
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 file mkdir $out
@@ -68,7 +68,8 @@ check_tap_orientation
 place_pins -hor_layers Metal3 -ver_layers Metal4
 
 # placement, then one-site fill in every gap
-global_placement -density 0.45 -skip_io
+# gpl refuses a density under the cells' share of the free sites
+global_placement -density 0.70 -skip_io
 detailed_placement
 check_placement -verbose
 report_design_area

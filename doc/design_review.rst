@@ -41,11 +41,11 @@ Review of the plan
    * - A finger below 0.30 um (Cnt.a plus two Cnt.c) cannot hold a contact, so the model is infeasible at every width.
      - medium
      - Folding never makes a finger below 0.30 um, and a smaller device is refused with a message that names the limit.
-     - ``tests/test_folding.py`` at 0.22, 0.25 and 0.29 um. The ``odlet_psc`` cases wait for ``project:cell:odlet_psc``.
+     - ``tests/test_folding.py`` at 0.22, 0.25 and 0.29 um. ``tests/test_psc.py``: ``--wn-on`` 0.22, 0.30, 0.55 and 0.60 and ``--wp-on`` 0.25 are refused with the limit they break (a 0.30 um NMOS finger has no room for its Cont M1.b from the pad Metal1, which needs 0.37 um), and 0.50 um is built in the committed odlet_psc, which passes signoff's drc and lvs.
    * - Inner bands contacted only through the sides break LU.d and LU.d1 from about 20 sites.
      - medium
-     - A cell wider than 16 sites contacts each inner band at least every 12 um through an island in a free column (``INNER_CONTACT_SITES`` and ``INNER_CONTACT_PITCH`` in the rule table).
-     - No cell is wider than 16 sites yet. The case ``odlet gen psc --wp-off 10.5`` waits for ``project:cell:odlet_psc``.
+     - Not built. The model bounds the reach of each cell's own outer islands (README, Ring contacts) and refuses a ring wider than 17 sites, and ``odlet spacing`` measures LU.d and LU.d1 on every built cell. Contacts on an inner band wait in ``project:model:inner_band``.
+     - ``tests/test_psc.py``: ``odlet gen psc --wp-off 10.5`` is refused for its ring and writes nothing. ``tests/test_ties.py``: a 17-site ring passes and fails without its Cont nearest the farthest tie Activ, and an 18-site ring fails with every Cont.
 
 Second review of the plan
 -------------------------
@@ -95,7 +95,7 @@ The changes taken from the second review, the tap landings and the signal column
    * - The vnw_lag figure depends on the input state (both PMOS junctions conduct with A low) and grows by about four orders from typ to slow.
      - medium
      - The bench runs both input states and takes the worse, at both corners, and its one limit (3 nA) is set by the slow corner, where 0.3 V gives 1.05 nA.
-     - The spec row vnw_lag_0v3 in ``signoff/odlet.toml``. The widest PMOS (odlet_psc) waits for ``project:cell:odlet_psc``.
+     - The spec row vnw_lag_0v3 in ``signoff/odlet.toml``. The bench runs on odlet_inv_1 only, and odlet_psc, whose 4 um PMOS has the widest junctions to VNW, is not measured by it yet.
    * - The vnw_lag figure at VNW = 0 V is set by the model's junction current limit, and the vertical PNP that carries the injection into VSUB is not modelled.
      - low
      - The row stays a printed stretch row and says so. The binding row is the 0.3 V one, where the junction current is far below the limit.
@@ -173,7 +173,7 @@ The level model went to one more reviewer, who saw only the specification and th
    * - odlet_inv_4, odlet_buf_2, odlet_aoi22_2, odlet_psc and odlet_tie lie outside the model. They need several gates of one input in a row, a net that drives gates and joins diffusion, or gates on no input, and the width search would run on to its end without a message.
      - high
      - The model refuses such a netlist before solving, with a message that names the limit. Their rows in ``signoff/pending`` say what is missing.
-     - ``tests/test_model.py`` (a buffer netlist and a tie netlist refused). The cells wait for their pending rows.
+     - ``tests/test_model.py`` (a buffer netlist and a tie netlist refused at the time). The later model solves all five, and each passes signoff's checks in ``make check``.
    * - The plan's text did not say where the forward pass puts the pads. With pads centred on their gates it would drop row orders that fit, such as the NMOS order A B, break, D C of odlet_nand4_1 at 7 sites.
      - high
      - No change to the code. The pass puts each pad as far left as it may sit and still cover its gate, which is the least solution of the row's constraints, and that order is among the 20 pairs solved at 7 sites. The README states the pass.
@@ -246,12 +246,12 @@ Two changes went to one more reviewer, who saw only the specification, the plan 
      - Covered by
    * - ``odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5``: the inner net drives six PMOS fingers and one NMOS gate, so its pads cannot pair up by position and the cell cannot be solved.
      - high
-     - None yet. The model refuses a net with several gates in one row, and rows with unequal gate counts, before it solves, with a message that names the limit (it used to search every width up to 32 sites and end with no solution).
-     - ``tests/test_model.py``: the case at the example sizes is refused at once, and its solve is a listed miss. ``project:cell:odlet_psc`` in ``signoff/pending``.
+     - Pads pair by the order of their paths (Review of the passages), and the fingers of one Activ piece may differ in width (Review of odlet_psc), so the cell solves at 11 sites.
+     - ``tests/test_model.py``: the example sizes solve at 11 sites with fingers of 0.72, 0.67 and 0.66 um in the PMOS row. signoff's checks on odlet_psc in ``make check``.
    * - A ring of 16 sites between two taps fails LU.d1 when its nearest outer-band contact is 1.5 um from each edge, because the tap's tie no longer joins the ring's Activ. It passed with the tie drawn to the tap's edges.
      - medium
      - No change for the built cells, which are 7 sites wide at most. signoff's drc runs the kit's maximal deck, with LU.d and LU.d1, on every row cell placed between two taps, so a wider cell whose ring reaches too far from its contacts fails there. The contact rule for wide cells is settled with odlet_psc.
-     - signoff's drc in ``make check`` (LU.d and LU.d1 report no error for the seven cells), and one run of the kit's maximal deck on the routed block, which found nothing. ``project:cell:odlet_psc``.
+     - signoff's drc in ``make check``, and ``odlet spacing``, which measures LU.d and LU.d1 on every built cell with its own Cont only (farthest 4.88 um, odlet_aoi22_2's p+ tie). Review of odlet_psc.
    * - The list of changes made a pad of a net that joins diffusion a node of the flow but did not say that it must be reached, so HI and LO, each with one contact, could leave their gate pads open.
      - low
      - No change to the code. Every such pad is a node that must receive one unit of its net's flow, as every segment does, and the README says so.
@@ -347,7 +347,7 @@ These are the findings of the fourth turn of Design review of the architecture t
    * - The landing that adds odlet_oai211_1 would fail signoff's routed use check (finding 30).
      - medium
      - odlet_oai211_1 enters the block's test-pulse path in its own landing: a low ``tp_n`` reaches the A1 input of every chain head through odlet_oai211_1 and an odlet_inv_1, whose place odlet_aoi22_2 takes later.
-     - signoff's routed check and ``block/uses.py`` in ``make check``. ``project:block:detector`` names the remaining cells.
+     - signoff's routed check and ``block/uses.py`` in ``make check``. The chains of odlet_psc joined the block with odlet_psc, and the block now uses every row cell.
    * - The pin table had no C1 or X, and the aoi21_swap row named a pin B (finding 32).
      - low
      - C1 and X are in the README's pin table, and aoi21_swap exchanges the A1 and B1 labels of odlet_aoi21_1.
@@ -378,8 +378,8 @@ These are the findings of the fourth turn of Design review of the architecture t
      - The faults loose_constraint_drc and loose_constraint_spacing of ``signoff/odlet.toml``, both caught in ``make check``.
    * - A contact at the top of a PMOS finger of 0.66 or 0.67 um (odlet_psc's folded output) would not hold Cnt.c at 3.88 to 4.04 um, and moved down it comes 0.17 um from the contact level line with its endcaps up and down; with its endcaps to the sides it passed the reviewer's run. Six PMOS output fingers of odlet_psc then leave its Y in several stretches between VDD contacts.
      - medium
-     - None in this landing. The model offers the top only from 0.68 um fingers and takes the Cont's height from the finger, and odlet_psc is solved with its own issue; the sideways endcaps of a top contact are the fix proposed there.
-     - ``project:cell:odlet_psc`` and its listed miss in ``tests/test_model.py``.
+     - The contacts of a finger narrower than the row move away from the pad strip where centred ones would break M1.b, so the contact level line of odlet_psc starts at 3.43 um and a top contact of a 0.66 or 0.67 um finger (3.82 to 3.98 um) clears it by M1.b with its endcaps up and down. odlet_psc uses one such top contact and joins its Y contacts on the contact level under it.
+     - signoff's drc and lvs on odlet_psc in ``make check``, and its spacing row.
 
 The reviewer found the raised contact's heights, the lane, the drop beside a raised contact, the pads 0.22 um from the edge, the top line's clearance to the islands, the pruning of candidate paths and the test-pulse logic sound, and odlet_oai211_1 at 5 sites impossible (the NMOS row alone needs 2.14 um of Activ). It also noted that one far segment in each stretch is stricter than the kit's rules require, and that odlet_aoi22_2 with the plan's rows routes under these rules but needs at least 12 sites, both left to the odlet_aoi22_2 issue.
 
@@ -428,3 +428,45 @@ These are the rows of findings 19 and 31 of Design review of the architecture, w
      - medium
      - The fastest slew runs every side state, which gives the input capacitance and the slowest state of each input by its delays summed over the loads, and the other six slews run that state alone in a second ngspice process. odlet_aoi21_1 and odlet_oai211_1 took half the time, with the same side states chosen and every table value within 0.2% of the full run.
      - ``tests/test_char.py``: with made-up delays the slowest of three side states, in each position, gives the table, and every later row comes from the second deck's copy of that state. ``tests/test_char_second_sim.py`` and signoff's arcs check re-simulate the tables.
+
+Review of odlet_psc
+-------------------
+
+These are the rows of finding 21 of Design review of the architecture, of the ring contacts of wide cells, and of what the build of odlet_psc found. The changes went to no fresh reviewer in this landing, because the plan was not changed: each row comes from the build and its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``--wp-off 4`` folds into six fingers of 0.6667 um, off the 10 nm grid, and six of 0.67 um would draw 4.02 um against the typed 4, while the model took one finger width in an Activ piece (finding 21).
+     - high
+     - Folding draws four fingers of 0.67 um and two of 0.66 um. The sizes stay the strings typed (``w=4u``). The fingers of one piece may differ in width: the narrower finger's contacts move away from the pad strip where centred ones would break M1.b, a contact column is sized by the narrower finger beside it, and the Activ steps between them.
+     - ``tests/test_psc.py`` (the exact strings, the fold of 4 um, the contact heights of 0.66 and 0.67 um fingers), ``tests/test_model.py`` (the example sizes at 11 sites), and signoff's lvs, drc and abutment on odlet_psc in ``make check``.
+   * - The first layout of odlet_psc stepped its Activ halfway between two gates of 0.66 and 0.67 um, 0.19 um from the wider gate, and signoff's drc and abutment found 18 Act.c markers (drain and source extension 0.23 um, measured by projection).
+     - high
+     - The wider finger's Activ runs Act.c past its gate before it steps, and two gates of unequal width across an uncontacted node keep Act.c apart in the model and in the forward pass. The writer refuses a step closer than Act.c.
+     - ``tests/test_psc.py``: the step in both orders of the widths, and the gap across an uncontacted node. signoff's drc on odlet_psc.
+   * - ``odlet spacing`` read a contact column beside a step by the bounding box of the Activ under it, so it asked for two Cont in odlet_psc's 0.50 um PMOS finger where the 0.66 um finger beside it reaches under part of the column.
+     - medium
+     - A column is counted only over the height where the Activ covers its whole width.
+     - ``tests/test_spacing.py``: the column beside a step in both orders holds one Cont, the same column inside the wider finger must hold two, and a copy of odlet_psc without one Cont of a 0.66 um finger fails CNT_COUNT.
+   * - A gate of 0.5 um is longer than its 0.30 um pad, and the rule that a pad on its gate covers the gate could not hold, so every long gate needed its pad off the gate.
+     - low
+     - A gate longer than its pad holds the pad inside its length where the pad sits on it. The forward pass already took the length from each device.
+     - ``tests/test_psc.py``: every long gate of odlet_psc with a pad on it holds the pad inside its length.
+   * - A wide cell between two taps must keep LU.d and LU.d1 with its own Cont, and nothing bounded the reach of the outer islands or measured it.
+     - high
+     - The model bounds the distance from the far edge of each inner band to the first and last Cont of its outer band (README, Ring contacts) and refuses a ring wider than 17 sites. ``odlet spacing`` measures the farthest tie Activ from the cell's own Cont along the Activ and fails a figure over 6.00 um. Contacts on an inner band, for wider cells, are not built.
+     - ``tests/test_ties.py`` (a ring at the limit passes, 10 nm farther or without its Cont nearest the farthest point fails, two far points in both orders, a hand count of odlet_aoi22_2's figure, a tie without a Cont fails), ``tests/test_psc.py`` (the bound lies above the measure for odlet_psc, the refusal of a 10.5 um psc), the spacing rows. ``project:model:inner_band``.
+   * - The bound, added to every model, changed the layouts of odlet_inv_4, odlet_nand4_1 and odlet_aoi22_2, whose rings keep it anyway, and pushed odlet_psc's proof of the fewest pieces past 20 units.
+     - medium
+     - The bound enters lazily: a cell is solved without it and again with it only where the layout breaks it. A layout that keeps the bound is the one found with it, and refutations without it hold with it, so the proof of one site less is unchanged.
+     - ``tests/test_psc.py``: with a limit tightened just under an inverter's reach, the cell is solved again with the bound and keeps it. ``make resolve`` and signoff's rebuilt check (no committed layout changed).
+   * - The z3 proof of odlet_psc takes 60.6 million resources of its 120 million, and CP-SAT's proof of its fewest pieces 17.5 of its 20 units, both from one run.
+     - low
+     - None. Both are counts, not seconds, so they give the same result on any machine, and the margins are stated in the README.
+     - ``odlet prove`` and ``make resolve`` in ``make check``.

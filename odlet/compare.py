@@ -21,6 +21,7 @@ KIT_CELLS = {
     "odlet_buf_2": "sg13g2_buf_2",
     "odlet_oai211_1": "sg13g2_o21ai_1",
     "odlet_aoi22_2": "sg13g2_a22oi_1",
+    "odlet_psc": "sg13g2_buf_1",
 }
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_NS, LOAD_PF = 0.0186, 0.0234

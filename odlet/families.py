@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import jinja2
 
-from . import rules, spice
+from . import folding, levels, rules, spice
 
 TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -141,6 +141,55 @@ def oai(groups, drive):
     return name, "oai", sizes, pins_of(name)
 
 
+PSC_DEFAULTS = {"wp_off": "4", "wn_off": "1", "wp_on": "0.5", "wn_on": "0.5", "l_on": "0.5"}
+PSC_KINDS = {"wp_off": "pmos", "wn_off": "nmos", "wp_on": "pmos", "wn_on": "nmos"}
+NUMBER = re.compile(r"(\d+(\.\d*)?|\.\d+)")
+
+
+def psc(**given):
+    """Sizes in um kept as the strings given, so that the schematic carries exactly what was typed."""
+    sizes = dict(PSC_DEFAULTS)
+    for key, text in given.items():
+        if key not in PSC_DEFAULTS:
+            raise FamilyError(f"psc has no size {key}")
+        if text is not None:
+            sizes[key] = text
+    for key, text in sizes.items():
+        option = "--" + key.replace("_", "-")
+        if not isinstance(text, str) or not NUMBER.fullmatch(text):
+            raise FamilyError(f"cannot read {option} {text!r} as a size in um")
+        value = float(text)
+        if abs(round(value / rules.GRID_UM) * rules.GRID_UM - value) > 1e-9:
+            raise FamilyError(f"{option} {text} um is not on the 10 nm grid")
+        if key == "l_on":
+            if value < rules.GATE_LENGTH - 1e-9:
+                raise FamilyError(f"{option} {text} um is under the kit's least gate length of "
+                                  f"{rules.GATE_LENGTH:g} um")
+            continue
+        kind = PSC_KINDS[key]
+        try:
+            fingers = folding.fold(value, kind)
+        except folding.FoldError as error:
+            raise FamilyError(f"{option}: {error}") from None
+        least = levels.least_contacted(kind) * rules.GRID_UM
+        if min(fingers) < least - 1e-9:
+            raise FamilyError(f"{option} {text} um folds into fingers of {min(fingers):g} um, under the least "
+                              f"{kind.upper()} finger of {least:g} um whose Cont keeps M1.b from the pad Metal1")
+    sizes["l"] = size_text(rules.GATE_LENGTH)
+    inputs, functions = FUNCTIONS["psc"]
+    return "odlet_psc", "psc", sizes, inputs + list(functions)
+
+
+def psc_sizes(origin):
+    """The sizes of a psc from the origin line of its layout source, as written by odlet gen."""
+    words = origin.split()
+    if not words or words[0] != "psc":
+        raise FamilyError(f"no psc sizes in {origin!r}")
+    given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    given.pop("l", None)
+    return given
+
+
 def pins_of(name):
     description = describe(name)
     return description.inputs + list(description.functions)
@@ -172,6 +221,7 @@ class Description:
 FUNCTIONS = {
     "inv": (["A"], {"Y": "!A"}),
     "buf": (["A"], {"X": "A"}),
+    "psc": (["A"], {"Y": "A"}),
     "tie": ([], {"HI": "1", "LO": "0"}),
     "tap": ([], {}),
     "fill": ([], {}),

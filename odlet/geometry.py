@@ -121,6 +121,32 @@ def vias(cell, start, end, rail, island):
         cell.add("Via1", x, y0, x + size, y0 + size)
 
 
+def activ_pieces(items, values, kind, first, last, start, end):
+    """Activ of one piece in nm as (x0, x1, finger width): one box where its fingers are of one
+    width, otherwise one box a finger.  Where two neighbouring widths differ, the wider finger's
+    Activ runs Act.c past its gate, so every gate has diffusion of its own width on both sides."""
+    step = 10
+    gates = [j for j in range(first, last + 1) if items[j].kind == "gate"]
+    widths = [g(items[j].width) for j in gates]
+    if len(set(widths)) == 1:
+        return [(start * step, end * step, widths[0])]
+    edges = [start * step]
+    for (left, wide_left), (right, wide_right) in zip(zip(gates, widths), zip(gates[1:], widths[1:])):
+        left_end = values[f"{kind}.{left}.x"] + g(items[left].length)
+        right_start = values[f"{kind}.{right}.x"]
+        if right_start - left_end < R["Act.c"] and wide_left != wide_right:
+            raise ValueError(f"gates of {wide_left / 100:.2f} and {wide_right / 100:.2f} um stand closer "
+                             "than Act.c across their node")
+        if wide_left > wide_right:
+            edges.append((left_end + R["Act.c"]) * step)
+        elif wide_left < wide_right:
+            edges.append((right_start - R["Act.c"]) * step)
+        else:
+            edges.append((left_end + right_start) * step // 2)
+    edges.append(end * step)
+    return [(edges[i], edges[i + 1], widths[i]) for i in range(len(gates))]
+
+
 def logic_cell(solution):
     """Shapes of a solved logic cell."""
     step = 10
@@ -146,13 +172,11 @@ def logic_cell(solution):
                     last = index + 1
                     while last + 1 < len(items) and not items[last + 1].new_island:
                         last += 1
-                    widths = {g(items[j].width) for j in range(index, last + 1) if items[j].kind == "gate"}
-                    if len(widths) != 1:
-                        raise ValueError(f"{solution.name}: fingers of unequal width in one Activ piece")
-                    ay0, ay1 = activ_y(kind, widths.pop())
                     start = values[f"{kind}.{index}.act"]
                     end = values[f"{kind}.{last}.act_end"]
-                    cell.add("Activ", start * step, ay0 * step, end * step, ay1 * step)
+                    for x0, x1, wide_gate in activ_pieces(items, values, kind, index, last, start, end):
+                        ay0, ay1 = activ_y(kind, wide_gate)
+                        cell.add("Activ", x0, ay0 * step, x1, ay1 * step)
                 if not item.contacted:
                     continue
                 if values.get(f"{kind}.{index}.top"):
@@ -171,7 +195,7 @@ def logic_cell(solution):
                     cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
                     metal1(x - side, m0, x + CONT + side, m1, item.net)
                     continue
-                for c0, c1 in contact_rows(*activ_y(kind, wide)):
+                for c0, c1 in contact_rows(kind, wide):
                     cell.add("Cont", x * step, c0 * step, (x + CONT) * step, c1 * step)
                 m0, m1 = contact_metal_y(kind, wide)
                 if item.net == "VSS":

@@ -42,14 +42,40 @@ Y = {
     "pmos_pad": (g(rules.PMOS_PAD[0]), g(rules.PMOS_PAD[1])),
 }
 
+# pad Metal1 heights: the NMOS pad's Metal1 has its endcaps up and down, the PMOS pad's sideways
+PAD_METAL_Y = {"nmos": (sum(Y["nmos_pad"]) // 2 - CONT // 2 - R["M1.c1"], sum(Y["nmos_pad"]) // 2 + CONT // 2 + R["M1.c1"]),
+               "pmos": (sum(Y["pmos_pad"]) // 2 - CONT // 2, sum(Y["pmos_pad"]) // 2 + CONT // 2)}
 
-def contact_rows(y0, y1):
-    """Cont positions across a diffusion finger of height y1 - y0, centred."""
+
+def placed_contacts(kind, wide):
+    """Cont positions across a diffusion finger, centred where the Metal1 keeps M1.b from the pad
+    Metal1 of its row and otherwise moved away from the pad strip, or None where no room is left."""
     cont, space, enclosure = R["Cnt.a"], R["Cnt.b"], R["Cnt.c"]
+    y0, y1 = activ_y(kind, wide)
     count = max(1, (y1 - y0 - 2 * enclosure + space) // (cont + space))
     span = count * cont + (count - 1) * space
     start = y0 + (y1 - y0 - span) // 2
+    if kind == "pmos":
+        start = max(start, PAD_METAL_Y["pmos"][1] + SPACE + R["M1.c1"])
+    else:
+        start = min(start, PAD_METAL_Y["nmos"][0] - SPACE - R["M1.c1"] - span)
+    if start < y0 + enclosure or start + span > y1 - enclosure:
+        return None
     return [(start + i * (cont + space), start + i * (cont + space) + cont) for i in range(count)]
+
+
+def least_contacted(kind):
+    least = R["Cnt.a"] + 2 * R["Cnt.c"]
+    return next(wide for wide in range(least, 2 * g(rules.MAX_FINGER[kind]))
+                if placed_contacts(kind, wide) is not None)
+
+
+def contact_rows(kind, wide):
+    rows = placed_contacts(kind, wide)
+    if rows is None:
+        raise ModelError(f"a {kind.upper()} finger of {wide / 100:.2f} um has no room for its Cont M1.b from "
+                         f"the pad Metal1; the least such finger is {least_contacted(kind) / 100:.2f} um")
+    return rows
 
 
 def activ_y(kind, wide):
@@ -59,7 +85,7 @@ def activ_y(kind, wide):
 
 
 def contact_metal_y(kind, wide):
-    conts = contact_rows(*activ_y(kind, wide))
+    conts = contact_rows(kind, wide)
     return conts[0][0] - R["M1.c1"], conts[-1][1] + R["M1.c1"]
 
 
@@ -93,10 +119,7 @@ def levels(nmos_items, pmos_items):
     nrow = (min(y0 for y0, _ in n_metal), max(y1 for _, y1 in n_metal))
     prow_bottom = min(y0 for y0, _ in p_metal)
     prow = (prow_bottom, prow_bottom + WIRE)
-    n_centre = sum(Y["nmos_pad"]) // 2
-    p_centre = sum(Y["pmos_pad"]) // 2
-    npad = (n_centre - CONT // 2 - R["M1.c1"], n_centre + CONT // 2 + R["M1.c1"])
-    ppad = (p_centre - CONT // 2, p_centre + CONT // 2)
+    npad, ppad = PAD_METAL_Y["nmos"], PAD_METAL_Y["pmos"]
     stack = [("nrow",) + nrow, ("npad",) + npad]
     bottom = npad[1] + SPACE
     for name in MIDDLE:

@@ -16,7 +16,7 @@ flow from their first contact.
 from dataclasses import dataclass, field
 from functools import lru_cache
 
-from . import crossing, description, passages, rows, rules
+from . import crossing, description, passages, rings, rows, rules
 from .description import Description
 from .levels import (CONT, EDGE, FAR_LEVEL, HALF, ISLAND, MARGIN, MIDDLE, OFFSET, PAD_LEVEL, PAD_METAL_HALF,
                      PITCH, RAISED, R, SITE, SPACE, WIDE, WIRE, ModelError, access_tracks, g, levels, near_contact,
@@ -84,6 +84,7 @@ class CellModel:
         self.counts = counts
         self.ports = set(ports)
         self.symmetry = symmetry        # identical fingers and mirror images solved once
+        self.ring = False               # bound the reach of the band contacts in the model itself
         gates = {f.gate for kind in fingers for f in fingers[kind]}
         if not gates or gates & set(rules.NETS):
             raise ModelError(f"{name}: the model needs gates, and none on a supply net")
@@ -510,6 +511,7 @@ class Subproblem:
     def straps(self):
         model = self.model
         width = self.width
+        self.gaps = {}
         for kind, supply, net in (("nmos", "VSS", "VSUB"), ("pmos", "VDD", "VNW")):
             row = self.items[kind]
             straps = [self.x[kind, i] for i, item in enumerate(row)
@@ -527,6 +529,37 @@ class Subproblem:
             literals = [c for c in choices if not isinstance(c, int)]
             if not any(isinstance(c, int) and c for c in choices):
                 model.AddBoolOr(literals)
+            self.gaps[net] = (edges, choices)
+            if self.cell.ring:
+                self.ring_reach(net, edges, choices)
+
+    def ring_reach(self, net, edges, choices):
+        """The first and the last island of an outer band lie near enough to the cell edges that
+        the farthest point of the inner band keeps LU.d or LU.d1 to their Conts."""
+        model = self.model
+        width = self.width
+        if width > rings.widest(net):
+            raise ModelError(f"{self.cell.name}: the {net} ring of {width // SITE} sites is longer than its outer "
+                             f"islands can serve under {'LU.d' if net == 'VNW' else 'LU.d1'}, and contacts on an "
+                             "inner band are not offered")
+        first = self.var(f"ring.{net}.first", 0, width)
+        last = self.var(f"ring.{net}.last", 0, width)
+        starts, ends = [], []
+        for position, fits in enumerate(choices):
+            if isinstance(fits, int) and not fits:
+                continue
+            start = edges[position] + CONT + SPACE
+            end = edges[position + 1] - SPACE
+            for tag, found, bound in (("first", starts, first >= start + rings.REACH),
+                                      ("last", ends, last >= width - end + rings.REACH)):
+                chosen = self.bool(f"ring.{net}.{tag}.{position}")
+                model.Add(bound).OnlyEnforceIf(chosen)
+                if not isinstance(fits, int):
+                    model.AddImplication(chosen, fits)
+                found.append(chosen)
+        model.AddBoolOr(starts)
+        model.AddBoolOr(ends)
+        model.Add(first + last <= rings.budget(net) - width)
 
     # connectivity of the nets that join diffusion and of nets with several gates in a row
     def flow(self):
@@ -657,6 +690,21 @@ class Subproblem:
     def value(self, expression):
         return self.result.value(expression)
 
+    def ring_excess(self):
+        """How far each ring of the solved layout would pass its limit, by the bound of ring_reach;
+        zero or less where it keeps it."""
+        excess = {}
+        for net, (edges, choices) in self.gaps.items():
+            starts, ends = [], []
+            for position in range(len(choices)):
+                start = self.value(edges[position] + CONT + SPACE)
+                end = self.value(edges[position + 1] - SPACE)
+                if end - start >= ISLAND:
+                    starts.append(start + rings.REACH)
+                    ends.append(self.width - end + rings.REACH)
+            excess[net] = min(starts) + min(ends) - (rings.budget(net) - self.width)
+        return excess
+
     def net_of(self, v):
         if v["slot"].kind != "free":
             return v["slot"].net
@@ -722,6 +770,41 @@ SOLVERS = {"cpsat": "CP-SAT", "z3": "z3"}
 
 
 def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None, solver="cpsat"):
+    """Least width, with the reach of the band contacts bound lazily: a layout found without the bound
+    that keeps LU.d and LU.d1 is also the one found with it, and an order pair infeasible without it
+    is infeasible with it, so the bound enters the model only where a layout breaks it."""
+    widest = min(rings.widest(net) for net in rings.LIMIT) // SITE
+    ring_text = (f"{cell.name}: a ring wider than {widest} sites is longer than its outer islands can serve "
+                 "under LU.d and LU.d1, and contacts on an inner band are not offered")
+    if (sites if sites is not None else cell.lower_bound_sites()) > widest:
+        raise ModelError(ring_text)
+    try:
+        first = solve_width(cell, work_limit, min(max_sites, widest), hook, sites, solver)
+    except ModelError as error:
+        if sites is None and max_sites > widest and str(error).endswith(f"no solution up to {widest} sites"):
+            raise ModelError(ring_text) from None
+        raise
+    excess = first.extra["problem"].ring_excess()
+    if cell.ring or max(excess.values()) <= 0:
+        first.extra["ring"] = excess
+        return first
+    cell.ring = True
+    try:
+        again = solve_width(cell, work_limit, min(max_sites, widest), hook, sites, solver)
+    except ModelError as error:
+        if sites is None and str(error).endswith(f"no solution up to {widest} sites"):
+            raise ModelError(ring_text) from None
+        raise
+    finally:
+        cell.ring = False
+    again.work += first.work
+    again.wall += first.wall
+    again.extra["ring"] = again.extra["problem"].ring_excess()
+    again.extra["unbound"] = excess
+    return again
+
+
+def solve_width(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None, solver="cpsat"):
     """Least width in sites, with the solver's proof that one site less has no solution.
 
     At the least width the first order pair that the solver finds feasible, in

@@ -38,7 +38,7 @@ def row_length(items, last_gate=False):
             if previous[0] == "contact":
                 x = previous[1] + CONT + R["Cnt.f"]
             else:
-                x = previous[1] + R["Gat.b"]
+                x = previous[1] + node_gap(items, index)
             if bar_end is None:
                 bar_end = x + length
             elif item.net == last_net:
@@ -52,6 +52,15 @@ def row_length(items, last_gate=False):
             end = x + length
             gate_end = end
     return gate_end if last_gate else end
+
+
+def node_gap(items, index):
+    """Least gap between a gate and the gate before it across an uncontacted node; where their
+    widths differ the Activ steps, and the wider gate keeps Act.c to the step."""
+    before = items[index - 2]
+    if before.kind == "gate" and g(before.width) != g(items[index].width):
+        return max(R["Gat.b"], R["Act.c"])
+    return R["Gat.b"]
 
 
 def row_sites(items):
@@ -107,7 +116,7 @@ def place_rows(model, var, items, width):
             if previous_contacted:
                 model.Add(x >= previous + CONT + R["Cnt.f"])
             else:
-                model.Add(x >= previous + R["Gat.b"])
+                model.Add(x >= previous + node_gap(row, index))
             pad = var(f"{kind}.{index}.pad", POLY_MARGIN + PAD_HALF, width - POLY_MARGIN - PAD_HALF)
             placed.pad[kind, index] = pad
             bar = (var(f"{kind}.{index}.bar_l", POLY_MARGIN, width - POLY_MARGIN),
@@ -117,8 +126,13 @@ def place_rows(model, var, items, width):
             model.Add(bar[1] >= x + length)
             model.Add(bar[1] >= pad + PAD_HALF)
             off = var(f"{kind}.{index}.off", 0, 1)
-            model.Add(pad - PAD_HALF <= x).OnlyEnforceIf(off.Not())
-            model.Add(pad + PAD_HALF >= x + length).OnlyEnforceIf(off.Not())
+            if length <= PAD:
+                model.Add(pad - PAD_HALF <= x).OnlyEnforceIf(off.Not())
+                model.Add(pad + PAD_HALF >= x + length).OnlyEnforceIf(off.Not())
+            else:
+                # a gate longer than the pad holds its pad inside its length
+                model.Add(pad - PAD_HALF >= x).OnlyEnforceIf(off.Not())
+                model.Add(pad + PAD_HALF <= x + length).OnlyEnforceIf(off.Not())
             placed.bars.append((bar[0], bar[1], off))
 
             # neighbouring gates of one net may share one bar

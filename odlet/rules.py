@@ -15,6 +15,7 @@ GRID_UM = 0.01
 KIT_RULES = {
     "Act.a": 0.15,    # Activ width
     "Act.b": 0.21,    # Activ space or notch
+    "Act.c": 0.23,    # Activ extension beyond GatPoly, where a piece steps between finger widths
     "Act.d": 0.122,   # Activ area (um2)
     "Gat.a": 0.13,    # GatPoly width
     "Gat.b": 0.18,    # GatPoly space

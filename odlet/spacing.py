@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from . import lef, rules, spice
+from . import lef, rules, spice, ties
 
 EUCLIDIAN = db.Region.Euclidian
 SUPPLIES = tuple(rules.NETS)
@@ -329,6 +329,29 @@ def piece_around(region, box):
     return None
 
 
+def covered_span(region, line, cont, along):
+    """Box of the line, around the centre of a Cont, over which the region covers the line's whole
+    width; a finger whose Activ steps in width beside its contact column gives only the narrower
+    part, because a Cont there would leave the Activ.  None where the centre is not covered."""
+    centre = cont.center()
+    if not (region & db.Region(db.Box(centre, centre).enlarged(1, 1))).merged().area() == 4:
+        return None
+    low, high = (line.left, line.right) if along else (line.bottom, line.top)
+    for polygon in (db.Region(line) - region).each():
+        box = polygon.bbox()
+        start, end = (box.left, box.right) if along else (box.bottom, box.top)
+        here = centre.x if along else centre.y
+        if end <= here:
+            low = max(low, end)
+        elif start >= here:
+            high = min(high, start)
+        else:
+            return None
+    if along:
+        return db.Box(low, line.bottom, high, line.top)
+    return db.Box(line.left, low, line.right, high)
+
+
 def contact_counts(shapes):
     """Every contact column of a source or drain, and every band island, holds as many Cont as fit.
 
@@ -350,7 +373,7 @@ def contact_counts(shapes):
             line = db.Box(reach.left, cont.bottom, reach.right, cont.top)
         else:
             line = db.Box(cont.left, reach.bottom, cont.right, reach.top)
-        active = piece_around(activ & db.Region(line), cont)
+        active = covered_span(activ, line, cont, along)
         metal = piece_around(metal1 & db.Region(line), cont)
         if active is None or metal is None:
             found.append(("CNT_COUNT", cont))
@@ -410,9 +433,28 @@ def judge(layout, cell, name, template):
     found += contact_counts(shapes)
     found += via_counts(shapes)
     found += pin_rules(shapes, outline, signal_labels(layout, cell))
+    if template:
+        found += tie_rules(shapes, name)
     violations = [Violation(rule, name, (box.left + box.right) / 2000, (box.bottom + box.top) / 2000)
                   for rule, box in found]
     return sorted(violations, key=lambda v: (v.rule, v.x_um, v.y_um))
+
+
+def tie_rules(shapes, name):
+    try:
+        return ties.tie_rules(shapes)
+    except ties.TieError as error:
+        raise SpacingError(f"{name}: {error}") from None
+
+
+def tie_figures(gds_path, cell_name):
+    """The farthest p+ and n+ tie Activ from the cell's own Cont, as ties.Tie in nm."""
+    layout, cell = read(gds_path, cell_name)
+    shapes = {key: layer_region(layout, cell, key) for key in ("Activ", "pSD", "NWell", "Cont")}
+    try:
+        return ties.farthest_ties(shapes)
+    except ties.TieError as error:
+        raise SpacingError(f"{cell_name}: {error}") from None
 
 
 def check_row(layout, cell, name=None):
@@ -438,11 +480,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="odlet spacing")
     parser.add_argument("gds", nargs="*")
     parser.add_argument("--netlist", help="an extracted netlist that must hold every checked cell")
+    parser.add_argument("--ties", action="store_true",
+                        help="print the farthest p+ and n+ tie Activ from a Cont of each cell instead")
     args = parser.parse_args(argv)
     paths = args.gds or default_paths()
     if not paths:
         print("odlet spacing: no cells under cells/", file=sys.stderr)
         return 1
+    if args.ties:
+        return print_ties(paths)
 
     failed = False
     for path in paths:
@@ -459,6 +505,23 @@ def main(argv=None):
             print(line(violation))
         # signoff reads only bare names, so a bench named spacing gives spacing.CELL
         print(f"{name} = {len(violations)}")
+    return 1 if failed else 0
+
+
+def print_ties(paths):
+    print(f"{'cell':<16} {'p+ um':>6} {'x':>6} {'y':>6} {'n+ um':>6} {'x':>6} {'y':>6}")
+    failed = False
+    for path in paths:
+        name = os.path.splitext(os.path.basename(path))[0]
+        try:
+            figures = {tie.kind: tie for tie in tie_figures(path, name)}
+        except SpacingError as error:
+            print(f"odlet spacing: {error}", file=sys.stderr)
+            failed = True
+            continue
+        columns = [f"{value / 1000:6.3f}" for kind in ("p+", "n+")
+                   for value in (figures[kind].distance, figures[kind].x, figures[kind].y)]
+        print(f"{name:<16} {' '.join(columns)}")
     return 1 if failed else 0
 
 

@@ -57,6 +57,49 @@ def test_use_check_with_nothing_to_read_fails():
     assert exit_code.value.code != 0
 
 
+INSTANCE = re.compile(r"^\s*(odlet_\w+)\s+(\w+)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()\s]+)\s*\)")
+
+
+def chains(text):
+    instances = {}
+    drivers = {}
+    for cell, name, pins in INSTANCE.findall(re.sub(r"//.*", "", text)):
+        connections = dict(PIN.findall(pins))
+        instances[name] = (cell, connections)
+        for pin in ("Y", "X"):
+            if pin in connections:
+                drivers[connections[pin]] = name
+
+    # back from each nor4 input through the psc stages to the head
+    found = {}
+    for cell, connections in instances.values():
+        if cell != "odlet_nor4_1":
+            continue
+        for pin in "ABCD":
+            stages = []
+            name = drivers[connections[pin]]
+            while instances[name][0] == "odlet_psc":
+                stages.append(name)
+                name = drivers[instances[name][1]["A"]]
+            found[pin] = (instances[name][0], stages)
+    return found
+
+
+def test_chains_hold_four_psc_in_series():
+    text = (ROOT / "block" / "detector.v").read_text()
+    found = chains(text)
+    assert sorted(found) == ["A", "B", "C", "D"]
+    assert {head for head, stages in found.values()} == {"odlet_aoi21_1"}
+    assert [len(stages) for head, stages in found.values()] == [4, 4, 4, 4]
+    assert len({name for head, stages in found.values() for name in stages}) == 16
+
+    # stage2c taken out and stage2d joined to stage2b
+    lines = [line for line in text.splitlines() if not line.strip().startswith("odlet_psc stage2c ")]
+    short = "\n".join(lines).replace(".A(pulse2[2])", ".A(pulse2[1])")
+    assert [len(stages) for head, stages in chains(short).values()] == [4, 4, 3, 4]
+
+
 def test_routed_block_uses_every_cell():
     assert DEF.is_file(), "build/block/detector.def is missing, run make block first"
     assert uses.missing_from_block(ROOT / "signoff" / "odlet.toml", DEF) == []
@@ -125,11 +168,11 @@ def test_overlapping_cells_fail_the_fill_check(tmp_path):
 
 def test_tap_columns_of_the_detector(tmp_path):
     code, log = openroad(tmp_path, "puts \"columns: [tap_columns 32]\"")
-    assert code == 0 and "columns: 0 15360 29760" in log, log[-2000:]
+    assert code == 0 and "columns: 0 15360 30720 37440" in log, log[-2000:]
 
 
-@pytest.mark.parametrize("pitch, columns", [(29, "0 13920 27840 29760"), (30, "0 14400 28800 29760"),
-                                            (31, "0 14880 29760")])
+@pytest.mark.parametrize("pitch, columns", [(37, "0 17760 35520 37440"), (38, "0 18240 36480 37440"),
+                                            (39, "0 18720 37440")])
 def test_interior_column_only_where_a_whole_tap_fits(tmp_path, pitch, columns):
     code, log = openroad(tmp_path, f"puts \"columns: [tap_columns {pitch}]\"")
     assert code == 0 and f"columns: {columns}\n" in log, log[-2000:]

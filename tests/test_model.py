@@ -255,8 +255,8 @@ def test_tie_solves_with_both_solvers():
     assert paths == {"path.gap0.0", "path.gap1.1"}
 
 
-# odlet_psc at the sizes of the specification's example (--wp-off 4 --wn-on 0.5 --l-on 0.5):
-# the inner net X drives six PMOS fingers and one NMOS gate
+# odlet_psc at the sizes of the specification's example (--wp-off 4 --wn-on 0.5 --l-on 0.5), with a 0.72 um
+# on-state PMOS: the inner net X drives six PMOS fingers of 0.67 and 0.66 um and one long NMOS gate
 PSC = """.subckt odlet_psc A Y VDD VNW VSS VSUB
 MN0 X A VSS VSUB sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP0 X A VDD VNW sg13_lv_pmos w=0.72u l=0.50u ng=1 m=1
@@ -266,11 +266,11 @@ MP1 Y X VDD VNW sg13_lv_pmos w=4.00u l=0.13u ng=1 m=1
 """
 
 
-# a listed miss, with its row in signoff/pending (project:cell:odlet_psc)
-@pytest.mark.xfail(reason="fingers of 0.67 and 0.66 um in one row are not handled yet", strict=True,
-                   raises=model.ModelError)
 def test_psc_at_the_example_sizes_solves():
-    assert model.solve(model_of(PSC, ["A", "Y"])).sites > 0
+    solution = model.solve(model_of(PSC, ["A", "Y"]))
+    assert solution.sites == 11
+    widths = {item.width for item in solution.orders["pmos"] if item.kind == "gate"}
+    assert widths == {0.72, 0.67, 0.66}
 
 
 def test_gate_on_a_rail_refused():

@@ -297,3 +297,29 @@ def test_netlist_without_the_cell_fails(cells, tmp_path, capsys):
 def test_figure_line_per_cell(cells, capsys):
     assert spacing.main([str(cells["odlet_inv_1"])]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "odlet_inv_1 = 0"
+
+
+# a contact column beside a step in the Activ of a piece: the finger of 0.50 um holds one Cont
+# where the Activ of the next finger (0.66 um) runs under part of the column, in both orders
+@pytest.mark.parametrize("step_left", [True, False])
+def test_column_beside_a_step_counts_the_narrower_finger(step_left):
+    shapes = count_shapes((360, 3390, 1000, 3890), (500, 3300, 660, 4200), [(500, 3520, 660, 3680)])
+    wider = (620, 3390, 1400, 4050) if step_left else (-400, 3390, 540, 4050)
+    shapes["Activ"].insert(db.Box(*wider))
+    assert spacing.contact_counts(shapes) == []
+
+
+# the same column where the wider Activ covers it whole holds two
+def test_column_inside_the_wider_finger_holds_two():
+    shapes = count_shapes((360, 3390, 1000, 3890), (500, 3300, 660, 4200), [(500, 3520, 660, 3680)])
+    shapes["Activ"].insert(db.Box(480, 3390, 1400, 4050))
+    assert [rule for rule, _ in spacing.contact_counts(shapes)] == ["CNT_COUNT"]
+
+
+# one of the two Cont of a folded 0.66 um output finger of odlet_psc
+def test_lost_contact_of_a_folded_finger_fails(tmp_path):
+    def edit(module):
+        conts = [box for box in module.BOXES if box[0] == "Cont" and (box[2], box[4]) == (3820, 3980)]
+        module.BOXES.remove(conts[-1])
+    path = built(tmp_path, edit, name="odlet_psc")
+    assert rules_of(spacing.check(str(path), "odlet_psc")) == {"CNT_COUNT"}

@@ -63,21 +63,36 @@ VNW must never be more than 0.3 V below VDD, including during power-up and power
 | odlet_buf_2 | X = A | 2.88 by 5.04 | 14.52 | sg13g2_buf_2 | 9.07 |
 | odlet_oai211_1 | Y = !((A1 \| A2) & B1 & C1) | 2.88 by 5.04 | 14.52 | sg13g2_o21ai_1 | 9.07 |
 | odlet_aoi22_2 | Y = !(A1 & A2 \| B1 & B2) | 5.28 by 5.04 | 26.61 | sg13g2_a22oi_1 | 10.85 |
+| odlet_psc | Y = A, two inverters of opposite skew | 5.28 by 5.04 | 26.61 | sg13g2_buf_1 | 7.26 |
 | odlet_tie | HI = 1, LO = 0 | 1.92 by 5.04 | 9.68 | sg13g2_tiehi and sg13g2_tielo | 7.26 each |
 | odlet_tap | row end and tap column | 0.96 by 5.04 | 4.84 | none | |
 | odlet_fill_1 | filler that continues both rings | 0.48 by 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times those of the kit cells of their drive, because a cell is 5.04 um tall against 3.78 um and carries its own rings, and odlet_aoi22_2 at drive 2 is 2.45 times sg13g2_a22oi_1 at drive 1. Every finger is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. odlet_aoi22_2 is drive 2: each PMOS device is two fingers, and each NMOS series stack is two copies of the stack, each with its own inner node (n1_1 and n1_2 for the A stack), because netgen merges parallel devices but not parallel stacks, so a schematic with one inner node would not match a layout with two. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model). The kit has no OAI211, so odlet_oai211_1 is set beside sg13g2_o21ai_1 (Y = !((A1 | A2) & B1)), which has one input less, and it has no drive-2 AOI22, so odlet_aoi22_2 is set beside sg13g2_a22oi_1 at drive 1.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/odlet.toml` in `make check`, and the kit's areas are those of its typ Liberty. The logic cells' areas are 1.56 to 1.78 times those of the kit cells of their drive, because a cell is 5.04 um tall against 3.78 um and carries its own rings, odlet_aoi22_2 at drive 2 is 2.45 times sg13g2_a22oi_1 at drive 1, and odlet_psc, with its 4 um output PMOS, is 3.67 times sg13g2_buf_1. Every finger of the logic cells other than odlet_psc is of the full row width, 0.50 um for NMOS and 0.72 um for PMOS, which is 0.68 and 0.64 of the widths in sg13g2_inv_1. A drive-1 device is one finger. odlet_inv_4 has four fingers in each row (2.00 and 2.88 um, 0.68 and 0.64 of sg13g2_inv_4's 2.96 and 4.48 um), and odlet_buf_2 is a one-finger inverter driving a two-finger one. odlet_aoi22_2 is drive 2: each PMOS device is two fingers, and each NMOS series stack is two copies of the stack, each with its own inner node (n1_1 and n1_2 for the A stack), because netgen merges parallel devices but not parallel stacks, so a schematic with one inner node would not match a layout with two. The width in sites of each logic cell is the least that the model allows within its stated limits, found by CP-SAT and decided again by z3, and one site less has no row order that fits (Constraint model). The kit has no OAI211, so odlet_oai211_1 is set beside sg13g2_o21ai_1 (Y = !((A1 | A2) & B1)), which has one input less, and it has no drive-2 AOI22, so odlet_aoi22_2 is set beside sg13g2_a22oi_1 at drive 1.
+
+odlet_psc is the pulse-stretching cell of the particle monitors. Its first inverter drives the inner net mid, and mid drives the output inverter. In use A is held low, so the first inverter's NMOS (MN0) and the second inverter's PMOS (MP1) are off, and a particle strike on their drains, or a high pulse on A, is passed on by these wide off-state devices and restored by the narrow and long on-state devices (MP0 and MN1). A high pulse therefore leaves each stage with its rising edge early and its falling edge late, and widens by the difference.
+
+| Option of `odlet gen psc` | Device | Default (um) |
+| --- | --- | --- |
+| `--wn-off` | MN0, first inverter's NMOS, length 0.13 | 1 |
+| `--wp-on` | MP0, first inverter's PMOS, length `--l-on` | 0.5 |
+| `--wn-on` | MN1, second inverter's NMOS, length `--l-on` | 0.5 |
+| `--wp-off` | MP1, second inverter's PMOS, length 0.13 | 4 |
+| `--l-on` | length of MP0 and MN1 | 0.5 |
+
+The sizes are kept as the strings typed, so `--wp-off 4` gives `w=4u` in the schematic and `--l-on 0.5` gives `l=0.5u`. The committed odlet_psc is `odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5` with the other defaults. Its 4 um PMOS folds into four fingers of 0.67 um and two of 0.66 um, so that the drawn width is exactly the typed one. A size that is not a plain decimal number, a length under the kit's least of 0.13 um or off the 10 nm grid, and a width that no whole number of fingers can make are refused with a message that names the limit, and nothing is written. A finger must also leave room for its Cont with M1.b to the pad Metal1 of its row, which needs 0.37 um for NMOS and 0.32 um for PMOS.
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
-Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. The remaining cells of the first release are listed in `signoff/pending`.
+Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. Every cell of the first release is built, and the views and benches still to come are listed in `signoff/pending`.
 
 ## Constraint model
 
 The model is geometric, on the 10 nm grid, and is solved with CP-SAT (`odlet/model.py`, with the level heights in `odlet/levels.py`, the row placement in `odlet/placement.py`, the paths across the middle in `odlet/crossing.py` and the lane and top line in `odlet/passages.py`). Every run uses one worker, seed 1 and a limit in CP-SAT's deterministic time, so the same command gives the same layout on any machine.
 
 The order of the fingers is split into subproblems. A device wider than one finger is folded into parallel fingers of one gate net, and the fingers of each row are taken in every order and orientation. Fingers of the same shape (gate net, width, length and terminal nets) are interchangeable, so an order is counted once however its identical fingers are permuted. A series stack at drive k is k copies of the stack, each with its own inner node, and the copies of one stack are interchangeable as wholes, so a copy is begun only after the copy before it, and rows are told apart with the copies' inner nodes renamed in the order in which they appear. A schematic whose inner node joins folded devices of one stack is refused before solving. Facing terminals of the same net share diffusion, any other pair is a diffusion break (Act.b), and a shared node is contacted only where its net has terminals elsewhere or is a port, so a series node between two gates carries no contact. A forward pass gives the least Activ span of a row under Act.b, Cnt.c, Cnt.f, Gat.b and the pad rules, with each gate's GatPoly bar (below) starting as far left as it may and its pad at that start, and a gate of the same net as the gate before it sharing that gate's bar, and an order whose span does not fit the width is dropped. The pass also runs on a row as it is begun, and the row is dropped as soon as its last gate, a gate and Gat.b for each finger still to come and a closing contact pass the width. Every remaining pair of an NMOS order and a PMOS order is one CP-SAT subproblem. Only one of a pair and its mirror image is solved, because the template and the Metal2 track grid are symmetric about the cell's centre. A pair is also dropped where no set of paths that never cross (below) can join pads of one input in both rows, carry every input and end in every run of an input's neighbouring gates that only a path can join, because the model refutes such a pair by the same rule (`tests/test_passages.py` offers every path on one such pair and CP-SAT finds it infeasible). Such a run is a PMOS run of an input with several runs in its row, because nothing rises from a PMOS pad to the top line, or an NMOS run beside no uncontacted node, where no drop can stand. The least width is the first width with a feasible subproblem, and the proof of one site less is that every subproblem at that width is infeasible, or that no pair of row orders fits it.
+
+The fingers of one Activ piece may differ in width and length. Each gate takes its length from its device, and a gate longer than its pad (odlet_psc's 0.5 um gates) holds the pad inside its length where the pad sits on it. The contacts of a finger narrower than the row are centred on it where their Metal1 keeps M1.b from the pad Metal1 of the row, and otherwise move away from the pad strip, so the two Cont of odlet_psc's 0.66 and 0.67 um fingers stand at 3.48 to 3.64 and 3.82 to 3.98 um, and the PMOS contact level starts at 3.43 um in that cell. Where neighbouring fingers of one piece differ in width, the Activ steps with the wider finger running Act.c (0.23 um) past its gate, so every gate has diffusion of its own width on both sides, and a node between two such gates that carries no contact keeps them Act.c apart.
 
 Inside a subproblem the row positions are variables. Contacts may stand off their gates by more than Cnt.f. A gate's pad may sit anywhere in its row's pad strip, on a GatPoly bar 0.30 um tall that runs through the strip from the gate to the pad, and the bars of neighbouring gates keep Gat.b while both ends of the bars run left to right, so that a bar merged with the next never reaches past it (the pad's Cont keeps Cnt.d inside the bar, and Cnt.e and Gat.d hold from the strip's edges and from the ring side at the cell edge, 0.22 um in). A pad off its gate lets a tie or a path of another net come down over the gate. The bars of two neighbouring gates of one net (no other gate between them) may merge into one bar, and a gate whose bar merges with a neighbour's may go without a pad of its own. Metal1 of another net may cross a bar wherever it has no Cont, because no rule forbids Metal1 over poly. In odlet_inv_4 one bar runs across the four A gates of each row with a single pad, and Y rises over both bars.
 
@@ -92,6 +107,7 @@ Inside a subproblem the row positions are variables. Contacts may stand off thei
 | odlet_nor4_1 | 4 | 7 | 20 | 40 |
 | odlet_inv_4 | 4 | 7 | 4 | 2,304 |
 | odlet_aoi22_2 | 8 | 11 | 1,192 | 151,808 |
+| odlet_psc | 3 and 7 | 11 | 120 | 23,040 |
 
 The symmetries are the identical fingers and the mirror image. Every subproblem is kept only where both of its rows fit the width by the forward pass and its pads admit the paths, so the counts are taken at the least width of each cell. Metal1 lies on the levels of the table, each a left-to-right sequence of segments that keep M1.b. The levels from the NMOS contact level to the PMOS contact level form a stack, each M1.b from the next. The lane, the raised contacts and the top line lie closer than M1.b to a contact level, so the model keeps them apart from it sideways.
 
@@ -144,7 +160,7 @@ The proof of one site less holds within these limits of the model, and a layout 
 - inputs only on their pads, paths, merged bars, drops and the lane, never on a contact level;
 - each gate has one pad, in its row's pad strip, on a GatPoly bar that carries no other gate, and a free segment beside a gate without a pad never carries that gate's net;
 - VSS and VDD contacts run straight to their rails, and band islands sit on the outer bands only;
-- fingers of one width in an Activ piece;
+- band islands on the outer bands only, so a ring longer than its islands can serve under LU.d and LU.d1 (from 18 sites) is refused (Ring contacts);
 - access points only on the crossings and ties named above.
 
 At the least width the first feasible order pair in the rank is kept, so the shortest Metal1 is proved for that pair and its topology, not across all pairs.
@@ -162,20 +178,46 @@ The solve of each logic cell with each back end, from one solve for each cell an
 | odlet_nor4_1 | 7 | no order pair fits 6 sites | 0.020 | 0.47 | 1,214,849 | 2.25 |
 | odlet_inv_4 | 7 | no order pair fits 6 sites | 1.112 | 9.08 | 21,011,363 | 26.23 |
 | odlet_aoi22_2 | 11 | no order pair fits 10 sites | 2.643 | 30.61 | 81,759,416 | 135.69 |
+| odlet_psc | 11 | no order pair fits 10 sites | 17.663 | 41.80 | 60,623,341 | 59.96 |
 
-The counts with and without the symmetries come from the same session (`CellModel.subproblems` at the least width, with `symmetry=False` for the second). Without the symmetry between whole copies alone, odlet_aoi22_2 has 4,744 subproblems at 11 sites, because its NMOS row has 928 orders instead of 232. Its solve spends about 14 s of Python in pairing the row orders and most of the rest in CP-SAT's two optimisation steps, and z3 needs most of its resources to find a layout for the first order pair at 11 sites. The one-height model needed 27 to 29 million z3 resources for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
+The row of odlet_psc comes from the session that added it, from one solve with each back end pinned to a core of its own. Its search finds the first order pair in 0.1 units, and the proof of the fewest pieces takes 17.5 of the 20 units of its run, because the six merged gates of mid and the long gates leave many topologies of equal count. The counts with and without the symmetries come from the same session (`CellModel.subproblems` at the least width, with `symmetry=False` for the second). Without the symmetry between whole copies alone, odlet_aoi22_2 has 4,744 subproblems at 11 sites, because its NMOS row has 928 orders instead of 232. Its solve spends about 14 s of Python in pairing the row orders and most of the rest in CP-SAT's two optimisation steps, and z3 needs most of its resources to find a layout for the first order pair at 11 sites. The one-height model needed 27 to 29 million z3 resources for odlet_nand4_1 and odlet_nor4_1, most of it to refute 20 order pairs at 7 sites.
 
 The deterministic time is the sum over every CP-SAT run of the solve: the refutations, the search at the least width and the two optimisation steps. The rest of the command's time is Python building the models. At every width in the table, one site less is refused by the forward pass before any solver runs (no row order of one of the rows fits), so both back ends share that part of the proof and differ in the layout they find at the width. `tests/test_model.py` keeps cases where the solvers themselves refute every order pair: odlet_nor4_1 at 7 sites with one height and pads over their gates is infeasible in all 20 pairs, and odlet_aoi21_1 with every contact at Cnt.f as well finds no layout up to 8 sites.
 
 The model is built once as a solver-neutral description (`odlet/description.py`): integer variables with bounds, linear constraints that may hold only under some literals, clauses and an objective. The CP-SAT back end finds the least width and the shortest Metal1, as above. The z3 back end (QF_LIA) decides each width with the same subproblems and no objective, so it gives a second decision of every least width. Its work limit is z3's resource count (rlimit), 6,000,000 for each unit of CP-SAT deterministic time given by `--timeout`, never seconds, and an unknown result or a hit limit is a failure with a message. The rate was 2,000,000 until odlet_aoi22_2, whose first order pair at 11 sites took z3 77 to 82 million in four runs, and it was raised so that the default limit of a run, 120 million (`--timeout 20`), leaves half as much again. z3's count of one decision varies between runs of the same model (2.7 to 12.1 million for odlet_buf_2 in twelve runs of the model of the session that added the passages), so the limit is set well above the counts seen. `odlet prove` solves every committed cell again with z3 and fails when a width differs from the committed layout source, and `make check` runs it. CP-SAT's width is checked by signoff's rebuilt check, which compares the re-solved layout sources. The resource count covers every run of the solve.
 
+### Ring contacts
+
+The inner bands reach the islands of the outer bands only through the ring sides at the cell edges, and odlet_tap's ties stop inside its edges, so a cell must keep LU.d and LU.d1 (6.00 um of tie Activ beyond a Cont, along the Activ) with its own Cont alone, whatever stands beside it. The farthest tie Activ is the far edge of an inner band, between the paths round the two sides to the first and the last Cont of the outer band. The model counts a path as its horizontal and vertical runs inside the Activ, and takes the first Cont of an island to start at most 0.23 um inside the island, because the Cont are centred on it. For a cell W wide whose first island starts a from its left edge and whose last island ends b from its right edge, the farthest point then lies at most (W + a + b) / 2 + 1.59 um from a p+ Cont and (W + a + b) / 2 + 1.81 um from an n+ Cont (1.64 and 1.86 um from the far edge of the inner band to the near edge of the Cont, less 0.05 um, which is 0.14 um that a path saves inside each side less 0.23 um by which each end Cont may stand inside its island, over two), so a cell of up to 17 sites can keep the limit with islands 0.09 um from both edges.
+
+The bound enters the model lazily. A cell is solved without it, and only where the layout breaks it is the cell solved again with it, which adds the choice of the first and the last island in each band and the bound on their sum. A layout that keeps the bound is also the one found with it, and an order pair infeasible without the bound is infeasible with it, so the proof of one site less is unchanged. No built cell breaks it: adding it to every model changed the layouts of odlet_inv_4, odlet_nand4_1 and odlet_aoi22_2 for nothing and pushed odlet_psc's proof of the fewest pieces past its work limit. A ring wider than 17 sites is refused with a message, because contacts on an inner band, or an inner side of the cell's own, are not built (`project:model:inner_band` in `signoff/pending`). The spacing check measures the same distance on the built GDS (Spacing check).
+
 `odlet solve NAME --timeout N` prints both rows (gates in brackets, uncontacted nodes in parentheses, breaks as bars), the contacts at the top and the pads off their gates, the segments of every level, the crossings between levels and the access points. `--timeout` is CP-SAT's deterministic time for each run, never seconds, `--sites N` solves one width only, and `--solver z3` decides the widths with z3.
 
 ## Spacing check
 
-`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it. Every band island (the Metal1 over an outer band that carries the band's Cont) must hold as many Via1 to its Metal2 rail as fit along it with the V1.c1 endcaps (VIA_COUNT), because an island without its Via1 still reaches its rail through the ring Activ and the other islands. The lane, the top line, raised and lowered contacts and drops are Metal1 and Cont like any other and are judged by the same rules.
+`odlet spacing [GDS ...]` reads each built GDS with klayout.db, never the model, and recomputes from the shapes every rule of `odlet/rules.py` on the layers that the solver places (Activ, GatPoly, Cont, Metal1, Via1, pSD and NWell): widths, spaces (Euclidean, as the kit's deck measures them), exact Cont and Via1 sizes, enclosures, the gate endcap and the Cont to gate and Cont to Activ spaces, and Metal1 area. Because a lone cell's ring sides close only in a row, these rules are judged on the cell placed between two copies of itself, and only markers on the middle copy count. It also checks the template's fixed edges (rails, bands, NWell, pSD, Metal2 only in the VSUB and VNW rails, and every shape inside the cell's boundary), the tap's ties (Act.b and NW.e inside its edges) and the pins: every signal pin covers an access point on tracks 3 to 9 of a Metal2 track, with its whole Via1 landing inside the pin's Metal1, clear of other nets by M1.b, and its Metal2 landing clear of the VSUB and VNW rails by Mn.b. Every contacted source or drain column and every band island must hold as many Cont as fit it (CNT_COUNT), counted where the Activ less Cnt.c and the Metal1 less its endcap both cover the line of contacts, because a lost Cont leaves the node joined and extraction gives cells no contact resistance, so neither LVS nor the Liberty would show it. Every band island (the Metal1 over an outer band that carries the band's Cont) must hold as many Via1 to its Metal2 rail as fit along it with the V1.c1 endcaps (VIA_COUNT), because an island without its Via1 still reaches its rail through the ring Activ and the other islands. The lane, the top line, raised and lowered contacts and drops are Metal1 and Cont like any other and are judged by the same rules. A contact column beside a step in the Activ is counted against the narrower finger, because a Cont where only the wider one reaches would leave the Activ.
 
-It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the eleven built cells in 2.3 s, and every cell passes (one run on the development machine, in the session that added odlet_aoi22_2).
+The check also measures LU.d (n+ ties, Activ in NWell without pSD) and LU.d1 (p+ ties, Activ in pSD outside NWell) on the cell alone, with its own Cont only. A breadth-first pass along the lines of a 10 nm grid inside the tie Activ, from the points under a Cont, gives the farthest tie Activ from a Cont, and a figure over 6.00 um is a violation at that point. The path runs along grid lines (a Manhattan path), which is never shorter than the Euclidean path inside the Activ. A tie without a Cont, or a piece of tie Activ that reaches none, ends the check with a message. `odlet spacing --ties` prints the figures.
+
+| Cell | p+ (um) | n+ (um) |
+| --- | --- | --- |
+| odlet_inv_1 | 2.840 | 3.060 |
+| odlet_tie | 2.840 | 3.060 |
+| odlet_aoi21_1 | 3.630 | 3.220 |
+| odlet_buf_2 | 3.340 | 3.560 |
+| odlet_oai211_1 | 3.290 | 3.555 |
+| odlet_nand4_1 | 3.600 | 4.085 |
+| odlet_nor4_1 | 3.865 | 3.820 |
+| odlet_inv_4 | 3.950 | 3.795 |
+| odlet_aoi22_2 | 4.880 | 4.425 |
+| odlet_psc | 4.540 | 4.745 |
+| odlet_fill_1 | 1.800 | 2.020 |
+| odlet_tap | 0.470 | 0.320 |
+
+In every logic cell the farthest point lies on the far edge of an inner band (y = 2.17 um for p+ and 2.65 um for n+). The figures come from `odlet spacing --ties` on the committed cells in the session that added odlet_psc, and the bound of the model (Ring contacts), computed from each solved layout in the same session, lies 0.09 to 0.18 um above them.
+
+It prints one line for each violation with the rule's name, the cell and the place in um, and then `CELL = N` for each cell. signoff runs it as the bench `spacing`, and the rows `spacing_CELL` of `signoff/odlet.toml` hold every cell to zero. A missing GDS, a GDS without the cell, or a netlist from signoff that does not hold the cell ends it with a non-zero exit. It checks the twelve built cells in 2.2 s, and every cell passes (one run on the development machine, in the session that added odlet_psc).
 
 ## Characterisation
 
@@ -210,26 +252,31 @@ Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF loa
 | odlet_buf_2 | sg13g2_buf_2 | 104.0 / 90.4 (1.15) | 104.1 / 91.1 (1.14) | 82.1 / 58.5 (1.40) | 65.4 / 48.1 (1.36) | 2.7 / 2.6 (1.03) |
 | odlet_oai211_1 | sg13g2_o21ai_1 | 260.2 / 223.6 (1.16) | 281.7 / 141.4 (1.99) | 326.8 / 261.8 (1.25) | 328.6 / 151.7 (2.17) | 2.9 / 3.4 (0.86) |
 | odlet_aoi22_2 | sg13g2_a22oi_1 | 167.6 / 192.2 (0.87) | 119.3 / 143.4 (0.83) | 188.3 / 231.2 (0.81) | 134.9 / 155.8 (0.87) | 6.0 / 3.1 (1.92) |
+| odlet_psc | sg13g2_buf_1 | 65.6 / 115.3 (0.57) | 524.4 / 107.9 (4.86) | 33.2 / 103.6 (0.32) | 268.8 / 79.8 (3.37) | 5.2 / 2.3 (2.29) |
 
-The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2, 168.2 pW for odlet_oai211_1 and 259.5 pW for odlet_aoi22_2, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2, 126.6 pW for sg13g2_o21ai_1 and 138.9 pW for sg13g2_a22oi_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
+The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2, 168.2 pW for odlet_oai211_1, 259.5 pW for odlet_aoi22_2 and 432.3 pW for odlet_psc, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2, 126.6 pW for sg13g2_o21ai_1, 138.9 pW for sg13g2_a22oi_1 and 110.3 pW for sg13g2_buf_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
 
-The delays and slews of odlet_inv_1, odlet_nand4_1, odlet_nor4_1 and odlet_aoi21_1 are 1.33 to 1.54 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.37 times sg13g2_inv_4 with 0.74 of its input capacitance. odlet_buf_2 delays are 1.15 and 1.14 times sg13g2_buf_2's, and its slews 1.40 and 1.36 times, because its output stage has 0.68 and 0.64 of the kit's widths. odlet_oai211_1 rises 1.16 times as late as sg13g2_o21ai_1 but falls 1.99 times as late, with 2.17 times its fall slew, because its pull-down is a stack of three narrower devices against the kit cell's two. odlet_aoi22_2, at drive 2 against the kit's drive 1, has 0.81 to 0.87 of sg13g2_a22oi_1's delays and slews and 1.92 times its input capacitance. With the layouts re-solved for the passages and the count of the topology alone, no delay or slew of the earlier cells moved by more than 1.6% (odlet_nand4_1's fall, 356.9 to 362.5 ps), and the largest input capacitance of odlet_aoi21_1 fell from 3.0 to 2.8 fF.
+The delays and slews of odlet_inv_1, odlet_nand4_1, odlet_nor4_1 and odlet_aoi21_1 are 1.33 to 1.54 times the kit's and follow the narrower devices (0.68 and 0.64 of the kit's widths). odlet_inv_4 is 1.18 to 1.37 times sg13g2_inv_4 with 0.74 of its input capacitance. odlet_buf_2 delays are 1.15 and 1.14 times sg13g2_buf_2's, and its slews 1.40 and 1.36 times, because its output stage has 0.68 and 0.64 of the kit's widths. odlet_oai211_1 rises 1.16 times as late as sg13g2_o21ai_1 but falls 1.99 times as late, with 2.17 times its fall slew, because its pull-down is a stack of three narrower devices against the kit cell's two. odlet_aoi22_2, at drive 2 against the kit's drive 1, has 0.81 to 0.87 of sg13g2_a22oi_1's delays and slews and 1.92 times its input capacitance. odlet_psc is skewed on purpose. Its output rises 0.57 times as late as sg13g2_buf_1's, through the wide off-state devices, and falls 4.86 times as late, through the long on-state ones, so a high pulse of 18.6 ps edges into 23.4 fF widens by about 459 ps in each cell at typ. Its worst leakage is 3.9 times sg13g2_buf_1's, most of it through the 4 um PMOS, which is off with its full VDD across it while A is low, and its input capacitance is the 1 um MN0 and the 0.5 by 0.5 um MP0.
+
+The switching threshold of odlet_psc is checked by hand in `tests/test_psc_threshold.py`. A DC sweep of A on the extracted netlist gives a threshold of 505.5 mV at typ and 464.1 mV at slow, 94.5 and 75.9 mV under half of VDD. The square-law threshold of the first inverter, with Vt and k' of each device fitted from two saturation currents of a lone kit device in a second ngspice run (Vtn 0.398 V and k'n 162 uA/V2 at 0.13 um, and -0.325 V and 80 uA/V2 for the PMOS at 0.5 um, at typ), gives 105.4 and 88.2 mV under half of VDD, 0.90 and 0.86 of the sweep's skew (one run of the test in the session that added odlet_psc). The test fails where the two disagree in sign or by more than a factor of 2.
+
+With the layouts re-solved for the passages and the count of the topology alone, no delay or slew of the earlier cells moved by more than 1.6% (odlet_nand4_1's fall, 356.9 to 362.5 ps), and the largest input capacitance of odlet_aoi21_1 fell from 3.0 to 2.8 fF.
 
 ## Block
 
-`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand: four chains, each headed by odlet_aoi21_1, are merged by odlet_nor4_1, odlet_nand4_1 forms the next level of the OR tree with its three other inputs held high by odlet_tie, and odlet_buf_2 and odlet_inv_4 drive the output. A low seed (`seed_n[i]`) starts a high pulse in one chain, and `kill` holds the chains low. The test-pulse path starts at odlet_oai211_1, which gives a high request when `tp_n` is low and `kill` is not (its B1 and C1 inputs, the other quarters' requests, are held high by odlet_tie), and odlet_aoi22_2 at drive 2 carries the request low into the A1 input of all four chain heads (its second pair, a neighbouring quarter's test pulse, is held low by odlet_tie). Until odlet_psc is built, each chain is a pair of odlet_inv_1 (`project:block:detector` in `signoff/pending`). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
+`make block` places and routes the detector fragment with OpenROAD and merges it with the cells' GDS. The netlist `block/detector.v` is written by hand. It contains four chains of four odlet_psc in series, each headed by odlet_aoi21_1, merged through odlet_nor4_1 and odlet_nand4_1. The NAND4 is the next level of the OR tree, and its three other inputs are held high by odlet_tie. A low seed (`seed_n[i]`) starts a high pulse in one chain, the odlet_psc stages stretch it, and `kill` holds the chains low. odlet_inv_1, odlet_buf_2 and odlet_inv_4 drive the output `hit`, which is asserted high while any chain carries a pulse. The odlet_inv_1 stands first in that path because it turns the NAND4's high output into the low `hit_n` that the buffer and odlet_inv_4 take, so that `hit` has the polarity of the chains it reports. The test-pulse path starts at odlet_oai211_1, which gives a high request when `tp_n` is low and `kill` is not (its B1 and C1 inputs, the other quarters' requests, are held high by odlet_tie), and odlet_aoi22_2 at drive 2 carries the request low into the A1 input of all four chain heads (its second pair, a neighbouring quarter's test pulse, is held low by odlet_tie). `block/uses.py` checks before and after the flow that the netlist and the routed block use every row cell of `signoff/odlet.toml`.
 
 | Item | Value |
 | --- | --- |
-| rows | 4 rows of 64 sites (30.72 by 20.16 um), flipped in alternation, in a die of 40.32 by 40.32 um |
-| logic cells | 19: 4 odlet_aoi21_1, 8 odlet_inv_1, odlet_oai211_1, odlet_aoi22_2, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_buf_2, odlet_inv_4 |
-| taps | 12 odlet_tap, in columns at x = 0, 15.36 and 29.76 um of every row |
-| VDD and VSS straps | two pairs, from x = 6.80 and 21.68 um of every row |
-| fill | 128 odlet_fill_1, one in every open site |
-| utilisation | 41% of the core by the logic cells, 50% with the taps (`report_design_area` before fill) |
-| routing | Metal2 to Metal5, 367 um of signal wire, no violation left by the detailed router |
+| rows | 6 rows of 80 sites (38.40 by 30.24 um), flipped in alternation, in a die of 48.00 by 50.40 um |
+| logic cells | 28: 16 odlet_psc, 4 odlet_aoi21_1, odlet_oai211_1, odlet_aoi22_2, odlet_nor4_1, odlet_nand4_1, odlet_tie, odlet_inv_1, odlet_buf_2, odlet_inv_4 |
+| taps | 24 odlet_tap, in columns at x = 0, 15.36, 30.72 and 37.44 um of every row |
+| VDD and VSS straps | three pairs, from x = 6.80, 22.16 and 33.20 um of every row |
+| fill | 180 odlet_fill_1, one in every open site |
+| utilisation | 52% of the core by the logic cells (`initialize_floorplan`), 62% with the taps (`report_design_area` before fill) |
+| routing | Metal2 to Metal5, 551 um of signal wire, no violation left by the detailed router |
 
-The figures come from one `make block` in the session that added odlet_oai211_1 and odlet_aoi22_2.
+The figures come from one `make block` in the session that added odlet_psc, which took 8.7 s on two cores, and signoff's routed check passed DRC and LVS on its merged GDS. The 16 odlet_psc of 11 sites each do not fit four rows of 64 sites, so the block has six rows of 80. The tap pitch stays at 32 sites, because every cell, odlet_psc included, meets the kit's LU.d limit with its own ring contacts.
 
 The flow (`block/flow.tcl`, with the procedures of `block/rows.tcl` and `block/straps.tcl`) reads the kit's technology LEF, `lef/odlet_site.lef` and every cell's LEF and typ Liberty. Tracks are Metal1 and Metal3 at 0.42 um and Metal2 and Metal4 at 0.48 um from 0.24 um. The taps are placed with odb before placement, in the orientation of their row, and the flow refuses a tap in MY or R180. After detailed placement `filler_placement` puts odlet_fill_1 into every gap, and the flow refuses a row with a site left open or two cells overlapping, because a gap leaves the rings open and cuts the Metal2 rails. OpenROAD runs with one thread, and the detailed router with seed 1.
 
@@ -245,7 +292,7 @@ The tap columns and the VDD and VSS straps are placed by one rule, so that no VD
 - Tap columns stand at the left end of every row, every tap pitch (`BLOCK_TAP_PITCH` sites) after it while a whole tap fits before the right end, and at the right end.
 - One VDD and VSS strap pair (2.72 um across) is centred in every gap between two neighbouring tap columns that holds it with one site (0.48 um) clear of both taps. A narrower gap gets no pair, and the flow stops if no gap holds one.
 
-`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow's strap check requires every tap's VSUB and VNW pads to lie under a strap of their own net, and refuses a strap of any other net, VDD and VSS included, that overlaps a pad or comes closer than the Metal4 space. It stops the flow with a message that names the tap, the pad and the strap. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes the block's GDS. It fails on a missing DEF and on a cell with no GDS. The flow also draws the block into a PNG beside its GDS. `make block` takes 7.3 s on two cores (Budget). signoff's routed check passes DRC and LVS on the merged GDS.
+`check_power_grid` runs on all four nets before routing, and a failure stops the flow. The flow's strap check requires every tap's VSUB and VNW pads to lie under a strap of their own net, and refuses a strap of any other net, VDD and VSS included, that overlaps a pad or comes closer than the Metal4 space. It stops the flow with a message that names the tap, the pad and the strap. Signals route on Metal2 to Metal5, because the Metal2 rails of every cell block vertical Metal2 across a row. `block/merge.py` reads the routed DEF with KLayout, with the kit's layer map, takes each cell from its built GDS, and writes the block's GDS. It fails on a missing DEF and on a cell with no GDS. The flow also draws the block into a PNG beside its GDS.
 
 ### Another netlist
 
@@ -255,12 +302,12 @@ The tap columns and the VDD and VSS straps are placed by one rule, so that no VD
 | --- | --- | --- |
 | BLOCK_NETLIST | block/detector.v | structural Verilog of odlet cells |
 | BLOCK_TOP | detector | top module |
-| BLOCK_ROWS | 4 | number of rows |
-| BLOCK_ROW_SITES | 64 | row length in sites of 0.48 um |
+| BLOCK_ROWS | 6 | number of rows |
+| BLOCK_ROW_SITES | 80 | row length in sites of 0.48 um |
 | BLOCK_TAP_PITCH | 32 | sites from one tap column to the next |
 | BLOCK_OUT | build/block | folder of the results |
 
-For example, `make place BLOCK_NETLIST=tests/cases/wide_rows.v BLOCK_TOP=wide_rows BLOCK_ROWS=2 BLOCK_ROW_SITES=240 BLOCK_OUT=build/wide` writes `build/wide/wide_rows.odb`, `.def`, `.gds` and `.png`. The die leaves ten sites and two rows of margin around the rows for the pins, and the placement density is 0.45. `make block` is `make place` with the defaults and the two use checks of `block/uses.py`.
+For example, `make place BLOCK_NETLIST=tests/cases/wide_rows.v BLOCK_TOP=wide_rows BLOCK_ROWS=2 BLOCK_ROW_SITES=240 BLOCK_OUT=build/wide` writes `build/wide/wide_rows.odb`, `.def`, `.gds` and `.png`. The die leaves ten sites and two rows of margin around the rows for the pins, and the placement density is 0.70. `make block` is `make place` with the defaults and the two use checks of `block/uses.py`.
 
 ## Use
 
@@ -269,7 +316,7 @@ On a fresh machine of this project's kind, from a clone:
     make          # builds, extracts and characterises every committed cell into build/
     make check    # also solves every cell again with CP-SAT and z3, builds the block, runs the tests and signoff run
 
-`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen aoi --groups 2,2 --drive 2`, `odlet gen oai --groups 2,1,1 --drive 1`, `odlet gen inv --drive 4` or `odlet gen buf --drive 2`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_aoi22_2/`, `cells/odlet_oai211_1/`, `cells/odlet_inv_4/` and `cells/odlet_buf_2/`. A drive or a set of groups that is not built (inv at drives other than 1 and 4, buf other than 2, aoi 2,1 other than drive 1 and 2,2 other than drive 2, oai other than 2,1,1 at drive 1) is refused with one line. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
+`make` installs odlet into `build/venv` with its command, so `build/venv/bin/odlet` (or `odlet` with `build/venv/bin` on PATH) runs the commands below. One cell is generated with `odlet gen`, for example `odlet gen nand --inputs 4 --drive 1`, `odlet gen aoi --groups 2,1 --drive 1`, `odlet gen aoi --groups 2,2 --drive 2`, `odlet gen oai --groups 2,1,1 --drive 1`, `odlet gen inv --drive 4`, `odlet gen buf --drive 2` or `odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5`, which write `cells/odlet_nand4_1/`, `cells/odlet_aoi21_1/`, `cells/odlet_aoi22_2/`, `cells/odlet_oai211_1/`, `cells/odlet_inv_4/`, `cells/odlet_buf_2/` and `cells/odlet_psc/`. The psc's sizes and their defaults are in Cells, and a psc size given to another family is refused. A drive or a set of groups that is not built (inv at drives other than 1 and 4, buf other than 2, aoi 2,1 other than drive 1 and 2,2 other than drive 2, oai other than 2,1,1 at drive 1) is refused with one line. `odlet solve odlet_nor4_1` prints the solved rows and Metal1 without writing anything, `odlet prove` checks every committed width again with z3, and `odlet spacing` recomputes the rule table from the built GDS. `odlet picture build/gds/odlet_nor4_1.gds nor4.png` draws a built cell with the kit's layer colours, and `odlet compare` prints the table of Characterisation beside the kit's cells. A device width that no whole number of fingers can make is refused with the nearest widths that can be built, and a work limit (`--timeout`) that is not a positive number is refused before any solver runs. An infeasible model, an unknown result or a hit work limit ends with a message and a non-zero exit, and nothing is written.
 
 ## Budget
 
@@ -297,7 +344,7 @@ The project needs the sign-off command `signoff`, OpenROAD, KLayout, Magic, netg
 
 | Path | Contents |
 | --- | --- |
-| odlet/ | the Python package: rule table, families, folding, row orders, Metal1 levels, row placement, paths across the middle, passages, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check, characterisation, Liberty, kit comparison, pictures, command line |
+| odlet/ | the Python package: rule table, families, folding, row orders, Metal1 levels, row placement, paths across the middle, passages, ring reach, constraint model and its two back ends, geometry, layout source writer, LEF, spacing check with its tie distances, characterisation, Liberty, kit comparison, pictures, command line |
 | odlet/templates/ | hand-written jinja2 schematic and Verilog templates of each family |
 | cells/NAME/ | committed views of each cell |
 | lef/odlet_site.lef | the site |
