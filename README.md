@@ -324,17 +324,17 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 5.5 |
-| extract | 5.1 |
-| char (two corners, one worker each) | 1309.9 |
-| resolve (CP-SAT) | 70.9 |
-| prove (z3) | 174.5 |
-| block (placement to GDS and picture) | 7.3 |
-| test | 219.2 |
-| signoff | 155.6 |
-| all | 1948.0 |
+| build (GDS and LEF) | 3.7 |
+| extract | 3.7 |
+| char (two corners, one worker each) | 899.9 |
+| resolve (CP-SAT) | 87.7 |
+| prove (z3) | 163.2 |
+| block (placement to GDS and picture) | 4.7 |
+| test | 228.9 |
+| signoff | 107.7 |
+| all | 1499.5 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a clone of the commit that added odlet_aoi22_2, with eleven cells. In the same session `.ci/run` on another clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1971 s, including the install of the Python packages. On the commit that added odlet_oai211_1 the same pair of runs took 1563.7 s (`make budget`, characterisation 1064.4 s with every side state at every slew) and 1582 s (`.ci/run`). Characterisation is most of the time: each corner of odlet_aoi22_2 takes about eight minutes of one core, and odlet_oai211_1, odlet_nand4_1 and odlet_nor4_1 three to four. Running every side state at the fastest slew only, and the slowest one at the other six, halved the time of odlet_aoi21_1 and odlet_oai211_1 and took odlet_aoi22_2 from 1130 s and 1173 s to 472 s and 486 s a corner, one core each (two `odlet char` runs of the development machine in the session that added odlet_aoi22_2, seven workers each). z3's proof comes next, most of it the 80 million resources that odlet_aoi22_2 takes, then the tests, most of them in `tests/test_model.py` and `tests/test_copies.py`.
+The times come from one run of `taskset -c 2,3 make budget` on a copy of the commit that added odlet_psc, with twelve cells, and its signoff run ended in SIGNOFF PASS. In the same session `.ci/run` on a clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1397 s, including the install of the Python packages. On the commit that added odlet_aoi22_2 the same pair of runs took 1948.0 s (`make budget`, characterisation 1309.9 s) and 1971 s (`.ci/run`), and on the commit that added odlet_oai211_1 1563.7 s and 1582 s. Characterisation is most of the time: each corner of odlet_aoi22_2 takes about eight minutes of one core, odlet_oai211_1, odlet_nand4_1 and odlet_nor4_1 three to four, and odlet_psc, with one input, about half a minute. Running every side state at the fastest slew only, and the slowest one at the other six, halved the time of odlet_aoi21_1 and odlet_oai211_1 and took odlet_aoi22_2 from 1130 s and 1173 s to 472 s and 486 s a corner, one core each (two `odlet char` runs of the development machine in the session that added odlet_aoi22_2, seven workers each). This run's characterisation took 410 s less than the one on the commit that added odlet_aoi22_2, with the same decks and one cell more, while other jobs ran on the machine's other cores during both, so two runs of it on this machine can differ by several minutes. z3's proof comes next, most of it the 80 million resources that odlet_aoi22_2 takes and the 61 million of odlet_psc, then the tests, most of them in `tests/test_model.py`, `tests/test_copies.py` and `tests/test_psc.py`.
 
 ## Tools
 
