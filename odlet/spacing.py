@@ -334,7 +334,7 @@ def covered_span(region, line, cont, along):
     width; a finger whose Activ steps in width beside its contact column gives only the narrower
     part, because a Cont there would leave the Activ.  None where the centre is not covered."""
     centre = cont.center()
-    if not (region & db.Region(db.Box(centre, centre).enlarged(1, 1))).merged().area() == 4:
+    if (region & db.Region(db.Box(centre, centre).enlarged(1, 1))).merged().area() != 4:
         return None
     low, high = (line.left, line.right) if along else (line.bottom, line.top)
     for polygon in (db.Region(line) - region).each():

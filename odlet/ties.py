@@ -93,10 +93,7 @@ def farthest(tie, conts, kind):
 
     The distance is the Manhattan length of the shortest path along the lines of the
     10 nm grid inside the tie, and the far point can lie halfway along a grid edge.
-    A Manhattan path is never shorter than the Euclidean one, and the kit's deck,
-    which grows each Cont in 29 steps of 0.21 um inside the Activ, reaches every
-    point whose Euclidean path inside the Activ is 6.09 um or less, so a tie that
-    passes here passes there too.
+    A Manhattan path is never shorter than the Euclidean one inside the Activ.
     """
     if tie.is_empty():
         raise TieError(f"no {kind} tie Activ")
