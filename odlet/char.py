@@ -285,7 +285,7 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         # the rest deck numbers its copies from zero, in the order of the chosen arcs
         for (ramp, index), values in rest_points.items():
             copy = rest_copies[index]
-            points[(ramp, copies_of(copies, chosen[copy["arc"]])[copy["load_index"]])] = values
+            points[(ramp, arc_copies(copies, chosen[copy["arc"]])[copy["load_index"]])] = values
 
     tables = []
     window = (EDGE_GAP_NS - 0.5) * 1e-9
@@ -344,7 +344,7 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     return Result(cell, corner, tables, capacitance, leaks, time.monotonic() - start)
 
 
-def copies_of(copies, arc_index):
+def arc_copies(copies, arc_index):
     """The copies of one arc, in the order of the loads."""
     return [copy["index"] for copy in copies if copy["arc"] == arc_index]
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import jinja2
 
-from . import folding, levels, rules, spice
+from . import folding, rows, rules, spice
 
 TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -159,22 +159,17 @@ def psc(**given):
         if not isinstance(text, str) or not NUMBER.fullmatch(text):
             raise FamilyError(f"cannot read {option} {text!r} as a size in um")
         value = float(text)
-        if abs(round(value / rules.GRID_UM) * rules.GRID_UM - value) > 1e-9:
-            raise FamilyError(f"{option} {text} um is not on the 10 nm grid")
         if key == "l_on":
+            if abs(round(value / rules.GRID_UM) * rules.GRID_UM - value) > 1e-9:
+                raise FamilyError(f"{option} {text} um is not on the 10 nm grid")
             if value < rules.GATE_LENGTH - 1e-9:
                 raise FamilyError(f"{option} {text} um is under the kit's least gate length of "
                                   f"{rules.GATE_LENGTH:g} um")
             continue
-        kind = PSC_KINDS[key]
         try:
-            fingers = folding.fold(value, kind)
-        except folding.FoldError as error:
+            rows.contacted_fingers(value, PSC_KINDS[key])
+        except (folding.FoldError, rows.RowError) as error:
             raise FamilyError(f"{option}: {error}") from None
-        least = levels.least_contacted(kind) * rules.GRID_UM
-        if min(fingers) < least - 1e-9:
-            raise FamilyError(f"{option} {text} um folds into fingers of {min(fingers):g} um, under the least "
-                              f"{kind.upper()} finger of {least:g} um whose Cont keeps M1.b from the pad Metal1")
     sizes["l"] = size_text(rules.GATE_LENGTH)
     inputs, functions = FUNCTIONS["psc"]
     return "odlet_psc", "psc", sizes, inputs + list(functions)

@@ -47,6 +47,14 @@ def least_row(kind, items, work_limit=WORK_LIMIT):
     return result.value(last - first)
 
 
+class WidthError(ModelError):
+    """No layout up to the width searched."""
+
+    def __init__(self, message, limit):
+        super().__init__(message)
+        self.limit = limit
+
+
 @dataclass
 class Slot:
     level: str
@@ -95,10 +103,8 @@ class CellModel:
 
         # a series stack at drive k is k copies, so an inner node joins two single fingers
         for kind in fingers:
-            touching = {}
-            for f in fingers[kind]:
-                for net in {f.left, f.right} - gates - self.ports - set(rules.NETS):
-                    touching.setdefault(net, set()).add(f.device.rsplit(".", 2)[0])
+            touching = {net: {fingers[kind][index].device.rsplit(".", 2)[0] for index in indices}
+                        for net, indices in rows.inner_nodes(fingers[kind], self.ports, gates).items()}
             for net, devices in sorted(touching.items()):
                 folded = sorted(d for d in devices if sum(f.device.startswith(d + ".") for f in fingers[kind]) > 1)
                 if len(devices) == 2 and folded:
@@ -517,9 +523,11 @@ class Subproblem:
             straps = [self.x[kind, i] for i, item in enumerate(row)
                       if item.kind == "diff" and item.contacted and item.net == supply]
             edges = [EDGE - CONT - SPACE] + straps + [width - EDGE + SPACE]
+            spans = [(edges[position] + CONT + SPACE, edges[position + 1] - SPACE)
+                     for position in range(len(edges) - 1)]
             choices = []
-            for position in range(len(edges) - 1):
-                room = edges[position + 1] - SPACE - (edges[position] + CONT + SPACE)
+            for position, (start, end) in enumerate(spans):
+                room = end - start
                 if isinstance(room, int):
                     choices.append(int(room >= ISLAND))
                     continue
@@ -529,27 +537,21 @@ class Subproblem:
             literals = [c for c in choices if not isinstance(c, int)]
             if not any(isinstance(c, int) and c for c in choices):
                 model.AddBoolOr(literals)
-            self.gaps[net] = (edges, choices)
+            self.gaps[net] = (spans, choices)
             if self.cell.ring:
-                self.ring_reach(net, edges, choices)
+                self.ring_reach(net, spans, choices)
 
-    def ring_reach(self, net, edges, choices):
+    def ring_reach(self, net, spans, choices):
         """The first and the last island of an outer band lie near enough to the cell edges that
         the farthest point of the inner band keeps LU.d or LU.d1 to their Conts."""
         model = self.model
         width = self.width
-        if width > rings.widest(net):
-            raise ModelError(f"{self.cell.name}: the {net} ring of {width // SITE} sites is longer than its outer "
-                             f"islands can serve under {'LU.d' if net == 'VNW' else 'LU.d1'}, and contacts on an "
-                             "inner band are not offered")
         first = self.var(f"ring.{net}.first", 0, width)
         last = self.var(f"ring.{net}.last", 0, width)
         starts, ends = [], []
-        for position, fits in enumerate(choices):
+        for position, ((start, end), fits) in enumerate(zip(spans, choices)):
             if isinstance(fits, int) and not fits:
                 continue
-            start = edges[position] + CONT + SPACE
-            end = edges[position + 1] - SPACE
             for tag, found, bound in (("first", starts, first >= start + rings.REACH),
                                       ("last", ends, last >= width - end + rings.REACH)):
                 chosen = self.bool(f"ring.{net}.{tag}.{position}")
@@ -694,11 +696,10 @@ class Subproblem:
         """How far each ring of the solved layout would pass its limit, by the bound of ring_reach;
         zero or less where it keeps it."""
         excess = {}
-        for net, (edges, choices) in self.gaps.items():
+        for net, (spans, _) in self.gaps.items():
             starts, ends = [], []
-            for position in range(len(choices)):
-                start = self.value(edges[position] + CONT + SPACE)
-                end = self.value(edges[position + 1] - SPACE)
+            for span in spans:
+                start, end = (self.value(edge) for edge in span)
                 if end - start >= ISLAND:
                     starts.append(start + rings.REACH)
                     ends.append(self.width - end + rings.REACH)
@@ -778,23 +779,24 @@ def solve(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None, solv
                  "under LU.d and LU.d1, and contacts on an inner band are not offered")
     if (sites if sites is not None else cell.lower_bound_sites()) > widest:
         raise ModelError(ring_text)
-    try:
-        first = solve_width(cell, work_limit, min(max_sites, widest), hook, sites, solver)
-    except ModelError as error:
-        if sites is None and max_sites > widest and str(error).endswith(f"no solution up to {widest} sites"):
-            raise ModelError(ring_text) from None
-        raise
+
+    def attempt(ring_only):
+        """A search cut off at the widest ring says so where only the ring can have stopped it."""
+        try:
+            return solve_width(cell, work_limit, min(max_sites, widest), hook, sites, solver)
+        except WidthError as error:
+            if sites is None and error.limit == widest and (ring_only or max_sites > widest):
+                raise ModelError(ring_text) from None
+            raise
+
+    first = attempt(False)
     excess = first.extra["problem"].ring_excess()
     if cell.ring or max(excess.values()) <= 0:
         first.extra["ring"] = excess
         return first
     cell.ring = True
     try:
-        again = solve_width(cell, work_limit, min(max_sites, widest), hook, sites, solver)
-    except ModelError as error:
-        if sites is None and str(error).endswith(f"no solution up to {widest} sites"):
-            raise ModelError(ring_text) from None
-        raise
+        again = attempt(True)
     finally:
         cell.ring = False
     again.work += first.work
@@ -841,7 +843,7 @@ def solve_width(cell, work_limit=WORK_LIMIT, max_sites=32, hook=None, sites=None
             break
     else:
         limit = max_sites if sites is None else sites
-        raise ModelError(f"{cell.name}: no solution up to {limit} sites")
+        raise WidthError(f"{cell.name}: no solution up to {limit} sites", limit)
 
     if sites is None and width_sites > 1 and width_sites - 1 not in tried:
         tried[width_sites - 1] = ("infeasible", 0)

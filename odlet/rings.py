@@ -4,7 +4,7 @@ The farthest tie Activ of a ring is the far edge of its inner band, halfway
 between the two paths that lead round the sides to the first and the last
 Cont of the outer band.  A path is counted as its horizontal and vertical
 runs inside the Activ (a Manhattan path), which is never shorter than the
-kit's growth of each Cont inside the Activ.
+Euclidean path inside the Activ.
 """
 
 from . import rules
@@ -26,12 +26,6 @@ REACH = R["M1.c1"] + (R["Cnt.a"] + R["Cnt.b"]) // 2 + 1
 
 # a path turns down a side no nearer the cell edge than the side's inner edge or the first Cont
 SIDE = min(g(rules.SIDE_WIDTH / 2), EDGE + R["M1.c1"])
-
-
-def farthest(width, first, last_end, net):
-    """Distance from the farthest point of the inner band to the nearest outer Cont, with the first
-    Cont starting at `first` and the last ending at `last_end`."""
-    return (width + first + (width - last_end) - 4 * SIDE) // 2 + RISE[net] + (width + first - last_end) % 2
 
 
 def budget(net):

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from . import folding, rules
+from . import folding, levels, rules
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 BULK = {"nmos": "VSUB", "pmos": "VNW"}
@@ -26,9 +26,6 @@ class Finger:
         return Finger(self.device, self.gate, self.right, self.left, self.width, self.length)
 
     def shape(self):
-        return (self.gate, self.width, self.length, frozenset((self.left, self.right)))
-
-    def shape_key(self):
         return (self.gate, self.width, self.length, tuple(sorted((self.left, self.right))))
 
 
@@ -60,11 +57,26 @@ def fingers_of(subckt, kind):
             raise RowError(f"{device.name}: l below {rules.GATE_LENGTH} um")
         multiplier = int(device.params.get("m", "1"))
         width = round(device.size("w") * 1e6, 4)
+        try:
+            widths = contacted_fingers(width, kind)
+        except RowError as error:
+            raise RowError(f"{device.name}: {error}") from None
         for copy in range(multiplier):
-            for index, finger in enumerate(folding.fold(width, kind)):
+            for index, finger in enumerate(widths):
                 result.append(Finger(f"{device.name}.{copy}.{index}", device.gate,
                                      device.source, device.drain, finger, length))
     return result
+
+
+def contacted_fingers(width, kind):
+    """Fingers of a device width, each wide enough to hold its Cont M1.b from the pad Metal1 of its
+    row, which is more than the least finger of folding."""
+    fingers = folding.fold(width, kind)
+    least = levels.least_contacted(kind) * rules.GRID_UM
+    if min(fingers) < least - 1e-9:
+        raise RowError(f"{width:g} um folds into fingers of {min(fingers):g} um, under the least {kind.upper()} "
+                       f"finger of {least:g} um whose Cont keeps M1.b from the pad Metal1")
+    return fingers
 
 
 def terminal_counts(subckt):
@@ -117,12 +129,7 @@ def copies_of(fingers, ports):
     nodes of each kind of copy, in the order of the fingers, for kinds with more
     than one copy.
     """
-    gates = {f.gate for f in fingers}
-    touching = {}
-    for index, finger in enumerate(fingers):
-        for net in {finger.left, finger.right}:
-            if net not in ports and net not in rules.NETS and net not in gates:
-                touching.setdefault(net, []).append(index)
+    touching = inner_nodes(fingers, ports)
     kinds = {}
     for net, indices in touching.items():
         if len(indices) != 2:
@@ -130,9 +137,21 @@ def copies_of(fingers, ports):
         others = {other for index in indices for other in (fingers[index].left, fingers[index].right)} - {net}
         if others & set(touching):
             continue
-        shape = tuple(sorted(renamed(fingers[index], net, "").shape_key() for index in indices))
+        shape = tuple(sorted(renamed(fingers[index], net, "").shape() for index in indices))
         kinds.setdefault(shape, []).append((min(indices), net))
     return [[net for _, net in sorted(group)] for _, group in sorted(kinds.items()) if len(group) > 1]
+
+
+def inner_nodes(fingers, ports, gates=None):
+    """The fingers that touch each net of the row that is no port, supply or gate: the inner nodes of
+    series stacks."""
+    gates = {f.gate for f in fingers} if gates is None else gates
+    touching = {}
+    for index, finger in enumerate(fingers):
+        for net in {finger.left, finger.right}:
+            if net not in ports and net not in rules.NETS and net not in gates:
+                touching.setdefault(net, []).append(index)
+    return touching
 
 
 def renamed(finger, old, new):

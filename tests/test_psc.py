@@ -211,3 +211,18 @@ def test_wide_psc_is_refused_for_its_ring(tmp_path, capsys):
     assert cli.main(["gen", "psc", "--wp-off", "10.5", "--out", str(tmp_path)]) != 0
     assert "wider than 17 sites" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+# the contact room is a limit of every family's fingers, not of the psc alone
+NARROW = """.subckt odlet_inv_x A Y VDD VNW VSS VSUB
+MN0 Y A VSS VSUB sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+MP0 Y A VDD VNW sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_narrow_finger_of_any_family_refused():
+    subckt = next(iter(spice.read_text(NARROW).values()))
+    with pytest.raises(rows.RowError, match="MN0: 0.36 um folds into fingers of 0.36 um, under the least NMOS"):
+        rows.fingers_of(subckt, "nmos")
+    assert [f.width for f in rows.fingers_of(subckt, "pmos")] == [0.72]

@@ -1,26 +1,13 @@
 # hand drawing of odlet_aoi22_2 made outside the solver model, as the width the model must meet
+import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import hand_drawing
 
 NAME = "odlet_aoi22_2"
 WIDTH = 5280
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
 
 # signal metal by net, drawn again on Metal1.pin
 SIGNALS = {
@@ -223,61 +210,11 @@ BOXES = {
         (4470, 4435, 4660, 4625),
         (4880, 4435, 5070, 4625),
     ],
-    "Metal2": [
-        (0, 390, WIDTH, 630),
-        (0, 4410, WIDTH, 4650),
-    ],
-    "pSD": [
-        (0, 270, WIDTH, 630),
-        (0, 1840, WIDTH, 2200),
-        (0, 270, 180, 2200),
-        (WIDTH - 180, 270, WIDTH, 2200),
-        (180, 2980, WIDTH - 180, 4410),
-    ],
-    "NWell": [
-        (0, 2410, WIDTH, 5040),
-    ],
-    "prBoundary": [
-        (0, 0, WIDTH, 5040),
-    ],
-    "Metal1.pin": [
-        (0, -150, WIDTH, 150),
-        (0, 4890, WIDTH, 5190),
-    ],
-    "Metal2.pin": [
-        (0, 390, WIDTH, 630),
-        (0, 4410, WIDTH, 4650),
-    ],
 }
-
-LABELS = [
-    ("Metal1.text", "VSS", WIDTH // 2, 0),
-    ("Metal1.text", "VDD", WIDTH // 2, 5040),
-    ("Metal2.text", "VSUB", WIDTH // 2, 510),
-    ("Metal2.text", "VNW", WIDTH // 2, 4530),
-]
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(NAME)
-
-    def add(layer, box):
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*box))
-
-    for layer, boxes in BOXES.items():
-        for box in boxes:
-            add(layer, box)
-    for net, boxes in SIGNALS.items():
-        for box in boxes:
-            add("Metal1", box)
-            add("Metal1.pin", box)
-
-    labels = LABELS + [("Metal1.text", net, x, y) for net, (x, y) in ACCESS.items()]
-    for layer, text, x, y in labels:
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(text, db.Trans(x, y)))
-    layout.write(path)
+    hand_drawing.build(path, NAME, WIDTH, BOXES, SIGNALS, ACCESS)
 
 
 if __name__ == "__main__":

@@ -80,7 +80,7 @@ odlet_psc is the pulse-stretching cell of the particle monitors. Its first inver
 | `--wp-off` | MP1, second inverter's PMOS, length 0.13 | 4 |
 | `--l-on` | length of MP0 and MN1 | 0.5 |
 
-The sizes are kept as the strings typed, so `--wp-off 4` gives `w=4u` in the schematic and `--l-on 0.5` gives `l=0.5u`. The committed odlet_psc is `odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5` with the other defaults. Its 4 um PMOS folds into four fingers of 0.67 um and two of 0.66 um, so that the drawn width is exactly the typed one. A size that is not a plain decimal number, a length under the kit's least of 0.13 um or off the 10 nm grid, and a width that no whole number of fingers can make are refused with a message that names the limit, and nothing is written. A finger must also leave room for its Cont with M1.b to the pad Metal1 of its row, which needs 0.37 um for NMOS and 0.32 um for PMOS.
+The sizes are kept as the strings typed, so `--wp-off 4` gives `w=4u` in the schematic and `--l-on 0.5` gives `l=0.5u`. The committed odlet_psc is `odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5` with the other defaults. Its 4 um PMOS folds into four fingers of 0.67 um and two of 0.66 um, so that the drawn width is exactly the typed one. A size that is not a plain decimal number, a length under the kit's least of 0.13 um or off the 10 nm grid, and a width that no whole number of fingers can make are refused with a message that names the limit, and nothing is written. A finger of any cell must also leave room for its Cont with M1.b to the pad Metal1 of its row, which needs 0.37 um for NMOS and 0.32 um for PMOS, so a device that folds into narrower fingers is refused before solving.
 
 odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
 
