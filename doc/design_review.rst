@@ -426,8 +426,12 @@ These are the rows of findings 19 and 31 of Design review of the architecture, w
      - ``odlet prove`` in ``make check``.
    * - Characterising every side state of every arc at all seven slews took odlet_aoi22_2 1130 s at typ and 1173 s at slow on one core each, twelve side states for four inputs, and on two cores the whole characterisation would pass 70 core-minutes against the 45 of the plan's budget.
      - medium
-     - The fastest slew runs every side state, which gives the input capacitance and the slowest state of each input by its delays summed over the loads, and the other six slews run that state alone in a second ngspice process. odlet_aoi21_1 and odlet_oai211_1 took half the time, with the same side states chosen and every table value within 0.2% of the full run.
-     - ``tests/test_char.py``: with made-up delays the slowest of three side states, in each position, gives the table, and every later row comes from the second deck's copy of that state. ``tests/test_char_second_sim.py`` and signoff's arcs check re-simulate the tables.
+     - The fastest slew runs every side state, which gives the input capacitance and the slowest state of each timing table of each input by its figure summed over the loads, and the other six slews run those states alone in a second ngspice process.
+     - ``tests/test_char.py``: with made-up figures each table takes its own slowest of three side states, in every order, and every later row comes from the second deck's copy of that state. ``tests/test_char_second_sim.py``, ``tests/test_char_side_states.py`` and signoff's arcs check re-simulate the tables.
+   * - odlet_aoi22_2's cell_fall from A1 and A2 came from the state slowest by both edges' delays summed, 6% fast against B1 = B2 = 0.
+     - high
+     - Each table takes its own slowest side state.
+     - ``tests/test_char_side_states.py``
 
 Review of odlet_psc
 -------------------

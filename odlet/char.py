@@ -21,6 +21,9 @@ SLEW_LOW, SLEW_HIGH, DELAY_AT = 0.2, 0.8, 0.5
 RISE_AT_NS = 1.0
 EDGE_GAP_NS = 20.0
 MAX_STEP_PS = 10
+# each timing table and the output edge and figure it reads; an energy table takes its edge's delay state
+TIMING_TABLES = {"cell_rise": (True, 0), "rise_transition": (True, 1), "cell_fall": (False, 0),
+                 "fall_transition": (False, 1)}
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 
@@ -46,7 +49,7 @@ class Arc:
 
 @dataclass
 class ArcTables:
-    arc: Arc
+    sides: dict           # table name -> the arc whose side state it takes
     cell_rise: list = field(default_factory=list)
     cell_fall: list = field(default_factory=list)
     rise_transition: list = field(default_factory=list)
@@ -54,12 +57,24 @@ class ArcTables:
     rise_power: list = field(default_factory=list)
     fall_power: list = field(default_factory=list)
 
+    @property
+    def pin(self):
+        return self.sides["cell_rise"].pin
+
+    @property
+    def output(self):
+        return self.sides["cell_rise"].output
+
+    @property
+    def sense(self):
+        return self.sides["cell_rise"].sense
+
 
 @dataclass
 class Result:
     cell: str
     corner: Corner
-    arcs: list                      # ArcTables, one for each pin and output, slowest side state
+    arcs: list                      # ArcTables, one for each pin and output
     capacitance: dict               # pin -> (rise, fall) in pF
     leakage: list                   # (when, pW)
     seconds: float = 0.0
@@ -106,7 +121,7 @@ def arcs_of(inputs, functions):
 
 
 def slowest(candidates):
-    """The side state whose arc is slowest: the largest delay, summed over the table."""
+    """The side state whose arc is slowest: the largest figure, summed over the loads."""
     if not candidates:
         raise CharError("no side state to choose from")
     return max(candidates, key=lambda item: item[1])
@@ -250,8 +265,8 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     """Tables of one cell at one corner from its extracted netlist.
 
     The fastest slew is run with every side state of every arc, which gives the
-    input capacitance and the slowest side state of each input; the other slews
-    are run with those states alone.
+    input capacitance and, for each input, the slowest side state of each timing
+    table; the other slews are run with those states alone.
     """
     start = time.monotonic()
     if not os.path.exists(netlist):
@@ -269,51 +284,42 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
     log = "".join(run_deck(folder, text, name) for name, text in decks.items())
     leakage, points = parse(log, copies, states, slews[:1], len(decks))
 
-    # the slowest side state of each input, from its delays at the fastest slew
+    # the slowest side state of each table of each input, from its values at the fastest slew
     first = ramp_key(slews[0])
-    chosen = {}
-    for arc_index, arc in enumerate(arcs):
-        delays = sum(sum(points[(first, c["index"])][:2]) for c in copies if c["arc"] == arc_index)
-        chosen.setdefault((arc.pin, arc.output), []).append((arc_index, delays))
-    chosen = sorted(slowest(candidates)[0] for candidates in chosen.values())
-    if chosen and slews[1:]:
+    chosen = table_states(arcs, copies, points, first)
+    needed = sorted({index for states_of in chosen for index in states_of.values()})
+    if needed and slews[1:]:
         rest, rest_copies, _ = deck(cell, corner, netlist, ports, family.inputs, outputs,
-                                    [arcs[index] for index in chosen], slews[1:], loads)
+                                    [arcs[index] for index in needed], slews[1:], loads)
         rest_log = run_deck(folder, rest["char.sp"], "rest.sp")
         _, rest_points = parse(rest_log, rest_copies, [], slews[1:])
 
-        # the rest deck numbers its copies from zero, in the order of the chosen arcs
+        # the rest deck numbers its copies from zero, in the order of the needed arcs
         for (ramp, index), values in rest_points.items():
             copy = rest_copies[index]
-            points[(ramp, arc_copies(copies, chosen[copy["arc"]])[copy["load_index"]])] = values
+            points[(ramp, arc_copies(copies, needed[copy["arc"]])[copy["load_index"]])] = values
 
     tables = []
     window = (EDGE_GAP_NS - 0.5) * 1e-9
-    for arc_index in chosen:
-        arc = arcs[arc_index]
-        mine = [c for c in copies if c["arc"] == arc_index]
-        table = ArcTables(arc)
-        rising = arc.sense == "positive_unate"
+    for states_of in chosen:
+        table = ArcTables({name: arcs[index] for name, index in states_of.items()})
+        rising = table.sense == "positive_unate"
 
         # only VDD's leakage comes off the VDD charge of an edge
-        leak_high = leakage_current(leakage, states, arc, high_output=True)[1]
-        leak_low = leakage_current(leakage, states, arc, high_output=False)[1]
+        leak_high = leakage_current(leakage, states, table.sides["cell_rise"], high_output=True)[1]
+        leak_low = leakage_current(leakage, states, table.sides["cell_fall"], high_output=False)[1]
         for slew in slews:
             ramp = ramp_key(slew)
-            rows = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                          "rise_power", "fall_power")}
-            for copy in mine:
-                d_in_rise, d_in_fall, s_in_rise, s_in_fall, q_in_rise, q_in_fall, _, _ = points[(ramp, copy["index"])]
-                out_rise = (d_in_rise, s_in_rise, q_in_rise) if rising else (d_in_fall, s_in_fall, q_in_fall)
-                out_fall = (d_in_fall, s_in_fall, q_in_fall) if rising else (d_in_rise, s_in_rise, q_in_rise)
-                rows["cell_rise"].append(out_rise[0] * 1e9)
-                rows["cell_fall"].append(out_fall[0] * 1e9)
-                rows["rise_transition"].append(out_rise[1] * 1e9)
-                rows["fall_transition"].append(out_fall[1] * 1e9)
-                energy_rise = corner.vdd * (out_rise[2] - leak_high * window) - copy["load"] * 1e-12 * corner.vdd ** 2
-                energy_fall = corner.vdd * (out_fall[2] - leak_low * window)
-                rows["rise_power"].append(energy_rise * 1e12)
-                rows["fall_power"].append(energy_fall * 1e12)
+            rows = {name: [] for name in (*TIMING_TABLES, "rise_power", "fall_power")}
+            for load_index, load in enumerate(loads):
+                edges = {name: output_edge(points[(ramp, arc_copies(copies, index)[load_index])], rising,
+                                           TIMING_TABLES[name][0])
+                         for name, index in states_of.items()}
+                for name, (_, figure) in TIMING_TABLES.items():
+                    rows[name].append(edges[name][figure] * 1e9)
+                energy = corner.vdd * (edges["cell_rise"][2] - leak_high * window) - load * 1e-12 * corner.vdd ** 2
+                rows["rise_power"].append(energy * 1e12)
+                rows["fall_power"].append(corner.vdd * (edges["cell_fall"][2] - leak_low * window) * 1e12)
             for name, row in rows.items():
                 getattr(table, name).append(row)
         tables.append(table)
@@ -342,6 +348,38 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         when = when_of(values + outputs_now) if family.inputs else ""
         leaks.append((when, leakage[state["index"]][0] * corner.vdd * 1e12))
     return Result(cell, corner, tables, capacitance, leaks, time.monotonic() - start)
+
+
+def output_edge(values, rising, output_rise):
+    """Delay, slew and VDD charge of one output edge from a copy's figures, which follow the input edges."""
+    d_in_rise, d_in_fall, s_in_rise, s_in_fall, q_in_rise, q_in_fall, _, _ = values
+    if output_rise == rising:
+        return d_in_rise, s_in_rise, q_in_rise
+    return d_in_fall, s_in_fall, q_in_fall
+
+
+def table_states(arcs, copies, points, ramp):
+    """For each pin and output, the arc whose side state is slowest for each timing table.
+
+    Each table is judged by its own figure summed over the loads at one slew, so
+    the delay and the transition of one edge, and the two edges, can come from
+    different side states.
+    """
+    groups = {}
+    for arc_index, arc in enumerate(arcs):
+        groups.setdefault((arc.pin, arc.output), []).append(arc_index)
+    chosen = []
+    for (pin, output), group in groups.items():
+        if len({arcs[index].sense for index in group}) != 1:
+            raise CharError(f"{pin} to {output} is not unate, and one timing group cannot hold both senses")
+        rising = arcs[group[0]].sense == "positive_unate"
+        states_of = {}
+        for name, (output_rise, figure) in TIMING_TABLES.items():
+            totals = [(index, sum(output_edge(points[(ramp, c["index"])], rising, output_rise)[figure]
+                                  for c in copies if c["arc"] == index)) for index in group]
+            states_of[name] = slowest(totals)[0]
+        chosen.append(states_of)
+    return chosen
 
 
 def arc_copies(copies, arc_index):

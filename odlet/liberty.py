@@ -44,9 +44,9 @@ def library(result, area, netlist):
     for output, function in description.functions.items():
         arcs = []
         for tables in result.arcs:
-            if tables.arc.output != output:
+            if tables.output != output:
                 continue
-            arcs.append({"pin": tables.arc.pin, "sense": tables.arc.sense,
+            arcs.append({"pin": tables.pin, "sense": tables.sense,
                          "tables": {name: table_text(getattr(tables, name))
                                     for name in ("cell_rise", "cell_fall", "rise_transition",
                                                  "fall_transition", "rise_power", "fall_power")}})
@@ -73,7 +73,7 @@ def verilog(result):
     delays = []
     row, column = SPECIFY_POINT
     for tables in result.arcs:
-        delays.append({"pin": tables.arc.pin, "output": tables.arc.output,
+        delays.append({"pin": tables.pin, "output": tables.output,
                        "rise": f"{tables.cell_rise[row][column]:.{SPECIFY_DIGITS}f}",
                        "fall": f"{tables.cell_fall[row][column]:.{SPECIFY_DIGITS}f}"})
     return families.render(result.cell, description.family, {"delays": delays}, "v")

@@ -1,3 +1,4 @@
+import itertools
 import os
 
 import pytest
@@ -138,15 +139,19 @@ def test_parse_needs_the_end_of_every_deck():
 AOI21_NETLIST = os.path.join(ROOT, "build", "extracted", "odlet_aoi21_1.spice")
 
 
-@pytest.mark.parametrize("position", [0, 1, 2])
-def test_slowest_side_state_at_the_fastest_slew_gives_the_table(tmp_path, monkeypatch, position):
-    """B1 of odlet_aoi21_1 has three side states; the made-up delays make one of them slowest at the
-    fastest slew, and every other slew's row must come from the second deck's copy of that state."""
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_each_timing_table_takes_its_own_slowest_side_state(tmp_path, monkeypatch, order):
+    """B1 of odlet_aoi21_1 has three side states. The made-up figures make one state slowest for
+    cell_rise and fall_transition, one for rise_transition and one for cell_fall, in every order;
+    each table must come from its own state, every later row from the second deck's copy of it,
+    and each energy table from the state of its edge's delay."""
     assert os.path.exists(AOI21_NETLIST), "build/extracted/odlet_aoi21_1.spice is missing, run make first"
     slews, loads = [0.0186, 0.0966, 0.174], [0.001, 0.0234]
     arcs = char.arcs_of(["A1", "A2", "B1"], {"Y": "!(A1&A2|B1)"})
     b1 = [index for index, arc in enumerate(arcs) if arc.pin == "B1"]
-    slowest = b1[position]
+    first, second, third = (b1[position] for position in order)
+    wanted = {"cell_rise": first, "rise_transition": second, "cell_fall": third, "fall_transition": first}
+    needed = sorted({index for index, arc in enumerate(arcs) if arc.pin != "B1"} | set(wanted.values()))
     decks = []
 
     def run_deck(folder, text, name="char.sp"):
@@ -159,21 +164,64 @@ def test_slowest_side_state_at_the_fastest_slew_gives_the_table(tmp_path, monkey
         for slew in deck_slews:
             ramp = char.ramp_key(slew)
             for copy in copies:
-                arc = copy["arc"] if log.startswith("leak") else None
-                if arc is not None:
-                    delay = 1e-11 * (1 + copy["load_index"]) * (3 if arc == slowest else 1)
+                if log.startswith("leak"):
+                    # B1 is negative unate: the input rise gives the output fall
+                    scale = 1e-11 * (1 + copy["load_index"])
+                    big = {name: 3 if copy["arc"] == index else 1 for name, index in wanted.items()}
+                    values = [scale * big["cell_fall"], scale * big["cell_rise"],
+                              scale * big["fall_transition"], scale * big["rise_transition"], 0.0, 0.0]
                 else:
-                    # the second deck: a delay that names its slew and load
-                    delay = 1e-12 * (1000 * slews.index(slew) + copy["load_index"])
-                points[(ramp, copy["index"])] = [delay, delay, delay, delay, 0.0, 0.0, 1e-15, -1e-15]
+                    # the second deck: figures that name their slew, load, arc and table
+                    base = 1e-12 * (1000 * slews.index(slew) + 100 * copy["arc"] + copy["load_index"])
+                    charge = 1e-15 * (1 + copy["arc"])
+                    values = [base, base + 50e-12, base + 20e-12, base + 70e-12, charge, 10 * charge]
+                points[(ramp, copy["index"])] = values + [1e-15, -1e-15]
         return leakage, points
 
     monkeypatch.setattr(char, "run_deck", run_deck)
     monkeypatch.setattr(char, "parse", parse)
     result = char.characterise("odlet_aoi21_1", TYP, AOI21_NETLIST, str(tmp_path), slews, loads)
     assert decks == ["leak.sp", "char.sp", "rest.sp"]
-    table = next(table for table in result.arcs if table.arc.pin == "B1")
-    assert table.arc.side == arcs[slowest].side
-    assert table.cell_rise[0] == [0.03, 0.06]
-    assert table.cell_rise[1:] == [[1.0, 1.001], [2.0, 2.001]]
-    assert [table.arc.pin for table in result.arcs] == ["A1", "A2", "B1"]
+    table = next(table for table in result.arcs if table.pin == "B1")
+    assert {name: arc.side for name, arc in table.sides.items()} == {
+        name: arcs[index].side for name, index in wanted.items()}
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        assert getattr(table, name)[0] == [0.03, 0.06]
+    offsets = {"cell_rise": 50, "rise_transition": 70, "cell_fall": 0, "fall_transition": 20}
+    window = (char.EDGE_GAP_NS - 0.5) * 1e-9
+    for row in (1, 2):
+        for name, offset in offsets.items():
+            base = 1000 * row + 100 * needed.index(wanted[name]) + offset
+            assert getattr(table, name)[row] == [pytest.approx((base + load) * 1e-3) for load in (0, 1)], name
+        rise_charge = 10e-15 * (1 + needed.index(wanted["cell_rise"]))
+        fall_charge = 1e-15 * (1 + needed.index(wanted["cell_fall"]))
+        assert table.rise_power[row] == [
+            pytest.approx((TYP.vdd * (rise_charge - 1e-12 * window) - load * 1e-12 * TYP.vdd ** 2) * 1e12)
+            for load in loads]
+        assert table.fall_power[row] == [pytest.approx(TYP.vdd * (fall_charge - 1e-12 * window) * 1e12)] * 2
+    assert [table.pin for table in result.arcs] == ["A1", "A2", "B1"]
+
+
+def made_up_points(figures):
+    """Figures at one ramp of one copy for each (input rise delay, input fall delay, input rise slew, input fall slew)."""
+    return {(31.0, index): [*values, 0.0, 0.0, 0.0, 0.0] for index, values in enumerate(figures)}
+
+
+def test_table_states_follow_the_sense():
+    arcs = [char.Arc("A", "Y", "positive_unate", {"B": 0}), char.Arc("A", "Y", "positive_unate", {"B": 1})]
+    copies = [{"index": 0, "arc": 0}, {"index": 1, "arc": 1}]
+    points = made_up_points([(2e-11, 1e-11, 1e-11, 2e-11), (1e-11, 2e-11, 2e-11, 1e-11)])
+
+    # a positive unate pin rises on the input rise
+    assert char.table_states(arcs, copies, points, 31.0) == [
+        {"cell_rise": 0, "rise_transition": 1, "cell_fall": 1, "fall_transition": 0}]
+    negative = [char.Arc(a.pin, a.output, "negative_unate", a.side) for a in arcs]
+    assert char.table_states(negative, copies, points, 31.0) == [
+        {"cell_rise": 1, "rise_transition": 0, "cell_fall": 0, "fall_transition": 1}]
+
+
+def test_table_states_refuse_a_pin_of_both_senses():
+    arcs = [char.Arc("A", "Y", "positive_unate", {"B": 0}), char.Arc("A", "Y", "negative_unate", {"B": 1})]
+    copies = [{"index": 0, "arc": 0}, {"index": 1, "arc": 1}]
+    with pytest.raises(char.CharError, match="not unate"):
+        char.table_states(arcs, copies, made_up_points([(1e-11,) * 4] * 2), 31.0)

@@ -10,7 +10,7 @@ module odlet_oai211_1 (A1, A2, B1, C1, Y, VDD, VNW, VSS, VSUB);
   specify
     (A1 => Y) = (0.260, 0.269);
     (A2 => Y) = (0.256, 0.262);
-    (B1 => Y) = (0.132, 0.280);
-    (C1 => Y) = (0.134, 0.282);
+    (B1 => Y) = (0.133, 0.280);
+    (C1 => Y) = (0.135, 0.282);
   endspecify
 endmodule

@@ -228,7 +228,7 @@ Every cell is characterised in ngspice on the netlist that `signoff extract` wri
 | typ | tt | 1.20 | 25 |
 | slow | ss | 1.08 | 125 |
 
-The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. The transients of one cell at one corner run in two ngspice processes, one after the other, each with one thread. The first runs the fastest slew with every arc and side state at every load as a copy of the cell, all driven by the same ramp in one transient, each copy with its own supply and input ammeters. It gives the input capacitance and the slowest side state of each input, judged by its delays summed over the seven loads. The second steps through the other six slews inside its deck with those side states alone, so the models load once more, and a cell whose inputs have several side states (odlet_aoi22_2 has three for each input) runs about half the transients that every state at every slew would take. The step limit of every transient is 10 ps. A limit that grew with the input ramp (to 50 ps) ran three times as fast but moved the output slews at 1 fF by up to 10%, because the measures interpolate between time points on fast output edges. The leakage states are copies of the cell in a second, short deck that runs one operating point, because in the transients they only enlarge the matrix. The processes run in parallel up to the cores that the process may use.
+The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, loads of 1 fF to 300 fF), delays at 50% of VDD and slews from 20% to 80%, with a straight input ramp. The transients of one cell at one corner run in two ngspice processes, one after the other, each with one thread. The first runs the fastest slew with every arc and side state at every load as a copy of the cell, all driven by the same ramp in one transient, each copy with its own supply and input ammeters. It gives the input capacitance and, for each input, the slowest side state of each timing table, judged by that table's figure summed over the seven loads. The second steps through the other six slews inside its deck with those side states alone, so the models load once more. odlet_aoi22_2, with three side states for each input, needs two of them for A1 and for A2 and one for B1 and for B2, so it runs 48 pairs of arc and slew against the 84 that every state at every slew would take. The step limit of every transient is 10 ps. A limit that grew with the input ramp (to 50 ps) ran three times as fast but moved the output slews at 1 fF by up to 10%, because the measures interpolate between time points on fast output edges. The leakage states are copies of the cell in a second, short deck that runs one operating point, because in the transients they only enlarge the matrix. The processes run in parallel up to the cores that the process may use.
 
 | Figure | Definition |
 | --- | --- |
@@ -238,7 +238,7 @@ The tables use the kit's index points (input slews of 18.6 ps to 2.5074 ns, load
 | capacitance | input charge over the swing at the fastest slew, the mean over every side state and the seven loads |
 | leakage_power | power from VDD, VNW and every input held high, for each input state; the cell figure is the worst state, and a cell without inputs has only the cell figure |
 
-A delay arc with no `when` takes the slowest side state, judged at the fastest slew. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
+A delay arc with no `when` stands for every side state, so each of its four timing tables takes the side state that is slowest for that table, judged at the fastest slew, and each energy table takes the state of its edge's delay. The tables of one arc can come from different states. From A1 of odlet_aoi22_2 the output rises slowest with B1 high and B2 low, and falls slowest with both low, where both B PMOS are on and hang the node between the two pairs on Y. Its fall transition is again slowest with B1 high and B2 low. `tests/test_char_side_states.py` simulates every side state of A1 and A2 of odlet_aoi22_2 and of B1 and C1 of odlet_oai211_1 at 18.6 ps and 1 fF in a deck of its own, and holds each of the four tables to the slowest state within 5% or 2 ps at both corners. The Verilog specify delays are the typ table's at 18.6 ps and 23.4 fF, rounded to 1 ps. `make` writes the views into `build/char`, and `make views` copies them over the committed ones.
 
 Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF load, as odlet and kit figures with their ratio. The figures come from `odlet compare`, run on the committed typ Liberty files (written by `make char` on the committed layouts) and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. For a cell with several inputs each figure is the slowest arc on both sides, and the capacitance is the largest input's. The kit scales its load grid with the drive (the second load of sg13g2_inv_4 is 93.6 fF and of sg13g2_buf_2 46.8 fF), so its figures at 23.4 fF are interpolated linearly in load between its two grid points, as a timing tool reads the table.
 
@@ -251,7 +251,7 @@ Each cell beside its nearest kit cell at typ, 18.6 ps input slew and 23.4 fF loa
 | odlet_inv_4 | sg13g2_inv_4 | 41.6 / 33.1 (1.26) | 35.1 / 29.8 (1.18) | 42.7 / 31.3 (1.37) | 31.4 / 23.9 (1.31) | 8.3 / 11.2 (0.74) |
 | odlet_buf_2 | sg13g2_buf_2 | 104.0 / 90.4 (1.15) | 104.1 / 91.1 (1.14) | 82.1 / 58.5 (1.40) | 65.4 / 48.1 (1.36) | 2.7 / 2.6 (1.03) |
 | odlet_oai211_1 | sg13g2_o21ai_1 | 260.2 / 223.6 (1.16) | 281.7 / 141.4 (1.99) | 326.8 / 261.8 (1.25) | 328.6 / 151.7 (2.17) | 2.9 / 3.4 (0.86) |
-| odlet_aoi22_2 | sg13g2_a22oi_1 | 167.6 / 192.2 (0.87) | 119.3 / 143.4 (0.83) | 188.3 / 231.2 (0.81) | 134.9 / 155.8 (0.87) | 6.0 / 3.1 (1.92) |
+| odlet_aoi22_2 | sg13g2_a22oi_1 | 167.6 / 192.2 (0.87) | 121.3 / 143.4 (0.85) | 188.3 / 231.2 (0.81) | 134.9 / 155.8 (0.87) | 6.0 / 3.1 (1.92) |
 | odlet_psc | sg13g2_buf_1 | 65.6 / 115.3 (0.57) | 524.4 / 107.9 (4.86) | 33.2 / 103.6 (0.32) | 268.8 / 79.8 (3.37) | 5.2 / 2.3 (2.29) |
 
 The worst leakage at typ is 52.4 pW for odlet_inv_1, 209.5 pW for odlet_nand4_1, 90.7 pW for odlet_nor4_1, 91.1 pW for odlet_aoi21_1, 209.5 pW for odlet_inv_4, 127.4 pW for odlet_buf_2, 168.2 pW for odlet_oai211_1, 259.5 pW for odlet_aoi22_2 and 432.3 pW for odlet_psc, against 251.9 pW for sg13g2_inv_4, 181.5 pW for sg13g2_buf_2, 126.6 pW for sg13g2_o21ai_1, 138.9 pW for sg13g2_a22oi_1 and 110.3 pW for sg13g2_buf_1 (`cell_leakage_power` of the same files). odlet_tie has no inputs and no arcs, so its Liberty holds only its pins' functions and one leakage figure without a `when`: 25.0 pW at typ, against 58.1 pW for sg13g2_tiehi and 57.8 pW for sg13g2_tielo. Both its devices sit at zero drain-source voltage, so the figure is mostly gate leakage. signoff's arcs check notes that it has no Liberty arc to simulate, so `tests/test_tie.py` compares it at both corners with the supply current of a second simulation, a transient started from the wrong state and averaged over its last millisecond, within 20%.
