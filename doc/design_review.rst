@@ -260,6 +260,10 @@ Two changes went to one more reviewer, who saw only the specification, the plan 
      - low
      - No change. Both are drawn by fixed writers, which ``make resolve`` runs again for the rebuilt check without a solver. The README's budget gives the measured stage times.
      - signoff's rebuilt check on both layout sources.
+   * - The README's recovery of odlet_tie from the wrong state came from a transient of 10 us steps, 1.7 and 2.2 times short.
+     - low
+     - A start-up transient of 2 ns steps gives 5.04 and 0.80 us.
+     - ``tests/test_tie.py``
 
 Later probes of the plan
 ------------------------

@@ -18,6 +18,7 @@ def run_deck(folder, corner):
 
     text = DECK.read_text().replace(NETLIST, str(netlist))
     text = text.replace("SECTION", section).replace("VDD", f"{vdd:g}").replace("TEMP", f"{temp:g}")
+    text = text.replace("HALF", f"{vdd / 2:g}")
     log = char.run_deck(str(folder), text, "deck.sp")
 
     assert "failed" not in log, log[-2000:]

@@ -49,7 +49,7 @@ Gate poly never crosses a band, so every input has separate NMOS and PMOS gates,
 
 Every PMOS bulk is VNW and every NMOS bulk is VSUB. VSUB and VNW are never joined to VSS and VDD inside the library.
 
-VNW must never be more than 0.3 V below VDD, including during power-up and power-down, so VNW is powered first or together with VDD. Below that, the p+ source of every PMOS on VDD becomes a forward-biased junction into its n-well, which injects current into the substrate beside the analog blocks and can start latch-up.
+VNW must never be more than 0.3 V below VDD, including during power-up and power-down, so VNW is powered first or together with VDD. Below that, the forward-biased junction between the p+ source of every PMOS on VDD and its n-well injects current into the substrate beside the analog blocks and can start latch-up. Within 0.3 V the junctions already conduct at 125 C, about 1 nA a cell at slow (1.05 nA for odlet_inv_1 with VNW 0.3 V low, signoff's vnw_lag bench), several times the cell's leakage of 77 to 305 pW, which the Liberty gives with VNW at VDD.
 
 ## Cells
 
@@ -82,7 +82,7 @@ odlet_psc is the pulse-stretching cell of the particle monitors. Its first inver
 
 The sizes are kept as the strings typed, so `--wp-off 4` gives `w=4u` in the schematic and `--l-on 0.5` gives `l=0.5u`. The committed odlet_psc is `odlet gen psc --wp-off 4 --wn-on 0.5 --l-on 0.5` with the other defaults. Its 4 um PMOS folds into four fingers of 0.67 um and two of 0.66 um, so that the drawn width is exactly the typed one. A size that is not a plain decimal number, a length under the kit's least of 0.13 um or off the 10 nm grid, and a width that no whole number of fingers can make are refused with a message that names the limit, and nothing is written. A finger of any cell must also leave room for its Cont with M1.b to the pad Metal1 of its row, which needs 0.37 um for NMOS and 0.32 um for PMOS, so a device that folds into narrower fingers is refused before solving.
 
-odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state, HI passes half of VDD after 2.9 us at typ and 0.36 us at slow (`tests/test_tie.py`).
+odlet_tie holds both constants in one cell, as sg13g2_tiehi and sg13g2_tielo do in two. Its PMOS (gate LO) pulls HI to VDD and its NMOS (gate HI) pulls LO to VSS, so no gate is tied to a rail. With no load this is the only operating point, because each device carries no current only at a rail. From the wrong state (HI low, LO high) both devices are off, and their off currents and drain junctions pull the outputs towards the right one. In ngspice on the extracted netlist, started from that state with both outputs open, HI passes half of VDD after 5.04 us at typ and 0.80 us at slow (one run of `tests/test_tie.py`, whose start-up transient takes steps of at most 2 ns). A load on HI or LO makes the recovery longer.
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.sp` rendered from the family template, the layout source `NAME.py`, the abstract `NAME.lef`, the Liberty files `NAME_typ.lib` and `NAME_slow.lib`, and the Verilog model `NAME.v` with a specify block. The site is `lef/odlet_site.lef`. Every cell of the first release is built, and the views and benches still to come are listed in `signoff/pending`.
 
