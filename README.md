@@ -324,17 +324,17 @@ CI must end within 60 minutes on a machine of two cores. `make budget` runs `mak
 
 | Stage | Seconds on two cores |
 | --- | --- |
-| build (GDS and LEF) | 3.7 |
+| build (GDS and LEF) | 4.4 |
 | extract | 3.7 |
-| char (two corners, one worker each) | 899.9 |
-| resolve (CP-SAT) | 87.7 |
-| prove (z3) | 163.2 |
-| block (placement to GDS and picture) | 4.7 |
-| test | 228.9 |
-| signoff | 107.7 |
-| all | 1499.5 |
+| char (two corners, one worker each) | 1442.1 |
+| resolve (CP-SAT) | 188.4 |
+| prove (z3) | 247.5 |
+| block (placement to GDS and picture) | 9.7 |
+| test | 441.1 |
+| signoff | 144.7 |
+| all | 2481.7 |
 
-The times come from one run of `taskset -c 2,3 make budget` on a copy of the commit that added odlet_psc, with twelve cells, and its signoff run ended in SIGNOFF PASS. In the same session `.ci/run` on a clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 1397 s, including the install of the Python packages. On the commit that added odlet_aoi22_2 the same pair of runs took 1948.0 s (`make budget`, characterisation 1309.9 s) and 1971 s (`.ci/run`), and on the commit that added odlet_oai211_1 1563.7 s and 1582 s. Characterisation is most of the time: each corner of odlet_aoi22_2 takes about eight minutes of one core, odlet_oai211_1, odlet_nand4_1 and odlet_nor4_1 three to four, and odlet_psc, with one input, about half a minute. Running every side state at the fastest slew only, and the slowest one at the other six, halved the time of odlet_aoi21_1 and odlet_oai211_1 and took odlet_aoi22_2 from 1130 s and 1173 s to 472 s and 486 s a corner, one core each (two `odlet char` runs of the development machine in the session that added odlet_aoi22_2, seven workers each). This run's characterisation took 410 s less than the one on the commit that added odlet_aoi22_2, with the same decks and one cell more, while other jobs ran on the machine's other cores during both, so two runs of it on this machine can differ by several minutes. z3's proof comes next, most of it the 80 million resources that odlet_aoi22_2 takes and the 61 million of odlet_psc, then the tests, most of them in `tests/test_model.py`, `tests/test_copies.py` and `tests/test_psc.py`.
+The times come from one run of `taskset -c 2,3 make budget` on a copy of the commit that took odlet_tie's recovery from a transient of 2 ns steps, with twelve cells, and its signoff run ended in SIGNOFF PASS. In the same session `.ci/run` on a clean clone of that commit, pinned to the two other cores 0 and 1 with an empty HOME, ended with exit 0 after 2505 s, including the install of the Python packages. On the commit that added odlet_psc the same pair of runs took 1499.5 s (`make budget`, characterisation 899.9 s) and 1397 s (`.ci/run`), on the commit that added odlet_aoi22_2 1948.0 s and 1971 s, and on the commit that added odlet_oai211_1 1563.7 s and 1582 s. Characterisation is most of the time. In one `odlet char` run with eight workers in the same session, each corner of odlet_aoi22_2 took about ten minutes, odlet_oai211_1 about five, odlet_nand4_1 and odlet_nor4_1 two and a half, and odlet_psc, with one input, about forty seconds. Every side state runs at the fastest slew only, and the other six slews run only the side states that some table takes, so odlet_aoi22_2 runs 48 of its 84 pairs of arc and slew and odlet_oai211_1 44 of 56, twelve more for each than when one state served every table of an input. The resolve and test stages, whose work hardly changed since the commit that added odlet_psc, took 2.1 and 1.9 times as long in this run, so runs of different sessions on this machine can differ by that much. In this run characterisation took 48 core-minutes and the tests 14.7, past the plan's budgets of 45 and 5, and `signoff/pending` lists both. z3's proof comes next, most of it the 80 million resources that odlet_aoi22_2 takes and the 61 million of odlet_psc, then the tests, most of them in `tests/test_model.py`, `tests/test_copies.py` and `tests/test_psc.py`.
 
 ## Tools
 
