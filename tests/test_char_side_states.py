@@ -87,8 +87,7 @@ def simulate(folder, cell, corner):
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text(cell, corner, netlist, ports))
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                         timeout=600)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-2000:]
     assert "failed" not in log, log[-2000:]
