@@ -308,13 +308,13 @@ def characterise(cell, corner, netlist, folder, slews=SLEWS_NS, loads=LOADS_PF):
         # only VDD's leakage comes off the VDD charge of an edge
         leak_high = leakage_current(leakage, states, table.sides["cell_rise"], high_output=True)[1]
         leak_low = leakage_current(leakage, states, table.sides["cell_fall"], high_output=False)[1]
+        columns = {name: arc_copies(copies, index) for name, index in states_of.items()}
         for slew in slews:
             ramp = ramp_key(slew)
             rows = {name: [] for name in (*TIMING_TABLES, "rise_power", "fall_power")}
             for load_index, load in enumerate(loads):
-                edges = {name: output_edge(points[(ramp, arc_copies(copies, index)[load_index])], rising,
-                                           TIMING_TABLES[name][0])
-                         for name, index in states_of.items()}
+                edges = {name: output_edge(points[(ramp, column[load_index])], rising, TIMING_TABLES[name][0])
+                         for name, column in columns.items()}
                 for name, (_, figure) in TIMING_TABLES.items():
                     rows[name].append(edges[name][figure] * 1e9)
                 energy = corner.vdd * (edges["cell_rise"][2] - leak_high * window) - load * 1e-12 * corner.vdd ** 2

@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -81,15 +78,8 @@ def deck_text(cell, corner, netlist, ports):
 def simulate(folder, cell, corner):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist.relative_to(ROOT)} is missing, run make first"
-    assert shutil.which("ngspice"), "ngspice is not on the path"
     ports = spice.read_file(netlist)[cell].ports
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck_text(cell, corner, netlist, ports))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    log = char.run_deck(str(folder), deck_text(cell, corner, netlist, ports), "deck.sp")
     assert "failed" not in log, log[-2000:]
     found = {name: float(value) * 1e12 for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     figures = {}
